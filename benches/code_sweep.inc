@@ -1,0 +1,19 @@
+* code pins: vcode sets the bits above the levels p0..p5 of the deck, each pin through 1 kohm.
+* at an integer vcode the bits are that code; between codes they ramp over the middle half,
+* so a dc sweep in steps of 1/8 walks from one code to the next
+.func bitof(k, n) {floor(k / n) - 2 * floor(k / (2 * n))}
+.func toward(x) {max(0, min(1, 2 * (x - floor(x)) - 0.5))}
+.func level(x, n) {bitof(floor(x), n) + (bitof(floor(x) + 1, n) - bitof(floor(x), n)) * toward(x)}
+vcode code 0 0
+bb0 b0 p0 v = {vdd} * level(v(code), 1)
+bb1 b1 p1 v = {vdd} * level(v(code), 2)
+bb2 b2 p2 v = {vdd} * level(v(code), 4)
+bb3 b3 p3 v = {vdd} * level(v(code), 8)
+bb4 b4 p4 v = {vdd} * level(v(code), 16)
+bb5 b5 p5 v = {vdd} * level(v(code), 32)
+rd0 b0 d0 1k
+rd1 b1 d1 1k
+rd2 b2 d2 1k
+rd3 b3 d3 1k
+rd4 b4 d4 1k
+rd5 b5 d5 1k

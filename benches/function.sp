@@ -1,0 +1,45 @@
+enkir function
+.include ../ip/enkir.sp
+.include ../ip/enkir_core.sp
+.include ../ip/enkir_dac.sp
+.include code_sweep.inc
+
+* one code a period: code step at 0, +10 mV at 100 ns, -10 mV at 250 ns
+.param period=400n
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd iref 10u
+
+* pixel model: source steps through 1 kohm, 0.3 pF at the node
+vpix src0 0 pulse(1.5 1.51 100n 1n 1n 149n {period})
+vlevel src src0 0
+rpix src in 1k
+cpix in 0 0.3p
+
+* code pins count up in the transient, one code a period with 1 ns edges;
+* in the dc solution the pulses rest at 0 and vcode sets the bits
+vp0 p0 0 pulse(0 {vdd} {period} 1n 1n {period-1n} {2*period})
+vp1 p1 0 pulse(0 {vdd} {2*period} 1n 1n {2*period-1n} {4*period})
+vp2 p2 0 pulse(0 {vdd} {4*period} 1n 1n {4*period-1n} {8*period})
+vp3 p3 0 pulse(0 {vdd} {8*period} 1n 1n {8*period-1n} {16*period})
+vp4 p4 0 pulse(0 {vdd} {16*period} 1n 1n {16*period-1n} {32*period})
+vp5 p5 0 pulse(0 {vdd} {32*period} 1n 1n {32*period-1n} {64*period})
+
+xdut in iref d0 d1 d2 d3 d4 d5 vdd vss enkir
+
+.control
+set num_threads=1
+
+* final values: dc solution of every code at both source levels, read at integer vcode
+dc vlevel 0 0.0101 0.01 vcode 0 63.01 0.125
+wrdata function_dc.txt v(code) v(in) i(vpix) v(xdut.cin)
+destroy all
+
+* transient over all codes
+alter vcode dc = 0
+save in
+tran 0.2n 25.6u 0 0.5n
+wrdata function_tran.txt v(in)
+.endc
+.end

@@ -1,0 +1,78 @@
+enkir stability
+.include ../ip/enkir_dac.sp
+.include code_sweep.inc
+
+* code pins rest at 0 below the swept bits
+vp0 p0 0 0
+vp1 p1 0 0
+vp2 p2 0 0
+vp3 p3 0 0
+vp4 p4 0 0
+vp5 p5 0 0
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd iref 10u
+
+* pixel model and z
+vpix src 0 1.5
+rpix src in 1k
+cpix in 0 0.3p
+xz in cin vss rppd w=2u l=77.1u b=0
+
+* the core's blocks, with a tian probe at g and at gr
+xin cin gp vbp vbcp vdd vss enkir_input
+vprobe gp g dc 0 ac 0
+iprobe 0 gp dc 0 ac 0
+xloop cin g s1 s2 io vdd vss enkir_loop
+xmir io in vbcp vdd enkir_mirror
+
+xinr cinr gpr vbp vbcp vdd vss enkir_input
+vprober gpr gr dc 0 ac 0
+iprober 0 gpr dc 0 ac 0
+xloopr cinr gr s1r s2r ior vdd vss enkir_loop
+xrep in ior vbcn vss enkir_replica
+
+xdac iref d0 d1 d2 d3 d4 d5 s1 s2 s1r s2r vbn vbcn vbp vbcp vdd vss enkir_dac
+
+.control
+set num_threads=1
+
+foreach code 0 32 63
+  alter vcode dc = $code
+  op
+  echo "vcin_$code = $&v(cin)"
+  destroy all
+
+  * tian: voltage then current injection, main and replica
+  foreach probe 1 2
+    if $probe = 1
+      set vsource = vprobe
+      set isource = iprobe
+      set node = gp
+    else
+      set vsource = vprober
+      set isource = iprober
+      set node = gpr
+    end
+    alter $vsource ac = 1
+    ac dec 20 10k 3g
+    let a = i($vsource)
+    let b = v($node)
+    set first = $curplot
+    alter $vsource ac = 0
+    alter $isource ac = 1
+    ac dec 20 10k 3g
+    alter $isource ac = 0
+    let t = -1 / (1 - 1 / (2 * ({$first}.a * v($node) - {$first}.b * i($vsource)) + {$first}.b + i($vsource)))
+    let gain = db(t)
+    let phase = 180 / pi * cph(t)
+    meas ac fu_{$probe}_{$code} when gain=0 fall=1
+    meas ac ph_{$probe}_{$code} find phase at=fu_{$probe}_{$code}
+    let margin = 180 + ph_{$probe}_{$code}
+    echo "stability_row $code $&margin"
+    destroy all
+  end
+end
+.endc
+.end

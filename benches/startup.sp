@@ -1,0 +1,60 @@
+enkir startup
+.include ../ip/enkir.sp
+.include ../ip/enkir_core.sp
+.include ../ip/enkir_dac.sp
+
+* supply from rest with a 1 us ramp; the held run swaps in a flat supply
+vdd vdd 0 pwl(0 0 1u {vdd})
+vss vss 0 0
+iref vdd iref 10u
+vlevel level 0 {vdd}
+rlevel level 0 1meg
+
+* pixel model
+vpix src 0 1.5
+rpix src in 1k
+cpix in 0 0.3p
+
+* code pins follow the supply, all high or all low
+vcode bits 0 pwl(0 0 1u {vdd})
+rd0 bits d0 1k
+rd1 bits d1 1k
+rd2 bits d2 1k
+rd3 bits d3 1k
+rd4 bits d4 1k
+rd5 bits d5 1k
+
+xdut in iref d0 d1 d2 d3 d4 d5 vdd vss enkir
+
+* both loops held off while the operating point is solved, released at 0
+.ic v(xdut.xcore.g)=0 v(xdut.xcore.gr)=0
+
+.control
+set num_threads=1
+op
+let high = v(level)
+set hv = "$&high"
+destroy all
+save vdd#branch xdut.cin
+
+* from rest
+alter vcode pwl = [ 0 0 1u 0 ]
+tran 2n 16u 0 10n
+wrdata startup_ramp_0.txt i(vdd) v(xdut.cin)
+destroy all
+alter vcode pwl = [ 0 0 1u $hv ]
+tran 2n 16u 0 10n
+wrdata startup_ramp_63.txt i(vdd) v(xdut.cin)
+destroy all
+
+* supply up, loops held
+alter vdd pwl = [ 0 $hv 1u $hv ]
+alter vcode pwl = [ 0 0 1u 0 ]
+tran 2n 15u 0 10n
+wrdata startup_held_0.txt i(vdd) v(xdut.cin)
+destroy all
+alter vcode pwl = [ 0 $hv 1u $hv ]
+tran 2n 15u 0 10n
+wrdata startup_held_63.txt i(vdd) v(xdut.cin)
+.endc
+.end

@@ -1,0 +1,149 @@
+Design review
+=============
+
+The design review took place before any design work. It read the specification, the
+locked limits and the plan against the kit's models, with hand calculation and no
+simulation.
+Each finding below holds a failing case, the fix taken into the design, and the bench or
+run that shows the fix. Figures named here come from the schematic at the typical corner
+unless the run says otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - M2 and M3 sit with their bulks at vss, so k follows (I1/I2)^(1/n) with n near 1.3.
+       A DAC ranged on I1/I2 = 0.40 gives k(0) near 0.54 and no code reaches +20 kohm.
+     - serious
+     - The DAC is ranged on the simulated small-signal k. I1/I2 is 0.15 at code 0
+       (26 uA base and 2.35 uA units), which gives k(0) = 0.337 at tt.
+     - ``coverage`` prints ``k_min``, ``k_max`` and ``k_code0`` at every corner; the
+       ``function`` bench reaches the +20 kohm end at tt.
+   * - R2
+     - rppd at res wcs and 85 C is 11.1 kohm; with k(0) = 0.40 no code reaches +20 kohm
+       at slow.
+     - serious
+     - Targets k(0) <= 0.35 at tt and <= 0.39 at slow and cold, k(63) >= 1.7.
+     - ``function`` at slow and cold prints ``misses`` and ``zin_code0_kohm``;
+       ``coverage_low`` at slow.
+   * - R3
+     - ``cin`` fed with no current puts M1 at Ib alone, away from the circuit's operating
+       point; at V_X = 1.4 V k(0) moves by 0.009.
+     - serious
+     - V_X is placed at 1.5 V +- 0.1 V; ``coverage`` and ``matching`` feed the lone core's
+       ``cin`` with the circuit's own Z current. Every bench of ``enkir`` prints V(cin).
+     - ``coverage`` prints ``k_code0`` against ``k_code0_from_yin``, the k that the pin
+       admittance at code 0 implies (0.3371 and 0.3365 at tt).
+   * - R4
+     - The model takes k, r, R and C but not Z (11.1 kohm at slow, 8.9 kohm at fast), and
+       k's lag adds about 0.15 pF near code 32.
+     - serious
+     - Z from a lone rppd of Z's geometry at the corner; C from the core's AC at code 32.
+     - The model row at slow and fast, codes 0, 32 and 63. The model is not built yet and
+       stands in ``signoff/pending``.
+   * - R5
+     - The replica had no path for its DAC lines or its probe; unbiased followers would
+       leave (k - 1) Ib at the pixel node.
+     - serious
+     - The replica is a second ``enkir_input`` and ``enkir_loop`` in ``enkir_core`` with
+       its own ``cinr``, ``gr``, ``i1r`` and ``i2r``; ``enkir_replica`` is the NMOS output
+       cascode alone.
+     - ``coverage`` prints ``vin_code0`` and ``vin_code63`` (1.504 V and 1.553 V at tt);
+       ``stability`` probes ``g`` and ``gr`` at codes 0, 32 and 63.
+   * - R6
+     - 0.49 mV a device at gm/I = 18 /V gives 1.9% for k, so 30 samples fail 2% about
+       one time in three.
+     - serious
+     - Target 1.5%. M1..M4 run at an inversion coefficient near 3, where gm/I is lower,
+       with 200 um^2 each; DAC I1/I2 0.3% and mirror 0.5% by area.
+     - ``matching``, 30 samples at tt (1.04%). ``make weights`` shifts each loop device
+       by 1 mV in turn; the weights are in the design notes.
+   * - R7
+     - Both start-up runs ramped the supply from 0 V, so ``.ic v(g)=0`` held a node that
+       was already at 0 V and the two runs were the same.
+     - serious
+     - The held run starts with the supply up and ``.ic v(g)=0 v(gr)=0`` without uic, at
+       codes 0 and 63, beside the ramp from rest.
+     - ``startup`` prints ``settle_us`` over both runs and ``end_state_diff_pct``.
+   * - R8
+     - The pin current is (1 - k) i, so the k path's distortion reaches it times
+       k/abs(1 - k), about 5.5 at -50 kohm.
+     - moderate
+     - Each end is budgeted with its own factor.
+     - ``thd`` prints ``pos_pct`` and ``neg_pct`` at every corner; the stretch rows are
+       printed.
+   * - R9
+     - A 1% harmonic is 10 nA on branches of up to 290 uA, below the default reltol; the
+       DAC's devices make the function transient the longest run.
+     - moderate
+     - Tolerances are set once in the ``[spice]`` options of ``signoff/enkir.toml``;
+       settling is read from the function transient, one code each 400 ns.
+     - ``thd_floor`` runs the THD bench on a 20 kohm rppd in place of the IP and reads
+       4.1e-6 % at tt (``signoff sim signoff/enkir.toml thd_floor --corner tt``); the time
+       of the whole ``signoff run`` is recorded in the README.
+   * - R10
+     - With the code on pins the trim search could run at code 0; it had no start
+       condition; sense copies misplace k = 1 by 3.8% at 3 sigma.
+     - serious, later work
+     - The trim holds the DAC at code 32, starts its trim DAC at mid-scale and leaves
+       reset after both supplies are up.
+     - The trim and its logic are not built yet and stand in ``signoff/pending``, with
+       the rules of the second review below.
+
+Second review
+-------------
+
+A second reading of the plan found four cases. Each is kept as the rule of the part that it
+concerns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - A settling bench that takes V(in) at the end of its 150 ns window as final reads a
+       5% tail of 300 ns time constant as settled at 62 ns, and the pin admittance from
+       that current is wrong too.
+     - serious
+     - The ``function`` bench takes the final V(in) of each code and source level from a
+       DC solution of the whole circuit; an edge not within 1% of it when its window ends
+       counts as unsettled and reports its whole window, which fails the row.
+     - ``function`` prints ``settle_ns`` and ``unsettled_edges``; the measurement test
+       ``test_slow_tail_not_settled``.
+   * - S2
+     - A sense pair of copies with their gates on s1 and s2 cannot see the threshold
+       difference of M1 and M4 or the mirror's error, so k(32) stays off by about 2% at
+       2 sigma after trim.
+     - serious
+     - The trim compares the real M1 and M4 branch currents, the mirror included.
+     - A mismatch run of k(32) after trim. Not built yet, listed in ``signoff/pending``.
+   * - S3
+     - A successive-approximation search decides each bit with one chop polarity's full
+       offset, so swapping the copies between decisions does not cancel it.
+     - serious
+     - The whole search runs once in each chop polarity and the average of the two trim
+       codes is loaded.
+     - The logic bench with a comparator offset. Not built yet, listed in
+       ``signoff/pending``.
+   * - S4
+     - The search may start while the loops are still off or slewing, and wrong early
+       bits are never recovered.
+     - serious
+     - The first decision waits at least 10 us after both supplies and iref are valid,
+       and the settling time allowed for each decision is stated.
+     - The search run together with the analog start-up. Not built yet, listed in
+       ``signoff/pending``.

@@ -1,0 +1,21 @@
+from .common import MeasurementError, worst
+from .wrdata import load_wrdata
+from .spectrum import thd_percent
+from .step import settle_time
+from .sweep import flatness, f3db
+from .function import yin_steps, function_misses
+from .rows import read_rows, zin_reach
+
+__all__ = [
+    "MeasurementError",
+    "load_wrdata",
+    "thd_percent",
+    "settle_time",
+    "worst",
+    "flatness",
+    "f3db",
+    "yin_steps",
+    "function_misses",
+    "read_rows",
+    "zin_reach",
+]

@@ -1,0 +1,5 @@
+.subckt enkir in iref d0 d1 d2 d3 d4 d5 vdd vss
+* z: 10 kohm rppd, 2 um wide against its own mismatch and for a small end resistance
+xz in cin vss rppd w=2u l=77.1u b=0
+xcore cin in iref d0 d1 d2 d3 d4 d5 vdd vss enkir_core
+.ends enkir
