@@ -44,12 +44,21 @@ bits sit at the rails.
 Linear solver at -20 C
 ----------------------
 
-At -20 C the default sparse solver spent most of each operating point in factoring: a DAC
-operating point took 13.4 s, of which 9.9 s was matrix factor time, against 2.7 s at 27 C
-with a like number of iterations. The function, coverage and THD benches at the cold corner
-did not finish in 30 minutes. The KLU solver takes the same DAC point in 2.3 s and the
-function bench's DC sweep at cold in 2.5 minutes, so ``klu`` stands in the ``[spice]``
-options beside the tolerances.
+At -20 C on the ss models the default sparse solver spent most of each operating point in
+factoring: a DAC operating point took 13.4 s, of which 9.9 s was matrix factor time, against
+2.7 s at 27 C with a like number of iterations. The function, coverage and THD benches at the
+cold corner did not finish in 30 minutes.
+
+The KLU solver took the same DAC point in 2.3 s, but it made every transient slower, at 27 C
+as well: about 30 iterations a time point and many rejected steps, so it was not kept. The
+sparse solver with ``pivtol=1e-20`` in the ``[spice]`` options took the DAC point at -20 C in
+3.05 s. With it, ``signoff sim signoff/enkir.toml BENCH --corner cold`` ran the function
+bench in 13.6 minutes, the THD bench in 6.1 minutes and the coverage bench in 22.7 minutes,
+each alone on one thread; the coverage bench at the fast corner took 2.2 minutes. In the
+coverage bench at cold, the second sweep (the core alone, fed by a behavioural current) fell
+back on dynamic gmin stepping 179 times in its first five minutes; partial runs showed the same
+with KLU, with a kit rppd in place of the behavioural feed, and with the code swept alone. The
+cause is not found yet; the coverage run is given 45 minutes in the configuration.
 
 Wire loads and the kit's device list
 ------------------------------------
