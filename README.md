@@ -55,15 +55,45 @@ I1 = 26 uA + code x 2.35 uA and I2 = 26 uA + (63 - code) x 2.35 uA for both loop
 ## Results
 
 Figures from the schematic (no layout is drawn yet), from the run of
-`signoff run signoff/enkir.toml` named below each table. Worst is the worst over the corners
+`signoff run signoff/enkir.toml` named below the table. Worst is the worst over the corners
 that the row binds: tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C), fast (ff, 3.6 V, -20 C) and
 cold (ss, 3.0 V, -20 C).
 
-| row | limit | tt | worst | corner of worst | state |
-|---|---|---|---|---|---|
-ROWS
+| row | limit | tt | worst | corner of worst | from | state |
+|---|---|---|---|---|---|---|
+| `function_tt` | 0 misses | 0 | 0 | tt | schematic | met |
+| `function` | 0 misses | 0 | 0 | all four | schematic | met |
+| `coverage_low` | k at most 0.5 | 0.337 | 0.373 | fast | schematic | met |
+| `coverage_high` | k at least 1.5 | 2.050 | 2.040 | slow | schematic | met |
+| `coverage_reach` | at least 200 kohm | 629 kohm | 472 kohm | fast | schematic | met |
+| `flatness` | at most 3 dB to 10 MHz | not bound | 1.86 dB | slow | schematic | met |
+| `flatness_30m` (stretch) | at most 3 dB to 30 MHz | not bound | 7.42 dB | slow | schematic | stretch missed |
+| `thd_pos` | at most 1 % | 0.245 % | 0.288 % | fast | schematic | met |
+| `thd_neg` | at most 1 % | 0.628 % | 0.678 % | cold | schematic | met |
+| `thd_pos_stretch` (stretch) | at most 0.3 % | 0.245 % | 0.288 % | fast | schematic | stretch met |
+| `thd_neg_stretch` (stretch) | at most 0.3 % | 0.628 % | 0.678 % | cold | schematic | stretch missed |
+| `matching` | sigma/mean of k(32) at most 0.02 | 0.0104 (30 samples) | 0.0104 | tt | schematic | met |
+| `settling` | at most 100 ns | 8.82 ns | 9.68 ns | slow | schematic | met |
+| `power` | at most 4.6 mW | 4.27 mW | 4.27 mW | tt | schematic | met |
+| `stability` | at least 45 deg | 55.7 deg | 53.5 deg | fast | schematic | met |
+| `startup` | at most 10 us | 0.578 us | 0.628 us | slow | schematic | met |
+| `model` | at most 0.5 uS | | | | | not built, pending |
+| `logic_bench` | 0 failures | | | | | not built, pending |
+| `logic_reset` | 0 unknown outputs | | | | | not built, pending |
+| `flow_setup` | slack at least 0 ns | | | | | not built, pending |
+| `flow_hold` | slack at least 0 ns | | | | | not built, pending |
+| `flow_violations` | 0 | | | | | not built, pending |
 
-RUN_NOTE
+Every figure above is from the schematic netlists (no layout is extracted), from one run of
+`signoff run signoff/enkir.toml` made by `.ci/run` in a fresh clone with an empty HOME on
+2026-12-25. That run ended `SIGNOFF OPEN`: the spec stage passed 13 of its 19 items, the six
+open ones being the model, logic and flow rows that are not built; the planted fault
+`swapped_control_currents` was caught by `function_tt` (63 misses). The spec stage took
+1083 s and the fault stage 327 s; the whole of `.ci/run` took 23 min 43 s on 8 cores. The
+matching row's 30 mismatch samples were run at tt alone. The THD floor of the THD bench, a
+20 kohm kit rppd in place of the IP, reads 4.1e-6 % at tt (`signoff sim signoff/enkir.toml
+thd_floor --corner tt`, run on the same commit; `signoff run` does not run it, as no row
+uses it).
 
 ## Use
 
