@@ -40,4 +40,5 @@ weights:
 	mkdir -p build/weights
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/weights/
 	printf '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ\n' > build/weights/models.inc
+	python3 -c "import tomllib; print('.option', tomllib.load(open('signoff/enkir.toml', 'rb'))['spice']['options'])" > build/weights/options.inc
 	cd build/weights && PDK=ihp-sg13g2 ngspice -b ../../doc/runs/loop_weights.sp | grep '^weight'

@@ -1,7 +1,7 @@
 enkir loop weights
 * k at code 32 with each loop device's threshold raised by 1 mV in turn, tt
 .include ../../build/weights/models.inc
-.option reltol=1e-5 abstol=1e-13 vntol=1e-7 method=gear pivtol=1e-20
+.include ../../build/weights/options.inc
 .param vdd=3.3 d1=0 d2=0 d3=0 d4=0
 .include ../../ip/enkir.sp
 .include ../../ip/enkir_core.sp
