@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 BENCHES := function coverage flatness thd thd_floor matching power stability startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist typical test pytest signoff weights clean
+.PHONY: all netlist typical test pytest signoff weights headroom clean
 
 all: typical
 
@@ -35,10 +35,15 @@ test: pytest signoff
 clean:
 	rm -rf build spec
 
-# k weights of the loop devices at tt, a run kept for the design review
-weights:
-	mkdir -p build/weights
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/weights/
-	printf '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ\n' > build/weights/models.inc
-	python3 -c "import tomllib; print('.option', tomllib.load(open('signoff/enkir.toml', 'rb'))['spice']['options'])" > build/weights/options.inc
-	cd build/weights && PDK=ihp-sg13g2 ngspice -b ../../doc/runs/loop_weights.sp | grep '^weight'
+# runs kept for the design notes, on the schematic at tt
+build/runs/models.inc: signoff/enkir.toml
+	mkdir -p build/runs
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/runs/
+	python3 -c "import tomllib; print('.option', tomllib.load(open('signoff/enkir.toml', 'rb'))['spice']['options'])" > build/runs/options.inc
+	printf '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ\n' > $@
+
+weights: build/runs/models.inc
+	cd build/runs && PDK=ihp-sg13g2 ngspice -b ../../doc/runs/loop_weights.sp | grep '^weight'
+
+headroom: build/runs/models.inc
+	cd build/runs && PDK=ihp-sg13g2 ngspice -b ../../doc/runs/replica_headroom.sp | grep '^code'

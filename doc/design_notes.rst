@@ -2,7 +2,9 @@ Design notes
 ============
 
 Failures met while the first schematic was built, with their cause and fix. Figures are
-from the schematic at the typical corner.
+from the schematic; each names its corner and the run that made it. The run times in the
+notes on the DAC bias loop and the linear solver come from ngspice runs made while the
+circuit was built, whose decks are not kept, except where a ``signoff sim`` command is named.
 
 Gain compression in the scaling loop
 ------------------------------------
@@ -18,8 +20,9 @@ Phase margin of the input stage
 
 The follower input stage alone gave too little phase margin at code 0, where the loop's
 second pole at ``cin`` came close to its crossover. A 1 pF MIM capacitor at ``cin`` sets the
-dominant pole there. The ``stability`` bench reads 61 degrees for the main stage and
-56 degrees for the replica at tt, worst at code 0.
+dominant pole there. In the ``signoff run signoff/enkir.toml`` of 2026-12-25 (``.ci/run``)
+the ``stability`` bench read 61.4 degrees for the main stage and 55.7 degrees for the replica
+at tt, both worst at code 0.
 
 DAC bias loop and the DC solution
 ---------------------------------
@@ -30,7 +33,7 @@ device and gave ngspice no direct DC solution: every operating point fell back t
 stepping, source stepping and at last a transient, about 45 s each for the whole circuit,
 and a 64-code sweep did not finish in CI time. The bias chain now runs one way (``iref`` to
 ``vbn``, then ``vbp`` and ``vbcp``, then ``vbcn``) with plain sinks in the bias legs. It has
-one operating point, needs no start-up device, and a cold operating point takes about 9 s.
+one operating point and needs no start-up device.
 
 Code steps in DC sweeps
 -----------------------
@@ -63,17 +66,40 @@ cause is not found yet; the coverage run is given 45 minutes in the configuratio
 Wire loads and the kit's device list
 ------------------------------------
 
-Estimated wire loads are plain ``r`` and ``c`` elements under a ``wire load`` label. The kit's parasitic resistor model is not among the devices that the sign-off
-reads as the kit's, so it is not used for them.
+Estimated wire loads are plain ``r`` and ``c`` elements under a ``wire load`` label. The
+kit's parasitic resistor model is not among the devices that the sign-off reads as the kit's,
+so it is not used for them.
 
 Replica output headroom
 -----------------------
 
-The replica's M4 drain sits at ``vbcn`` less the cascode's gate-source voltage, 0.45 V at
-code 0 and 0.30 V at code 40 at tt, while the main M4 drain sits near 2.4 V. The loops still
-give k_max = 2.05, but the difference in drain voltage shifts the replica's current against
-the main branch, which shows as V(in) of 1.553 V at code 63. This is left for the corner
-work.
+The replica's M4 drain sits at ``vbcn`` less the cascode's gate-source voltage, while the
+main M4 drain sits at the mirror's input. ``make headroom`` runs
+``doc/runs/replica_headroom.sp``, operating points of the whole circuit at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - main M4 drain
+     - replica M4 drain
+     - V(in)
+   * - 0
+     - 2.575 V
+     - 0.458 V
+     - 1.504 V
+   * - 40
+     - 2.377 V
+     - 0.378 V
+     - 1.530 V
+   * - 63
+     - 2.233 V
+     - 0.329 V
+     - 1.553 V
+
+The loops still give k_max = 2.05 at tt (coverage bench, ``signoff run`` of 2026-12-25), but
+the difference in drain voltage shifts the replica's current against the main branch, which
+shows as V(in) 53 mV above 1.5 V at code 63. This is left for the corner work.
 
 Matching weights of the loop
 ----------------------------
@@ -106,5 +132,5 @@ instances of the deck, the circuit that sets the operating point and the lone co
      - -0.93%
 
 With 0.49 mV of threshold sigma for a 200 um^2 device the loop alone gives 0.83% for
-sigma(k)/k. The 30-sample matching run of the whole circuit at tt reads 1.04%, which holds
-the mirror and the DAC besides the loop.
+sigma(k)/k. The 30-sample matching run of the whole circuit at tt in the ``signoff run`` of
+2026-12-25 read 1.04%, which holds the mirror and the DAC besides the loop.

@@ -5,8 +5,10 @@ The design review took place before any design work. It read the specification, 
 locked limits and the plan against the kit's models, with hand calculation and no
 simulation.
 Each finding below holds a failing case, the fix taken into the design, and the bench or
-run that shows the fix. Figures named here come from the schematic at the typical corner
-unless the run says otherwise.
+run that shows the fix. Figures in a failing case are the review's hand calculation, as are
+the targets and budgets of a fix. Simulated figures come from the schematic at the typical
+corner, in the ``signoff run signoff/enkir.toml`` of 2026-12-25 made by ``.ci/run``, unless
+another run is named beside them.
 
 First review
 ------------

@@ -1,7 +1,7 @@
 enkir loop weights
 * k at code 32 with each loop device's threshold raised by 1 mV in turn, tt
-.include ../../build/weights/models.inc
-.include ../../build/weights/options.inc
+.include ../../build/runs/models.inc
+.include ../../build/runs/options.inc
 .param vdd=3.3 d1=0 d2=0 d3=0 d4=0
 .include ../../ip/enkir.sp
 .include ../../ip/enkir_core.sp

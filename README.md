@@ -2,8 +2,8 @@
 
 Enkir is a current-controlled grounded impedance for photo-sensor front ends, in IHP SG13G2
 with `sg13_hv` devices on a 3.0 to 3.6 V supply. One 6-bit code sets Zin from about
-+16 kohm through +-200 kohm to about -10 kohm (typical), and Zin stays flat beyond 10 MHz
-at the +20 kohm end.
++16 kohm through +-200 kohm to about -10 kohm (typical, from the schematic in the run named
+under Results), and Zin stays flat beyond 10 MHz at the +20 kohm end.
 
 The circuit is a variable-gain current amplifier. A 10 kohm rppd resistor Z carries the pin
 current i from `in` to `cin`. An input stage with local feedback forces Ib + i through M1 of a
