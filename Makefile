@@ -2,11 +2,13 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 BENCHES := function coverage flatness thd thd_floor matching power stability startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := enkir_loop enkir_mirror enkir_replica
 
-.PHONY: all netlist typical test pytest signoff weights headroom clean
+.PHONY: all netlist layout margins pictures typical test pytest signoff weights headroom crossings mismatch clean
 
 all: typical
 
@@ -20,17 +22,30 @@ build/ip/enkir_dac.sp: ip/gen_dac.py ip/enkir_dac_unit.sp $(PYTHON)
 
 netlist: build/ip/enkir_dac.sp
 
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	klayout -zz -r $< -rd output=$@
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# the layout notes' figures: margins to LU.b and the wide-line spacings, and the cell pictures
+margins: layout $(PYTHON)
+	$(PYTHON) layout/rule_margins.py $(DRAWN:%=build/layout/%.gds)
+
+pictures: layout $(PYTHON)
+	$(PYTHON) layout/render.py
+
 # every bench at the typical corner, on the schematic
-typical: netlist
+typical: netlist layout
 	for bench in $(BENCHES); do signoff sim signoff/enkir.toml $$bench --corner tt || exit 1; done
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: pytest signoff
+test: pytest margins signoff
 
 clean:
 	rm -rf build spec
@@ -47,3 +62,14 @@ weights: build/runs/models.inc
 
 headroom: build/runs/models.inc
 	cd build/runs && PDK=ihp-sg13g2 ngspice -b ../../doc/runs/replica_headroom.sp | grep '^code'
+
+# corners beyond the four, and the mismatch record; both outside ci
+crossings: netlist layout
+	mkdir -p build/crossings
+	$(PYTHON) doc/runs/crossings.py > build/crossings/table.rst
+	cp build/crossings/table.rst doc/crossings_table.rst
+
+mismatch: netlist layout
+	rm -rf build/mismatch
+	signoff sim signoff/enkir.toml matching --corner tt --samples 300 --out build/mismatch
+	$(PYTHON) doc/runs/mismatch.py build/mismatch/spec/matching 300 | tee build/mismatch/record.txt

@@ -1,5 +1,4 @@
 enkir coverage
-.include ../ip/enkir.sp
 .include ../ip/enkir_core.sp
 .include ../ip/enkir_dac.sp
 .include code_sweep.inc
@@ -16,39 +15,59 @@ vp5 p5 0 0
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref 10u
-irefc vdd irefc 10u
-
-* pixel model at the bias level
-vpix src 0 1.5
-rpix src in 1k
-cpix in 0 0.3p
-
-xdut in iref d0 d1 d2 d3 d4 d5 vdd vss enkir
 
 * lone z of the same geometry, 1 v across it
 vz za 0 1
-xz za 0 vss rppd w=2u l=77.1u b=0
+xzl za 0 vss rppd w=2u l=77.1u b=0
 
-* core alone: cin fed with the circuit's own z current plus a step of vstep uA, out held at v(in)
-vstep step 0 0
-bcin 0 cinc i = (v(in) - v(xdut.cin)) * (-i(vz)) + v(step) * 1u
-bout outa 0 v = v(in)
-vout outa outc 0
-xcore cinc outc irefc d0 d1 d2 d3 d4 d5 vdd vss enkir_core
+* enkir as its top cell wires it, opened for ammeters at z and out and a test current at cin;
+* the pixel source drives in phase and the test current in quadrature, so that one small-signal
+* solution holds two: real parts from the source, imaginary parts from the test current
+vpix src 0 dc 1.5 ac 1 0
+rpix src in 1k
+cpix in 0 0.3p
+vzm in zt 0
+xz zt cin vss rppd w=2u l=77.1u b=0
+itest 0 cin dc 0 ac 1u 90
+xcore cin out iref d0 d1 d2 d3 d4 d5 vdd vss enkir_core
+vout out in 0
 
 .control
 set num_threads=1
 op
 let zval = -1/i(vz)
 echo "coverage_z $&zval"
-
-* pin admittance: source 10 mV apart at every code, codes read at integer vcode
-dc vpix 1.49 1.51 0.0199 vcode 0 63.01 0.125
-wrdata coverage_pin.txt v(code) v(in) v(xdut.cin) i(vpix)
 destroy all
 
-* k and r of the core alone: 2 uA apart at every code
-dc vstep -1 1 0.999 vcode 0 63.01 0.125
-wrdata coverage_core.txt v(code) v(step) i(vout) v(cinc)
+* operating point at the ends and the middle
+foreach code 0 32 63
+  alter vcode dc = $code
+  op
+  echo "coverage_dc $code $&v(in) $&v(cin)"
+  destroy all
+end
+
+* one small-signal solution a code at 100 hz, where the circuit's own phase is below 1e-5
+let code = 0
+while code < 64
+  alter vcode dc = code
+  set number = "$&code"
+  ac lin 1 100 100
+  let parts = vector(8)
+  let parts[0] = re(v(in))
+  let parts[1] = im(v(in))
+  let parts[2] = re(v(cin))
+  let parts[3] = im(v(cin))
+  let parts[4] = re(i(vzm))
+  let parts[5] = im(i(vzm))
+  let parts[6] = re(i(vout))
+  let parts[7] = im(i(vout))
+  let pin = vector(2)
+  let pin[0] = re(i(vpix))
+  let pin[1] = im(i(vpix))
+  echo coverage_ac $number $&parts $&pin
+  destroy all
+  let code = code + 1
+end
 .endc
 .end

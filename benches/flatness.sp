@@ -29,7 +29,7 @@ xdut inp iref d0 d1 d2 d3 d4 d5 vdd vss enkir
 set num_threads=1
 
 * first code at or above +20 kohm, from the dc admittance of every code
-dc vlevel -0.01 0.01 0.0199 vcode 0 63.01 0.125
+dc vlevel -0.01 0.01 0.0199 vcode 0 63.01 1
 let points = length(v(code)) / 2
 let poscode = -1
 let m = 0

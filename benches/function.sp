@@ -32,14 +32,27 @@ xdut in iref d0 d1 d2 d3 d4 d5 vdd vss enkir
 set num_threads=1
 
 * final values: dc solution of every code at both source levels, read at integer vcode
-dc vlevel 0 0.0101 0.01 vcode 0 63.01 0.125
+dc vlevel 0 0.0101 0.01 vcode 0 63.01 1
 wrdata function_dc.txt v(code) v(in) i(vpix) v(xdut.cin)
+destroy all
+
+* residual current: two more levels beside v(cin) of code 32, so that the line
+* to v(in) = v(cin) spans a few mV and not the 0.2 v that v(cin) moves over corners
+alter vcode dc = 32
+op
+let level_low = v(xdut.cin) - 1.505
+let level_high = level_low + 0.0101
+set level_low = "$&level_low"
+set level_high = "$&level_high"
+destroy all
+dc vlevel $level_low $level_high 0.01 vcode 0 63.01 1
+wrdata function_residual.txt v(code) v(in) i(vpix) v(xdut.cin)
 destroy all
 
 * transient over all codes
 alter vcode dc = 0
-save in
-tran 0.2n 25.6u 0 0.5n
-wrdata function_tran.txt v(in)
+save in src
+tran 0.2n 25.6u 0 2n
+wrdata function_tran.txt v(in) v(src)
 .endc
 .end

@@ -1,5 +1,4 @@
 enkir matching
-.include ../ip/enkir.sp
 .include ../ip/enkir_core.sp
 .include ../ip/enkir_dac.sp
 .include code_sweep.inc
@@ -16,33 +15,54 @@ vp5 p5 0 0
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref 10u
-irefc vdd irefc 10u
 
-* pixel model at the bias level
-vpix src 0 1.5
+* enkir as its top cell wires it, opened for ammeters at z and out and a test current at cin;
+* as in the coverage bench, real parts answer the source and imaginary parts the test current
+vpix src 0 dc 1.5 ac 1 0
 rpix src in 1k
 cpix in 0 0.3p
-
-xdut in iref d0 d1 d2 d3 d4 d5 vdd vss enkir
-
-* lone z of the same geometry, 1 v across it
-vz za 0 1
-xz za 0 vss rppd w=2u l=77.1u b=0
-
-* core alone: cin fed with the circuit's own z current plus a step of vstep uA, out held at v(in)
-vstep step 0 0
-bcin 0 cinc i = (v(in) - v(xdut.cin)) * (-i(vz)) + v(step) * 1u
-bout outa 0 v = v(in)
-vout outa outc 0
-xcore cinc outc irefc d0 d1 d2 d3 d4 d5 vdd vss enkir_core
+vzm in zt 0
+xz zt cin vss rppd w=2u l=77.1u b=0
+itest 0 cin dc 0 ac 1u 90
+xcore cin out iref d0 d1 d2 d3 d4 d5 vdd vss enkir_core
+vout out in 0
 
 .control
 set num_threads=1
 alter vcode dc = 32
-dc vstep -1 1 0.999
-let k = -(i(vout)[2] - i(vout)[0]) / ((v(step)[2] - v(step)[0]) * 1u)
-let vcin = v(xdut.cin)[1]
+
+* k of this sample's own core at its own operating point
+ac lin 1 100 100
+let c1 = re(i(vzm))
+let c2 = im(i(vzm)) + 1u
+let v1 = re(v(in))
+let v2 = im(v(in))
+let o1 = re(i(vout))
+let o2 = im(i(vout))
+let k = (o1 * v2 - o2 * v1) / (c1 * v2 - c2 * v1)
 echo "k_mid = $&k"
-echo "vcin = $&vcin"
+destroy all
+
+* residual current of the same sample: pin current on the line through two
+* solutions beside v(cin), taken to v(in) = v(cin)
+op
+let vx = v(cin)
+echo "vcin = $&vx"
+let level = vx - 0.005
+set level = "$&level"
+destroy all
+alter vpix dc = $level
+op
+let xa = v(in) - v(cin)
+let ia = -i(vpix)
+set xa = "$&xa"
+set ia = "$&ia"
+destroy all
+alter vpix dc = $level + 0.01
+op
+let xb = v(in) - v(cin)
+let ib = -i(vpix)
+let residual = ($ia - $xa * (ib - $ia) / (xb - $xa)) * 1e6
+echo "residual_code32_ua = $&residual"
 .endc
 .end

@@ -21,19 +21,19 @@ cpix in 0 0.3p
 xz in cin vss rppd w=2u l=77.1u b=0
 
 * the core's blocks, with a tian probe at g and at gr
-xin cin gp vbp vbcp vdd vss enkir_input
+xin cin ii gp vbp vbcp vbcn vdd vss enkir_input
 vprobe gp g dc 0 ac 0
 iprobe 0 gp dc 0 ac 0
-xloop cin g s1 s2 io vdd vss enkir_loop
-xmir io in vbcp vdd enkir_mirror
+xloop ii g s1 s2 io vdd vss enkir_loop
+xmir dm in vbcp vdd enkir_mirror
 
-xinr cinr gpr vbp vbcp vdd vss enkir_input
+xinr cinr iir gpr vbp vbcp vbcn vdd vss enkir_input
 vprober gpr gr dc 0 ac 0
 iprober 0 gpr dc 0 ac 0
-xloopr cinr gr s1r s2r ior vdd vss enkir_loop
-xrep in ior vbcn vss enkir_replica
+xloopr iir gr s1r s2r ior vdd vss enkir_loop
+xrep in ior dm io vbcn vbco vss enkir_replica
 
-xdac iref d0 d1 d2 d3 d4 d5 s1 s2 s1r s2r vbn vbcn vbp vbcp vdd vss enkir_dac
+xdac iref d0 d1 d2 d3 d4 d5 s1 s2 s1r s2r vbn vbcn vbco vbp vbcp vdd vss enkir_dac
 
 .control
 set num_threads=1

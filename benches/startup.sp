@@ -3,10 +3,12 @@ enkir startup
 .include ../ip/enkir_core.sp
 .include ../ip/enkir_dac.sp
 
-* supply from rest with a 1 us ramp; the held run swaps in a flat supply
+* supply from rest with a 1 us ramp; the held run swaps in a flat supply.
+* the reference current rises with the supply, as the source that feeds iref does:
+* a full 10 uA forced into a circuit at 0 v left ngspice no first time step at cold
 vdd vdd 0 pwl(0 0 1u {vdd})
 vss vss 0 0
-iref vdd iref 10u
+iref vdd iref pwl(0 0 1u 10u)
 vlevel level 0 {vdd}
 rlevel level 0 1meg
 
@@ -49,6 +51,7 @@ destroy all
 
 * supply up, loops held
 alter vdd pwl = [ 0 $hv 1u $hv ]
+alter iref pwl = [ 0 10u 1u 10u ]
 alter vcode pwl = [ 0 0 1u 0 ]
 tran 2n 15u 0 10n
 wrdata startup_held_0.txt i(vdd) v(xdut.cin)

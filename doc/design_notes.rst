@@ -1,10 +1,12 @@
 Design notes
 ============
 
-Failures met while the first schematic was built, with their cause and fix. Figures are
-from the schematic; each names its corner and the run that made it. The run times in the
-notes on the DAC bias loop and the linear solver come from ngspice runs made while the
-circuit was built, whose decks are not kept, except where a ``signoff sim`` command is named.
+Failures met while the schematic was built and while the first cut was repaired, with their
+cause and fix. Figures are from the schematic unless a note says that the loop, mirror and
+replica were extracted; each names its corner and the run that made it. The run times in the
+notes on the DAC bias loop and the linear solver, and the operating points in the note on the
+residual bias current, come from ngspice runs made while the circuit was built, whose decks
+are not kept, except where a ``signoff sim`` or ``make`` command is named.
 
 Gain compression in the scaling loop
 ------------------------------------
@@ -39,10 +41,14 @@ Code steps in DC sweeps
 -----------------------
 
 A DC sweep that flips several code bits in one step (31 to 32, for example) leaves Newton
-too far from the next solution, and each such point fell back to gmin stepping. The benches
-sweep ``vcode`` in eighths of a code, and the bits ramp across the middle half of each step,
-so that each point starts near its solution. Codes are read at integer ``vcode``, where the
-bits sit at the rails.
+too far from the next solution, and such a point falls back on gmin stepping. The first
+benches swept ``vcode`` in eighths of a code, with the bits ramping across the middle half of
+each step, so that each point started near its solution. At -20 C that did not hold: the
+whole circuit's pin sweep at two source levels took 4 min 14 s in eighths (1010 points, 111
+gmin steppings) and 1 min 25 s in whole codes (128 points, 32 gmin steppings), standalone
+ngspice runs on the schematic. The function, flatness and THD benches now sweep whole codes;
+the bits of ``benches/code_sweep.inc`` still ramp between codes, and codes are read at integer
+``vcode``, where the bits sit at the rails.
 
 Linear solver at -20 C
 ----------------------
@@ -55,13 +61,78 @@ cold corner did not finish in 30 minutes.
 The KLU solver took the same DAC point in 2.3 s, but it made every transient slower, at 27 C
 as well: about 30 iterations a time point and many rejected steps, so it was not kept. The
 sparse solver with ``pivtol=1e-20`` in the ``[spice]`` options took the DAC point at -20 C in
-3.05 s. With it, ``signoff sim signoff/enkir.toml BENCH --corner cold`` ran the function
-bench in 13.6 minutes, the THD bench in 6.1 minutes and the coverage bench in 22.7 minutes,
-each alone on one thread; the coverage bench at the fast corner took 2.2 minutes. In the
-coverage bench at cold, the second sweep (the core alone, fed by a behavioural current) fell
-back on dynamic gmin stepping 179 times in its first five minutes; partial runs showed the same
-with KLU, with a kit rppd in place of the behavioural feed, and with the code swept alone. The
-cause is not found yet; the coverage run is given 45 minutes in the configuration.
+3.05 s. With it, the function bench at cold ran in 13.6 minutes and the THD bench in 6.1
+minutes, each alone on one thread.
+
+Coverage bench run time
+-----------------------
+
+The first coverage bench fed a second, lone ``enkir_core`` from the whole circuit through
+behavioural sources (the Z current into ``cin``, V(in) onto ``out``) and swept the code in
+eighths with the source at two levels and the feed at three. Each sweep point then solved both
+circuits together, and at -20 C many points fell back on dynamic gmin stepping.
+``signoff sim signoff/enkir.toml coverage --corner cold`` took 24 min 15 s on 2026-12-25,
+on the schematic with the output cascodes of the repair below: 12 minutes for the pin sweep
+and 13 for the core sweep. More Newton iterations before gmin stepping did not help: the pin
+sweep of the whole circuit alone at cold took 4 min 14 s with the default ``itl2`` and still
+longer with ``itl2=200`` or ``itl2=1000``, which only postponed the same gmin steps. An
+operating point solved from scratch needs one gmin stepping at every corner and takes about
+2.5 s for the whole circuit.
+
+The bench now takes one operating point a code. The circuit is wired as ``enkir`` wires it,
+with ammeters at Z and ``out``, and one AC solution at 100 Hz drives it twice at once: the
+pixel source in phase and a 1 uA test current into ``cin`` in quadrature. Below 1 kHz the
+circuit's own phase is under 1e-5 rad, so the real parts answer the source and the imaginary
+parts the test current. The two solutions give k and r of the core with the output's own
+conductance taken out, and the pin admittance for the reach. On 2026-12-25, with the loop,
+mirror and replica extracted, the bench at cold took 4 min 47 s
+(``signoff sim signoff/enkir.toml coverage --corner cold``), and at tt k of every code
+agreed within 0.04% with the DC sweep of the same circuit (0.31079 against 0.31090 at code 0,
+2.0010 against 2.0015 at code 63).
+
+Start-up from rest at cold
+--------------------------
+
+With the loop, mirror and replica extracted, the start-up bench's ramp from rest stopped at
+cold with "Timestep too small; initial timepoint: trouble with node iref", while the same
+bench on the schematic settled in 0.557 us (``signoff sim ... startup --corner cold
+--schematic``). Putting back the schematic of any one of the three drawn cells let it run,
+so no one cell was at fault. The bench forced the full 10 uA into ``iref`` while the supply
+still stood at 0 V, which no reference powered from that supply can do. The reference current
+now ramps with the supply, and the held run starts it at 10 uA; with the three cells extracted
+the bench reads 0.679 us at cold and 0.633 us at tt.
+
+Function bench time step
+------------------------
+
+With the loop, mirror and replica extracted, the function bench's transient of 64 codes took
+about 9.6 minutes at tt with a 0.5 ns maximum step, and the whole bench 14.4 minutes; with the
+fault run that reruns it, CI would pass 30 minutes. The maximum step is now 2 ns. Single
+``signoff sim signoff/enkir.toml function --corner tt`` runs on 2026-12-25 read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - maximum step
+     - ``settle_ns``
+     - ``settle_current_ns``
+     - whole bench
+   * - 0.5 ns
+     - 8.10 ns
+     - 13.66 ns (code 63)
+     - 14.4 min
+   * - 1 ns
+     - 7.70 ns
+     - 12.80 ns (code 63)
+     - 12.6 min, beside another run
+   * - 2 ns
+     - 7.58 ns
+     - 16.57 ns (code 17)
+     - 8.2 min
+
+The 1% band on the pin current is 10 nA, or 10 uV at the pin, close to what the solver's
+tolerances resolve at 1.5 V, so the coarse step reads the current's settling about 3 ns late.
+``settle_ns`` moves by less than 0.6 ns against a 100 ns limit.
 
 Wire loads and the kit's device list
 ------------------------------------
@@ -70,44 +141,110 @@ Estimated wire loads are plain ``r`` and ``c`` elements under a ``wire load`` la
 kit's parasitic resistor model is not among the devices that the sign-off reads as the kit's,
 so it is not used for them.
 
-Replica output headroom
------------------------
+Residual bias current of the first cut
+--------------------------------------
 
-The replica's M4 drain sits at ``vbcn`` less the cascode's gate-source voltage, while the
-main M4 drain sits at the mirror's input. ``make headroom`` runs
-``doc/runs/replica_headroom.sp``, operating points of the whole circuit at tt:
+In the first cut the main M4 drain sat at the mirror's input (2.58 V at code 0 down to 2.23 V
+at code 63, tt) and the replica's under its NMOS cascode (0.46 to 0.33 V). The two loops
+scaled Ib differently and the pixel node took the difference: 52.6 uA out of the IP at code 63,
+tt, which moved V(in) from 1.504 to 1.553 V. No row saw it, because the function bench counts
+only the admittance's direction and the span ends.
+
+The replica's cascode is now repeated under the main mirror on the same ``vbcn``, so that both
+M4 drains sit alike. One cascode was not enough. The pin current at V(in) = V(cin) at code 63,
+operating points of the whole circuit on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - output branch
+     - tt
+     - fast
+     - capacitance on ``out``
+   * - one cascode, w=100u l=0.5u
+     - -0.78 uA
+     - -1.39 uA
+     - 42 fF
+   * - one cascode, w=200u l=1u
+     - -0.40 uA
+     - -0.79 uA
+     - 82 fF
+   * - two cascodes, w=100u l=0.5u each
+     - -0.12 uA
+     - -0.17 uA
+     - 42 fF
+
+With one cascode the main one has its drain at the mirror's input, 1.1 V above the replica's
+at 3.6 V, and its drain-induced shift moves the main M4 drain 7 to 8 mV against the replica's.
+M4's own output conductance turns that into 0.3% of its current. The larger cascode holds the
+current limit but puts 82 fF on the pin, above the replica cell's 80 fF row. Each output
+branch now has two cascodes: the inner one on ``vbcn`` and an outer one on a new ``vbco`` of
+about 1.8 V. The outer pair takes the difference of the two drain levels, and both inner
+drains sit within 0.03 V of each other (0.87 to 1.02 V at tt). ``vbco`` comes from a 60 um
+diode stacked on a 4 um one, fed with 10 uA from the PMOS reference like ``vbcn``, and it
+leaves 0.44 V or more across every cascode at all four corners.
+
+The figures of the first two rows come from single operating points with the source 5 mV to
+either side of V(cin), taken to V(in) = V(cin) on a line, at tt and fast (``ff``, 3.6 V,
+-20 C). The capacitance is the cascode's alone, from a 1 MHz AC solution at 270 uA.
+
+Loop balance after the repair
+-----------------------------
+
+With M4 at 0.3 to 0.45 V under its cascodes and M1 at V_X near 1.5 V, drain-induced barrier
+lowering gave M1 the lower threshold and k fell: k(32) was 0.879 at tt and k = 1 moved to
+code 37 (coverage bench at tt, schematic). In the first cut the same effect ran the other way,
+with k(32) = 1.058 and M4 at 2.4 V. M1 now has its own cascode, of the same size on the same
+``vbcn``, in ``enkir_input``. M1 and M4 then sit at the same drain voltage when k = 1, and
+k(32) is 1.009 at tt and cold; k runs from 0.311 to 2.001 at tt (coverage bench, loop, mirror
+and replica extracted).
+
+The cascode's pole at M1's drain lies inside the local loop. With the 1 pF at ``cin`` the
+stability bench read 47.7 degrees at tt and 44.9 degrees at fast, both for the replica at
+code 0, which carries no Z at its input. A 1.25 pF capacitor at ``cin`` gives 48.2 degrees at
+fast for the replica on the schematic and 47.7 degrees with the loop, mirror and replica
+extracted (``signoff sim signoff/enkir.toml stability --corner fast``); the main stage reads
+53.2 degrees there. At slow the flatness bench reads 2.02 dB to 10 MHz against 1.88 dB before
+the change.
+
+Drain levels after the repair
+-----------------------------
+
+``make headroom`` runs ``doc/runs/replica_headroom.sp``, operating points of the whole circuit
+on the schematic at tt (``vbcn`` 1.165 V, ``vbco`` 1.813 V):
 
 .. list-table::
    :header-rows: 1
 
    * - code
-     - main M4 drain
-     - replica M4 drain
+     - M1 drain, main and replica
+     - M4 drain, main and replica
+     - inner cascode drain, main and replica
      - V(in)
    * - 0
-     - 2.575 V
-     - 0.458 V
-     - 1.504 V
+     - 0.384 V, 0.385 V
+     - 0.442 V, 0.443 V
+     - 1.007 V, 0.988 V
+     - 1.499 V
    * - 40
-     - 2.377 V
-     - 0.378 V
-     - 1.530 V
+     - 0.389 V, 0.386 V
+     - 0.363 V, 0.360 V
+     - 0.926 V, 0.906 V
+     - 1.499 V
    * - 63
-     - 2.233 V
-     - 0.329 V
-     - 1.553 V
-
-The loops still give k_max = 2.05 at tt (coverage bench, ``signoff run`` of 2026-12-25), but
-the difference in drain voltage shifts the replica's current against the main branch, which
-shows as V(in) 53 mV above 1.5 V at code 63. This is left for the corner work.
+     - 0.391 V, 0.387 V
+     - 0.314 V, 0.310 V
+     - 0.875 V, 0.855 V
+     - 1.492 V
 
 Matching weights of the loop
 ----------------------------
 
 ``make weights`` runs ``doc/runs/loop_weights.sp`` on the schematic at tt: k at code 32 from
-the lone core, as the matching bench takes it, with the threshold of one loop device raised
-by 1 mV at a time through a source in series with its gate. The offset is applied in both
-instances of the deck, the circuit that sets the operating point and the lone core.
+the lone core, as the matching bench took it in the first cut (a DC step of 2 uA into the
+core's ``cin``), with the threshold of one loop device raised by 1 mV at a time through a
+source in series with its gate. The offset is applied in both instances of the deck, the
+circuit that sets the operating point and the lone core. Figures of the repaired circuit:
 
 .. list-table::
    :header-rows: 1
@@ -116,21 +253,21 @@ instances of the deck, the circuit that sets the operating point and the lone co
      - k(32)
      - change of k for +1 mV
    * - none
-     - 1.05766
+     - 1.00956
      -
    * - M1
-     - 1.06733
-     - +0.91%
+     - 1.01930
+     - +0.96%
    * - M2
-     - 1.06554
-     - +0.75%
+     - 1.01752
+     - +0.79%
    * - M3
-     - 1.04963
-     - -0.76%
+     - 1.00160
+     - -0.79%
    * - M4
-     - 1.04784
-     - -0.93%
+     - 0.99983
+     - -0.96%
 
-With 0.49 mV of threshold sigma for a 200 um^2 device the loop alone gives 0.83% for
-sigma(k)/k. The 30-sample matching run of the whole circuit at tt in the ``signoff run`` of
-2026-12-25 read 1.04%, which holds the mirror and the DAC besides the loop.
+With 0.49 mV of threshold sigma for a 200 um^2 device the loop alone gives 0.86% for
+sigma(k)/k. The matching row of the whole circuit, 30 samples at tt, and the 300-sample record
+are in the README and the mismatch record.

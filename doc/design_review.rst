@@ -6,9 +6,10 @@ locked limits and the plan against the kit's models, with hand calculation and n
 simulation.
 Each finding below holds a failing case, the fix taken into the design, and the bench or
 run that shows the fix. Figures in a failing case are the review's hand calculation, as are
-the targets and budgets of a fix. Simulated figures come from the schematic at the typical
-corner, in the ``signoff run signoff/enkir.toml`` of 2026-12-25 made by ``.ci/run``, unless
-another run is named beside them.
+the targets and budgets of a fix. Simulated figures in the first two tables come from the
+first cut on the schematic at the typical corner, in the ``signoff run signoff/enkir.toml``
+made by ``.ci/run`` on 2026-12-25 for commit f24c7dc, unless another run is named beside
+them; the repairs in the third table have changed several of them since.
 
 First review
 ------------
@@ -149,3 +150,74 @@ concerns.
        and the settling time allowed for each decision is stated.
      - The search run together with the analog start-up. Not built yet, listed in
        ``signoff/pending``.
+
+Review of the first cut
+-----------------------
+
+The first cut met every transistor row on the schematic. A review of it found three faults,
+which were repaired in this order. Figures of the repaired circuit come from the loop, mirror
+and replica extracted, in the ``signoff run signoff/enkir.toml`` named in the README, unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - The main M4 drain sat at the mirror's input (2.58 to 2.23 V) and the replica's under
+       its cascode (0.46 to 0.33 V), so the loops scaled Ib differently. Operating points at
+       tt with the pixel source at 1.5 V read 4.0 uA out of the IP at code 0 and 52.6 uA at
+       code 63, and V(in) rose from 1.504 to 1.553 V. No row saw it.
+     - serious
+     - Two NMOS cascodes under each M4, main and replica alike: the inner on ``vbcn``, the
+       outer on a new ``vbco`` near 1.8 V, drawn in ``enkir_replica`` as two matched pairs.
+       One cascode left 0.79 to 1.39 uA at fast, or 82 fF on the pin (design notes,
+       residual bias current). The project's row ``residual`` (at most 1 uA at every corner)
+       judges it.
+     - ``function`` prints ``residual_ua``; measurement tests in
+       ``tests/test_meas_residual.py``.
+   * - F1a
+     - The residual was first taken on the line through the function bench's two source
+       levels (1.5 and 1.51 V). At cold V(cin) sits near 1.73 V, so that line ran 0.22 V to
+       V(in) = V(cin) and read -1.31 uA where a cubic through a 0.4 V sweep gave -0.09 uA
+       (one cascode of w=200u l=1u).
+     - moderate
+     - The function bench solves the circuit at two more source levels, 5 mV to either side
+       of V(cin) at code 32, and takes the line from there; it prints the span in
+       ``residual_span_mv``.
+     - ``function`` at cold; ``test_curvature_is_not_removed``.
+   * - F1b
+     - With M4 under its cascodes at 0.3 to 0.45 V and M1 at V_X, drain-induced barrier
+       lowering unbalanced the loop: k(32) = 0.879 at tt and k = 1 at code 37.
+     - serious
+     - M1 gets a cascode of the same size on ``vbcn`` in ``enkir_input``, so M1 and M4 sit
+       alike at k = 1; ``cin`` gets 1.25 pF in place of 1 pF for the cascode's pole in the
+       local loop (design notes, loop balance after the repair).
+     - ``coverage`` prints ``k_code32`` (1.009 at tt); ``stability`` at every corner.
+   * - F2
+     - With a 1 kohm source the IP's own current is 5 to 11% of V(in)'s step, so a 1% band
+       on V(in) is a 10 to 20% band on what the IP does. Taken on the pin current, the first
+       cut read 16.9 ns at tt and 18.7 ns at slow, worst at code 63 (figures given with the
+       review, not rerun here).
+     - moderate
+     - ``settle_ns`` stays as it is. The function bench also prints ``settle_current_ns``:
+       the pin current, (V(src) - V(in)) / 1 kohm, within 10 nA (1% of 10 mV / 10 kohm)
+       of its DC final value.
+     - ``function`` prints ``settle_current_ns`` and ``unsettled_current_edges``;
+       ``test_absolute_band``. The README gives it as a figure without a row.
+   * - F3
+     - The coverage bench at cold took 24 min 15 s alone on one thread: its coupled sweeps
+       fell back on gmin stepping at many points, and three extracted blocks would make it
+       slower still.
+     - moderate
+     - One operating point a code: a single AC solution drives the pixel source in phase and
+       a test current at ``cin`` in quadrature and yields k, r and the pin admittance
+       (design notes, coverage bench run time).
+     - ``signoff sim signoff/enkir.toml coverage --corner cold``: 4 min 47 s with the loop,
+       mirror and replica extracted; k of every code within 0.04% of the DC sweep at tt;
+       ``tests/test_meas_two_port.py``.

@@ -3,7 +3,7 @@ from .wrdata import load_wrdata
 from .spectrum import thd_percent
 from .step import settle_time
 from .sweep import flatness, f3db
-from .function import yin_steps, function_misses
+from .function import core_two_port, yin_steps, function_misses, residual_current
 from .rows import read_rows, zin_reach
 
 __all__ = [
@@ -16,6 +16,8 @@ __all__ = [
     "f3db",
     "yin_steps",
     "function_misses",
+    "residual_current",
+    "core_two_port",
     "read_rows",
     "zin_reach",
 ]

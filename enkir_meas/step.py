@@ -5,8 +5,11 @@ import numpy as np
 from .common import MeasurementError, as_vector, check_increasing, check_same_length
 
 
-def settle_time(t, v, t_edge, t_end, v_before, v_after, tol=0.01):
-    """Return (seconds after t_edge, settled) for entry into the final tolerance band."""
+def settle_time(t, v, t_edge, t_end, v_before, v_after, tol=0.01, band=None):
+    """Return (seconds after t_edge, settled) for entry into the final tolerance band.
+
+    The band is tol times the step, or the absolute band given.
+    """
     t = as_vector(t, "t")
     v = as_vector(v, "v")
     check_same_length(t=t, v=v)
@@ -15,6 +18,8 @@ def settle_time(t, v, t_edge, t_end, v_before, v_after, tol=0.01):
         raise MeasurementError(f"no step: v_before and v_after are both {v_before!r}")
     if not (math.isfinite(tol) and tol > 0):
         raise MeasurementError(f"tolerance must be positive, got {tol!r}")
+    if band is not None and not (math.isfinite(band) and band > 0):
+        raise MeasurementError(f"band must be positive, got {band!r}")
 
     inside = (t >= t_edge) & (t <= t_end)
     if np.count_nonzero(inside) < 2:
@@ -27,7 +32,8 @@ def settle_time(t, v, t_edge, t_end, v_before, v_after, tol=0.01):
     if not np.all(np.isfinite(error)):
         raise MeasurementError("v holds NaN or inf inside the window")
 
-    band = tol * abs(v_after - v_before)
+    if band is None:
+        band = tol * abs(v_after - v_before)
     outside = np.abs(error) > band
     if outside[-1]:
         return t_end - t_edge, False

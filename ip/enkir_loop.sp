@@ -5,8 +5,4 @@ xm1 ii s1 vss vss sg13_hv_nmos w=200u l=1u ng=20
 xm2 vdd g s1 vss sg13_hv_nmos w=200u l=1u ng=20
 xm3 vdd g s2 vss sg13_hv_nmos w=200u l=1u ng=20
 xm4 io s2 vss vss sg13_hv_nmos w=200u l=1u ng=20
-
-* wire load
-cws1 s1 vss 20f
-cws2 s2 vss 20f
 .ends enkir_loop

@@ -7,7 +7,4 @@ xmb sb din vdd vdd sg13_hv_pmos w=120u l=1u ng=12
 * cascodes: w/l 240 for a low vsg under vbcp
 xmca din vbcp sa vdd sg13_hv_pmos w=120u l=0.5u ng=12
 xmcb dout vbcp sb vdd sg13_hv_pmos w=120u l=0.5u ng=12
-
-* wire load
-cwd din vdd 20f
 .ends enkir_mirror

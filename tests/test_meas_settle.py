@@ -105,3 +105,24 @@ def test_not_increasing():
     t[100] = t[99]
     with pytest.raises(MeasurementError):
         settle_time(t, v, EDGE, END, 1.65, 1.66)
+
+
+def test_absolute_band():
+    # a 0.5 uA step settling into a 10 nA band: 2% of the step
+    t, i = exponential(0.0, 0.5e-6)
+    seconds, settled = settle_time(t, i, EDGE, END, 0.0, 0.5e-6, band=10e-9)
+    assert settled
+    assert seconds == pytest.approx(TAU * np.log(50), rel=0.01)
+
+
+def test_absolute_band_wider_than_step():
+    t, i = exponential(0.0, 0.5e-6)
+    seconds, settled = settle_time(t, i, EDGE, END, 0.0, 0.5e-6, band=1e-6)
+    assert settled
+    assert seconds == 0.0
+
+
+def test_band_must_be_positive():
+    t, v = exponential(1.65, 1.66)
+    with pytest.raises(MeasurementError, match="band"):
+        settle_time(t, v, EDGE, END, 1.65, 1.66, band=0.0)

@@ -1,5 +1,6 @@
 enkir replica headroom
-* drain of m4 in the main and the replica loop, and v(in), at codes 0, 40 and 63, tt
+* drains of m1 and m4 and of the inner cascodes in the main and the replica loop, and v(in),
+* at codes 0, 40 and 63, tt
 .include ../../build/runs/models.inc
 .include ../../build/runs/options.inc
 .param vdd=3.3
@@ -30,7 +31,7 @@ set num_threads=1
 foreach c 0 40 63
   alter vcode dc = $c
   op
-  echo "code $c io $&v(xdut.xcore.io) ior $&v(xdut.xcore.ior) vbcn $&v(xdut.xcore.vbcn) in $&v(in)"
+  echo "code $c ii $&v(xdut.xcore.ii) iir $&v(xdut.xcore.iir) io $&v(xdut.xcore.io) ior $&v(xdut.xcore.ior) main_a $&v(xdut.xcore.xrep.main_a) out_a $&v(xdut.xcore.xrep.out_a) vbcn $&v(xdut.xcore.vbcn) vbco $&v(xdut.xcore.vbco) in $&v(in)"
 end
 .endc
 .end

@@ -1,0 +1,141 @@
+Layout
+======
+
+The scaling loop, the mirror and the output cascodes are drawn from the kit's ``SG13_dev``
+PCells (``nmosHV``, ``pmosHV``, ``ptap1``, ``ntap1``) by one KLayout script a cell in
+``layout/``. ``make layout`` writes ``build/layout/CELL.gds``; the GDS is never committed.
+Every port is labelled on metal in the top cell, and each cell holds its own substrate or
+well ties. The input stage and the DAC stay schematic.
+
+Each drawn cell is simulated from its extracted netlist (capacitance only, ``parasitics =
+"c"``) in every bench of ``signoff/enkir.toml``, and has a configuration of its own,
+``signoff/CELL.toml``, with DRC, LVS, extraction and one row on the block alone at tt, slow
+and fast.
+
+Cells
+-----
+
+``enkir_loop``
+   Each of M1 to M4 is four units of w=50u l=1u with five fingers, in a four by four common
+   centroid (rows M1 M4 M4 M1, M2 M3 M3 M2, M3 M2 M2 M3, M4 M1 M1 M4), so that M1 and M4
+   and M2 and M3 share one centroid and each pair is mirrored in both axes. A one-finger
+   dummy closes each row end. The sources of M1 and M4 sit on vss strips over substrate tie
+   rows, their drains on ``ii`` and ``io`` tracks in Metal2; the followers' drains go to vdd
+   and their sources to the ``s1`` and ``s2`` tracks. ``s1`` runs down the left side and
+   ``s2`` down the right, ``ii``, ``io`` and vdd on Metal3.
+
+``enkir_mirror``
+   One row of 28 PMOS fingers of l=1u carries both mirror devices interleaved
+   ``abbaabbaabba`` in finger pairs, with a dummy pair at each end, and a row of l=0.5u
+   cascodes sits under it in the same order. ``sa`` and ``sb`` join the rows on Metal2,
+   ``din`` and ``dout`` run on Metal2 buses under the cascodes, and a Metal3 riser takes
+   ``din`` to the mirror's gate bar. Both rows share one n-well with tie strips along the top
+   and bottom. The cell has no vss port and no substrate tie.
+
+``enkir_replica``
+   Two rows of ten two-finger units of w=20u l=0.5u, interdigitated ``abbaabbaab`` between
+   the replica and the main branch: the inner cascodes on ``vbcn`` below, the outer cascodes on
+   ``vbco`` above, a substrate tie strip between the rows and a dummy at every row end.
+   ``out`` is the outer row's top bus, away from the gate bars.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+     - wiring capacitance
+     - row
+     - tt
+     - slow
+     - fast
+   * - ``enkir_loop``
+     - 2219 um^2
+     - 242 fF
+     - ``bandwidth``, at least 60 MHz
+     - LOOP_TT
+     - LOOP_SLOW
+     - LOOP_FAST
+   * - ``enkir_mirror``
+     - 1289 um^2
+     - 125 fF
+     - ``bandwidth``, at least 50 MHz
+     - MIRROR_TT
+     - MIRROR_SLOW
+     - MIRROR_FAST
+   * - ``enkir_replica``
+     - 688 um^2
+     - 98 fF
+     - ``out_capacitance_ff``, at most 80 fF
+     - REPLICA_TT
+     - REPLICA_SLOW
+     - REPLICA_FAST
+
+Area and wiring capacitance are signoff's figures (``CELL.area_um2``, ``CELL.wiring_fF``);
+the rows come from the extracted netlists, RUN_NOTE
+
+The loop's ``s1`` and ``s2`` carry 76 and 74 fF of wiring, against the 20 fF a node that the
+schematic estimated, most of it between the Metal1 source and drain columns and the gate
+poly of the 20-finger devices. The mirror's ``din`` carries 63 fF and the replica's ``out``
+10 fF.
+
+The loop's row is the first frequency where the current gain io/ii leaves a 3 dB band about
+its low-frequency value, either way. At code 0 the gain rises before it falls (k tends to 1
+once the follower gates drive M1 and M4 alike), and that rise, not a fall, ends the band.
+
+Planted fault
+-------------
+
+``signoff/enkir_loop.toml`` carries one layout fault, ``tests/faults/loop_gate_wrong_row.patch``:
+in the bottom row of the loop's centroid every gate stub lands on the ``s2`` line, so the two
+M1 units of that row take their gates from ``s2``. Its build remakes the GDS in the copy, and
+the configuration's ``lvs`` check catches it (5 devices in the layout against 4 in the
+schematic).
+
+Rule margins
+------------
+
+``layout/rule_margins.py`` reads each GDS and prints the smallest margin to two rules that the
+kit's deck checks only as pass or fail: LU.b (every part of an N+ area outside a well within
+20 um of a substrate tie) and the space beside wide lines (M1.e 0.22 um beside Metal1 wider
+than 0.3 um; Mn.e 0.24 um beside Metal2 to Metal5 wider than 0.39 um, for runs above 1 um;
+M1.f and Mn.f 0.6 um where width and run pass 10 um; TM2.bR 5 um beside TopMetal2 wider than
+5 um over 50 um). A margin is the limit's distance to the worst case, positive when met; the
+layer numbers come from the kit's layer properties. ``make margins`` prints them and CI runs
+it. From ``make margins`` on 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - LU.b
+     - M1.e
+     - Mn.e
+     - M1.f, Mn.f, TM2.bR
+   * - ``enkir_loop``
+     - 8.60 um
+     - 0.46 um
+     - 0.02 um
+     - no line that the rule applies to
+   * - ``enkir_mirror``
+     - no N+ outside a well
+     - 0.40 um
+     - 0.76 um
+     - no line that the rule applies to
+   * - ``enkir_replica``
+     - 9.00 um
+     - 0.36 um
+     - 1.51 um
+     - no line that the rule applies to
+
+The loop's Mn.e margin of 0.02 um is the 0.26 um between the 0.5 um wide ``s1`` and ``s2``
+gate lines in Metal2. The script measures LU.b from every point of an N+ area, where the
+kit's deck flags only an N+ shape that lies wholly out of reach.
+
+Pictures
+--------
+
+``make pictures`` writes these from the GDS (``layout/render.py``).
+
+.. image:: layout/enkir_loop.png
+.. image:: layout/enkir_mirror.png
+.. image:: layout/enkir_replica.png

@@ -1,0 +1,51 @@
+Mismatch record
+===============
+
+The matching row of the specification is judged on 30 fixed-seed samples at tt in every
+``signoff run``. This record takes 300 samples of the same bench, outside CI:
+
+    make mismatch
+
+which runs ``signoff sim signoff/enkir.toml matching --corner tt --samples 300`` and then
+``doc/runs/mismatch.py`` over the samples' logs. Each sample solves the whole circuit, with
+its own draw of the kit's mismatch models for every transistor and resistor, at code 32. It
+prints k(32) of its own core at its own operating point (one AC solution, as the coverage
+bench takes k) and, from the same sample, the residual bias current at code 32: the pin
+current taken to V(in) = V(cin) on the line through two DC solutions 5 mV to either side of
+V(cin), as the function bench takes it.
+
+Run of 2026-12-25, loop, mirror and replica extracted, input stage and DAC from the
+schematic, 12 min 37 s on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - samples
+     - 300
+   * - mean of k(32)
+     - 1.00964
+   * - sigma/mean of k(32)
+     - 0.884%
+   * - k(32), worst sample
+     - 0.98241 (sample 149), 3.1 sigma below the mean
+   * - k(32), range
+     - 0.98241 to 1.03480
+   * - mean of the residual current at code 32
+     - 0.028 uA
+   * - sigma of the residual current at code 32
+     - 2.00 uA
+   * - residual current at code 32, worst sample
+     - 6.72 uA
+
+The sigma of k(32) against the specification's 2% leaves the 30-sample row a wide margin;
+the 30 samples of the ``signoff run`` read 0.990% (README).
+
+The residual current is set by mismatch, not by the circuit's own offset: without mismatch it
+stays within 0.21 uA over all codes at all four corners (the ``residual`` row), while 300
+samples spread it with 2.0 uA of sigma at code 32. The main and the replica branch each carry
+about 100 uA of k Ib, and the threshold sigma of their loops, their input stages' Ib sources
+and the mirror each move one branch against the other by a fraction of a percent. A pixel node
+at 1.5 V through 1 kohm then moves by 2 mV a sigma. The start-up trim centres k(32) of the
+main loop and does not null this current.

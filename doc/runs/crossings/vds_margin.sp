@@ -1,0 +1,42 @@
+enkir vds margin
+.include ../../../ip/enkir.sp
+.include ../../../ip/enkir_core.sp
+.include ../../../ip/enkir_dac.sp
+.include ../../../benches/code_sweep.inc
+
+vp0 p0 0 0
+vp1 p1 0 0
+vp2 p2 0 0
+vp3 p3 0 0
+vp4 p4 0 0
+vp5 p5 0 0
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd iref 10u
+
+vpix src 0 1.5
+rpix src in 1k
+cpix in 0 0.3p
+
+xdut in iref d0 d1 d2 d3 d4 d5 vdd vss enkir
+
+.control
+set num_threads=1
+
+* vds over the saturation voltage of m1 and m4 in both loops, schematic device names
+foreach code 0 63
+  alter vcode dc = $code
+  op
+  let main_m4 = @n.xdut.xcore.xloop.xm4.nsg13_hv_nmos[vsat] * 1e3
+  let replica_m4 = @n.xdut.xcore.xloopr.xm4.nsg13_hv_nmos[vsat] * 1e3
+  let main_m1 = @n.xdut.xcore.xloop.xm1.nsg13_hv_nmos[vsat] * 1e3
+  let replica_m1 = @n.xdut.xcore.xloopr.xm1.nsg13_hv_nmos[vsat] * 1e3
+  echo "m4_main_margin_code{$code}_mv = $&main_m4"
+  echo "m4_replica_margin_code{$code}_mv = $&replica_m4"
+  echo "m1_main_margin_code{$code}_mv = $&main_m1"
+  echo "m1_replica_margin_code{$code}_mv = $&replica_m1"
+  destroy all
+end
+.endc
+.end

@@ -9,8 +9,8 @@ The circuit is a variable-gain current amplifier. A 10 kohm rppd resistor Z carr
 current i from `in` to `cin`. An input stage with local feedback forces Ib + i through M1 of a
 four-transistor balanced current-scaling loop in moderate inversion, and M4 of the loop
 carries k(Ib + i), where k is set by the control currents I1 and I2 of a differential
-current-steering DAC. A cascoded PMOS mirror returns k(Ib + i) to `in`, and a replica branch
-takes k Ib back out, so the pin sees
+current-steering DAC. M4 feeds a cascoded PMOS mirror, which returns k(Ib + i) to `in`, and a
+replica loop takes k Ib back out, so the pin sees
 
     Zin = (Z + r) / (1 - k)
 
@@ -20,15 +20,20 @@ loop of *On the design of current controlled impedances based on a variable gain
 amplifier* (Brînzoi), sections 3.1 and 3.2, with short devices, a fast input stage and a
 light replica.
 
-    in ──┬── Z (rppd 10k) ── cin ──┬── enkir_input ── g ──┐
-         │                         └── enkir_loop ◄───────┘ ── io ──► enkir_mirror ──┐
-         │                              ▲ s1 s2                                      │
-         ├◄──────────────────── k (Ib + i) ─────────────────────────────────────────┘
+    in ──┬── Z (rppd 10k) ── cin ──┬── enkir_input ── ii, g ──┐
+         │                         └── enkir_loop ◄───────────┘ ── io ──► enkir_replica ── enkir_mirror ──┐
+         │                              ▲ s1 s2                          (main cascodes)                  │
+         ├◄──────────────────── k (Ib + i) ──────────────────────────────────────────────────────────────┘
          │                              │ i1 i2
          │                        enkir_dac ◄── iref, d0..d5
          │                              │ i1r i2r
-         │      cinr ── enkir_input ── gr ── enkir_loop ── ior ──► enkir_replica ──┐
-         └◄──────────────────── k Ib ──────────────────────────────────────────────┘
+         │      cinr ── enkir_input ── iir, gr ── enkir_loop ── ior ──► enkir_replica ──┐
+         └◄──────────────────── k Ib ─────────────────────────────── (replica cascodes) ┘
+
+M1 and M4 of both loops sit under NMOS cascodes of one size: M1's in `enkir_input`, M4's two
+(inner on `vbcn`, outer on `vbco`) in `enkir_replica`. M1 and M4 then share one drain level at
+k = 1, and the main and replica M4 drains sit alike, so that the replica takes out what the
+main branch adds at no current in Z.
 
 The stability condition is plain: Enkir is short-circuit stable only. The node that drives
 `in` must present a resistance below abs(Zin) (the benches model the pixel as 1 kohm in
@@ -40,11 +45,11 @@ parallel with 0.3 pF).
 |---|---|---|
 | `enkir` | `in iref d0 d1 d2 d3 d4 d5 vdd vss` | Z and `enkir_core` with `out` tied to `in` |
 | `enkir_core` | `cin out iref d0 .. d5 vdd vss` | main and replica branches, DAC |
-| `enkir_input` | `cin g vbp vbcp vdd vss` | Ib of 100 uA into `cin` (cascoded PMOS), feedback to `g`, 1 pF at `cin` |
+| `enkir_input` | `cin ii g vbp vbcp vbcn vdd vss` | Ib of 100 uA into `cin` (cascoded PMOS), M1's NMOS cascode from `cin` to `ii`, feedback to `g`, 1.25 pF at `cin` |
 | `enkir_loop` | `ii g s1 s2 io vdd vss` | M1..M4, each w=200u l=1u |
 | `enkir_mirror` | `din dout vbcp vdd` | low-voltage cascode PMOS mirror, 1:1 |
-| `enkir_replica` | `out io vbcn vss` | NMOS output cascode of the replica loop |
-| `enkir_dac` | `iref d0 .. d5 i1 i2 i1r i2r vbn vbcn vbp vbcp vdd vss` | 6-bit differential DAC, two matched output pairs, bias lines |
+| `enkir_replica` | `out io main_out main_io vbcn vbco vss` | two NMOS cascodes under each loop's M4, replica to `out` and main to the mirror, as two matched pairs |
+| `enkir_dac` | `iref d0 .. d5 i1 i2 i1r i2r vbn vbcn vbco vbp vbcp vdd vss` | 6-bit differential DAC, two matched output pairs, bias lines |
 | `enkir_dac_unit` | `o1 o2 d db vbn vbcn vss` | one cascoded 2.35 uA unit and its steering pair |
 
 `iref` takes 10 uA into the pin. Code pins are 3.3 V CMOS, `d5` the MSB. The DAC sets
@@ -101,24 +106,36 @@ Set-up and the typical characterisation, on a fresh machine with the tools below
 
     make
 
-The tests (measurement tests, then `signoff run` on each configuration in `signoff/`):
+The tests (measurement tests, the layout's rule margins, then `signoff run` on each
+configuration in `signoff/`):
 
     make test
 
-`make` builds a Python venv in `build/venv` (numpy, scipy, pytest), generates the DAC
-netlist and runs every bench at the typical corner through `signoff sim`. The project needs
-ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), GNU make, patch,
-and `signoff`, the sign-off command that judges every row of the locked limits. Only
+`make` builds a Python venv in `build/venv` (numpy, scipy, pytest, klayout), generates the DAC
+netlist, draws the loop, mirror and replica into `build/layout/` and runs every bench at the
+typical corner through `signoff sim`. The project needs ngspice 45 with the IHP SG13G2 kit
+under `$PDK_ROOT` (default `/opt/pdk`), KLayout, GNU make, patch, and `signoff`, the sign-off
+command that judges every row of the locked limits and the project's own rows. Only
 `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. What is not met or not built
 yet stands in `signoff/pending`, one row each, and CI prints that list.
+
+Runs kept outside CI, each recorded in `doc/`:
+
+| command | what it does | record |
+|---|---|---|
+| `make crossings` | the drawn cells' benches and the whole circuit's stability, coverage and function benches at corners beyond the four | `doc/crossings.rst` |
+| `make mismatch` | 300 fixed-seed samples of the matching bench at tt, k(32) and the residual current | `doc/mismatch.rst` |
+| `make headroom`, `make weights` | drain levels of the loops and cascodes; k(32) against each loop device's threshold | `doc/design_notes.rst` |
+| `make pictures` | the cell pictures in `doc/layout/` | `doc/layout.rst` |
 
 ## Layout of the project
 
 | path | contents |
 |---|---|
 | `ip/` | one subcircuit a file, the DAC generator |
+| `layout/` | one KLayout script a drawn cell, the rule-margin script and the picture writer |
 | `benches/` | ngspice decks and their Python posts |
 | `enkir_meas/` | measurement package: THD, settling, flatness, sweeps, row readers |
 | `tests/` | known-answer tests of `enkir_meas`; planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits (a copy) and the pending list |
-| `doc/` | the design review table and the design notes |
+| `signoff/` | the configurations (the whole circuit and each drawn cell), the locked limits (a copy) and the pending list |
+| `doc/` | design review, design notes, layout, crossings and mismatch records; `doc/runs/` holds the decks and scripts of the runs kept outside CI |
