@@ -29,6 +29,7 @@ k, r = core_two_port(
 )
 
 print(f"k_min = {k.min():.5g}")
+print(f"k_falls = {int(np.count_nonzero(np.diff(k) <= 0))}")
 print(f"k_max = {k.max():.5g}")
 print(f"reach_kohm = {zin_reach(yin) / 1e3:.5g}")
 

@@ -52,26 +52,28 @@ Cells
      - 2219 um^2
      - 242 fF
      - ``bandwidth``, at least 60 MHz
-     - LOOP_TT
-     - LOOP_SLOW
-     - LOOP_FAST
+     - 119 MHz
+     - 107 MHz
+     - 131 MHz
    * - ``enkir_mirror``
      - 1289 um^2
      - 125 fF
      - ``bandwidth``, at least 50 MHz
-     - MIRROR_TT
-     - MIRROR_SLOW
-     - MIRROR_FAST
+     - 98.6 MHz
+     - 75.3 MHz
+     - 115 MHz
    * - ``enkir_replica``
      - 688 um^2
      - 98 fF
      - ``out_capacitance_ff``, at most 80 fF
-     - REPLICA_TT
-     - REPLICA_SLOW
-     - REPLICA_FAST
+     - 46.5 fF
+     - 47.2 fF
+     - 46.1 fF
 
 Area and wiring capacitance are signoff's figures (``CELL.area_um2``, ``CELL.wiring_fF``);
-the rows come from the extracted netlists, RUN_NOTE
+the rows come from the extracted netlists, all from the ``.ci/run`` of 2026-12-25 for commit
+0d02229, in which each of the three configurations ended SIGNOFF PASS. The crossings of the
+same rows are in the crossings record.
 
 The loop's ``s1`` and ``s2`` carry 76 and 74 fF of wiring, against the 20 fF a node that the
 schematic estimated, most of it between the Metal1 source and drain columns and the gate

@@ -43,7 +43,7 @@ The sigma of k(32) against the specification's 2% leaves the 30-sample row a wid
 the 30 samples of the ``signoff run`` read 0.990% (README).
 
 The residual current is set by mismatch, not by the circuit's own offset: without mismatch it
-stays within 0.21 uA over all codes at all four corners (the ``residual`` row), while 300
+stays within 0.28 uA over all codes at all four corners (the ``residual`` row), while 300
 samples spread it with 2.0 uA of sigma at code 32. The main and the replica branch each carry
 about 100 uA of k Ib, and the threshold sigma of their loops, their input stages' Ib sources
 and the mirror each move one branch against the other by a fraction of a percent. A pixel node

@@ -59,46 +59,68 @@ I1 = 26 uA + code x 2.35 uA and I2 = 26 uA + (63 - code) x 2.35 uA for both loop
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), from the run of
-`signoff run signoff/enkir.toml` named below the table. Worst is the worst over the corners
-that the row binds: tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C), fast (ff, 3.6 V, -20 C) and
-cold (ss, 3.0 V, -20 C).
+Figures from `signoff run` on the configurations in `signoff/`, made by `.ci/run` in a fresh
+clone with an empty HOME for commit 0d02229 on 2026-12-25. The loop, mirror and replica are
+simulated from their extracted layouts (capacitance only); the input stage and the DAC from
+their schematics, so signoff words every row "on the schematic". Worst is the worst over the
+corners that the row binds: tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C), fast (ff, 3.6 V,
+-20 C) and cold (ss, 3.0 V, -20 C).
 
-| row | limit | tt | worst | corner of worst | from | state |
-|---|---|---|---|---|---|---|
-| `function_tt` | 0 misses | 0 | 0 | tt | schematic | met |
-| `function` | 0 misses | 0 | 0 | all four | schematic | met |
-| `coverage_low` | k at most 0.5 | 0.337 | 0.373 | fast | schematic | met |
-| `coverage_high` | k at least 1.5 | 2.050 | 2.040 | slow | schematic | met |
-| `coverage_reach` | at least 200 kohm | 629 kohm | 472 kohm | fast | schematic | met |
-| `flatness` | at most 3 dB to 10 MHz | not bound | 1.86 dB | slow | schematic | met |
-| `flatness_30m` (stretch) | at most 3 dB to 30 MHz | not bound | 7.42 dB | slow | schematic | stretch missed |
-| `thd_pos` | at most 1 % | 0.245 % | 0.288 % | fast | schematic | met |
-| `thd_neg` | at most 1 % | 0.628 % | 0.678 % | cold | schematic | met |
-| `thd_pos_stretch` (stretch) | at most 0.3 % | 0.245 % | 0.288 % | fast | schematic | stretch met |
-| `thd_neg_stretch` (stretch) | at most 0.3 % | 0.628 % | 0.678 % | cold | schematic | stretch missed |
-| `matching` | sigma/mean of k(32) at most 0.02 | 0.0104 (30 samples) | 0.0104 | tt | schematic | met |
-| `settling` | at most 100 ns | 8.82 ns | 9.68 ns | slow | schematic | met |
-| `power` | at most 4.6 mW | 4.27 mW | 4.27 mW | tt | schematic | met |
-| `stability` | at least 45 deg | 55.7 deg | 53.5 deg | fast | schematic | met |
-| `startup` | at most 10 us | 0.578 us | 0.628 us | slow | schematic | met |
-| `model` | at most 0.5 uS | | | | | not built, pending |
-| `logic_bench` | 0 failures | | | | | not built, pending |
-| `logic_reset` | 0 unknown outputs | | | | | not built, pending |
-| `flow_setup` | slack at least 0 ns | | | | | not built, pending |
-| `flow_hold` | slack at least 0 ns | | | | | not built, pending |
-| `flow_violations` | 0 | | | | | not built, pending |
+| row | limit | tt | worst | corner of worst | state |
+|---|---|---|---|---|---|
+| `function_tt` | 0 misses | 0 | 0 | tt | met |
+| `function` | 0 misses | 0 | 0 | all four | met |
+| `coverage_low` | k at most 0.5 | 0.311 | 0.322 | fast | met |
+| `coverage_high` | k at least 1.5 | 2.001 | 1.964 | fast | met |
+| `coverage_reach` | at least 200 kohm | 741 kohm | 673 kohm | fast | met |
+| `flatness` | at most 3 dB to 10 MHz | not bound | 1.84 dB | slow | met |
+| `flatness_30m` (stretch) | at most 3 dB to 30 MHz | not bound | 7.43 dB | slow | stretch missed |
+| `thd_pos` | at most 1 % | 0.269 % | 0.313 % | fast | met |
+| `thd_neg` | at most 1 % | 0.509 % | 0.551 % | cold | met |
+| `thd_pos_stretch` (stretch) | at most 0.3 % | 0.269 % | 0.313 % | fast | stretch missed |
+| `thd_neg_stretch` (stretch) | at most 0.3 % | 0.509 % | 0.551 % | cold | stretch missed |
+| `matching` | sigma/mean of k(32) at most 0.02 | 0.0099 (30 samples) | 0.0099 | tt | met |
+| `settling` | at most 100 ns | 7.58 ns | 8.90 ns | fast | met |
+| `power` | at most 4.6 mW | 4.04 mW | 4.04 mW | tt | met |
+| `stability` | at least 45 deg | 50.5 deg | 47.7 deg | fast | met |
+| `startup` | at most 10 us | 0.633 us | 0.679 us | cold | met |
+| `residual` (project row) | at most 1 uA | 0.205 uA | 0.279 uA | fast | met |
+| `k_order` (project row) | 0 code steps where k does not rise | 0 | 0 | all four | met (computed from the run's coverage data) |
+| `model` | at most 0.5 uS | | | | not built, pending |
+| `logic_bench` | 0 failures | | | | not built, pending |
+| `logic_reset` | 0 unknown outputs | | | | not built, pending |
+| `flow_setup` | slack at least 0 ns | | | | not built, pending |
+| `flow_hold` | slack at least 0 ns | | | | not built, pending |
+| `flow_violations` | 0 | | | | not built, pending |
 
-Every figure above is from the schematic netlists (no layout is extracted), from one run of
-`signoff run signoff/enkir.toml` made by `.ci/run` in a fresh clone with an empty HOME on
-2026-12-25. That run ended `SIGNOFF OPEN`: the spec stage passed 13 of its 19 items, the six
-open ones being the model, logic and flow rows that are not built; the planted fault
-`swapped_control_currents` was caught by `function_tt` (63 misses). The spec stage took
-1083 s and the fault stage 327 s; the whole of `.ci/run` took 23 min 43 s on 8 cores. The
-matching row's 30 mismatch samples were run at tt alone. The THD floor of the THD bench, a
-20 kohm kit rppd in place of the IP, reads 4.1e-6 % at tt (`signoff sim signoff/enkir.toml
-thd_floor --corner tt`, run on the same commit; `signoff run` does not run it, as no row
-uses it).
+Figures without a row, from the same run: the pin current settles to 10 nA (1% of the 10 mV
+step's current in Z) within 16.6 ns at tt and 17.0 ns at worst (fast), read with the
+function bench's 2 ns maximum step, which reads about 3 ns later than a 0.5 ns step (design
+notes); k(32) is 1.009 at every corner before trim; V(cin) lies between 1.479 and 1.580 V over
+the codes at tt and rises to 1.74 V at cold.
+
+The drawn cells' own configurations, each signed off with SIGNOFF PASS in the same run:
+
+| configuration | row | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| `enkir_loop` | `bandwidth` | at least 60 MHz | 119 MHz | 107 MHz | 131 MHz |
+| `enkir_mirror` | `bandwidth` | at least 50 MHz | 98.6 MHz | 75.3 MHz | 115 MHz |
+| `enkir_replica` | `out_capacitance_ff` | at most 80 fF | 46.5 fF | 47.2 fF | 46.1 fF |
+
+That run ended `SIGNOFF OPEN` for `signoff/enkir.toml`: the spec stage passed 14 of its 20
+items, the six open ones being the model, logic and flow rows that are not built, and the
+planted fault `swapped_control_currents` was caught by `function_tt`. `enkir_loop`,
+`enkir_mirror` and `enkir_replica` each ended `SIGNOFF PASS` (DRC, LVS, extraction, their
+row), and the layout fault `loop_gate_wrong_row` was caught by `lvs`. The spec stage took
+909 s and the fault stage 866 s, and the whole of `.ci/run` took 31 min 39 s on 8 cores, over
+the 30 minutes that CI is given: the faulted circuit's function bench at tt was the longest
+run. The fault now answers to the `k_order` row on the coverage bench instead, where
+the patched copy reads 63 code steps at which k falls (`signoff sim signoff/enkir.toml
+coverage --corner tt` on a copy with the patch applied).
+
+Outside CI: the crossings (`doc/crossings.rst`), the 300-sample mismatch record
+(`doc/mismatch.rst`: sigma/mean of k(32) 0.88%, residual current at code 32 with a sigma of
+2.0 uA) and the layout's rule margins (`doc/layout.rst`).
 
 ## Use
 
