@@ -85,7 +85,7 @@ corners that the row binds: tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C), fast (ff, 
 | `stability` | at least 45 deg | 50.5 deg | 47.7 deg | fast | met |
 | `startup` | at most 10 us | 0.633 us | 0.679 us | cold | met |
 | `residual` (project row) | at most 1 uA | 0.205 uA | 0.279 uA | fast | met |
-| `k_order` (project row) | 0 code steps where k does not rise | 0 | 0 | all four | met (computed from the run's coverage data) |
+| `k_order` (project row) | 0 code steps where k does not rise | 0 | 0 | all four | met (run of 452796c) |
 | `model` | at most 0.5 uS | | | | not built, pending |
 | `logic_bench` | 0 failures | | | | not built, pending |
 | `logic_reset` | 0 unknown outputs | | | | not built, pending |
@@ -114,9 +114,11 @@ planted fault `swapped_control_currents` was caught by `function_tt`. `enkir_loo
 row), and the layout fault `loop_gate_wrong_row` was caught by `lvs`. The spec stage took
 909 s and the fault stage 866 s, and the whole of `.ci/run` took 31 min 39 s on 8 cores, over
 the 30 minutes that CI is given: the faulted circuit's function bench at tt was the longest
-run. The fault now answers to the `k_order` row on the coverage bench instead, where
-the patched copy reads 63 code steps at which k falls (`signoff sim signoff/enkir.toml
-coverage --corner tt` on a copy with the patch applied).
+run. The fault now answers to the `k_order` row on the coverage bench instead. `.ci/run`
+was then run again, whole, for commit 452796c in a fresh clone with an empty HOME: rc 0 in
+25 min 0 s (spec stage 964 s, fault stage 410 s), with every figure above unchanged,
+`k_order` met at 0 at all four corners, the fault caught by `k_order` (63 code steps at which
+k falls, at every corner), and the three drawn cells again `SIGNOFF PASS`.
 
 Outside CI: the crossings (`doc/crossings.rst`), the 300-sample mismatch record
 (`doc/mismatch.rst`: sigma/mean of k(32) 0.88%, residual current at code 32 with a sigma of
