@@ -3,17 +3,20 @@ import numpy as np
 from .common import MeasurementError, as_vector, check_same_length
 
 
-def yin_steps(v_plus, i_plus, v_minus, i_minus):
-    """Input admittance per code from two DC solutions, current into the input pin."""
-    v_plus = as_vector(v_plus, "v_plus")
-    i_plus = as_vector(i_plus, "i_plus")
-    v_minus = as_vector(v_minus, "v_minus")
-    i_minus = as_vector(i_minus, "i_minus")
-    check_same_length(v_plus=v_plus, i_plus=i_plus, v_minus=v_minus, i_minus=i_minus)
-    for name, values in (("v_plus", v_plus), ("i_plus", i_plus),
-                         ("v_minus", v_minus), ("i_minus", i_minus)):
+def _finite_vectors(**named):
+    """Named per-code vectors of one length, all finite, in the order given."""
+    vectors = {name: as_vector(values, name) for name, values in named.items()}
+    check_same_length(**vectors)
+    for name, values in vectors.items():
         if not np.all(np.isfinite(values)):
             raise MeasurementError(f"{name} holds NaN or inf")
+    return list(vectors.values())
+
+
+def yin_steps(v_plus, i_plus, v_minus, i_minus):
+    """Input admittance per code from two DC solutions, current into the input pin."""
+    v_plus, i_plus, v_minus, i_minus = _finite_vectors(
+        v_plus=v_plus, i_plus=i_plus, v_minus=v_minus, i_minus=i_minus)
 
     step = v_plus - v_minus
     if np.any(step == 0):
@@ -53,14 +56,7 @@ def residual_current(x_a, i_a, x_b, i_b):
 
     x is V(in) - V(cin), the voltage across Z, so x = 0 means no current in Z.
     """
-    x_a = as_vector(x_a, "x_a")
-    i_a = as_vector(i_a, "i_a")
-    x_b = as_vector(x_b, "x_b")
-    i_b = as_vector(i_b, "i_b")
-    check_same_length(x_a=x_a, i_a=i_a, x_b=x_b, i_b=i_b)
-    for name, values in (("x_a", x_a), ("i_a", i_a), ("x_b", x_b), ("i_b", i_b)):
-        if not np.all(np.isfinite(values)):
-            raise MeasurementError(f"{name} holds NaN or inf")
+    x_a, i_a, x_b, i_b = _finite_vectors(x_a=x_a, i_a=i_a, x_b=x_b, i_b=i_b)
 
     span = x_b - x_a
     if np.any(span == 0):
@@ -76,14 +72,11 @@ def core_two_port(current_in, voltage_out, current_out, voltage_in):
     voltage_in = r current_in + a voltage_out; each argument holds the two
     solutions, per code, which must differ in current_in against voltage_out.
     """
-    c1, c2 = (as_vector(value, "current_in") for value in current_in)
-    v1, v2 = (as_vector(value, "voltage_out") for value in voltage_out)
-    o1, o2 = (as_vector(value, "current_out") for value in current_out)
-    n1, n2 = (as_vector(value, "voltage_in") for value in voltage_in)
-    check_same_length(c1=c1, c2=c2, v1=v1, v2=v2, o1=o1, o2=o2, n1=n1, n2=n2)
-    for values in (c1, c2, v1, v2, o1, o2, n1, n2):
-        if not np.all(np.isfinite(values)):
-            raise MeasurementError("a small-signal solution holds NaN or inf")
+    c1, c2, v1, v2, o1, o2, n1, n2 = _finite_vectors(
+        current_in_1=current_in[0], current_in_2=current_in[1],
+        voltage_out_1=voltage_out[0], voltage_out_2=voltage_out[1],
+        current_out_1=current_out[0], current_out_2=current_out[1],
+        voltage_in_1=voltage_in[0], voltage_in_2=voltage_in[1])
 
     det = c1 * v2 - c2 * v1
     scale = np.abs(c1 * v2) + np.abs(c2 * v1)
