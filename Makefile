@@ -4,11 +4,12 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-BENCHES := function coverage flatness thd thd_floor matching power stability startup
+BENCHES := function coverage flatness thd thd_floor matching power stability startup model trim logic flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := enkir_loop enkir_mirror enkir_replica
 
-.PHONY: all netlist layout margins pictures typical test pytest signoff weights headroom crossings mismatch clean
+.PHONY: all netlist layout margins pictures typical test pytest signoff weights headroom crossings mismatch clean \
+	model records trim-mismatch noise plots datasheet
 
 all: typical
 
@@ -55,7 +56,7 @@ build/runs/models.inc: signoff/enkir.toml
 	mkdir -p build/runs
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/runs/
 	python3 -c "import tomllib; print('.option', tomllib.load(open('signoff/enkir.toml', 'rb'))['spice']['options'])" > build/runs/options.inc
-	printf '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ\n' > $@
+	printf '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ\n' > $@
 
 weights: build/runs/models.inc
 	cd build/runs && PDK=ihp-sg13g2 ngspice -b ../../doc/runs/loop_weights.sp | grep '^weight'
@@ -73,3 +74,34 @@ mismatch: netlist layout
 	rm -rf build/mismatch
 	signoff sim signoff/enkir.toml matching --corner tt --samples 300 --out build/mismatch
 	$(PYTHON) doc/runs/mismatch.py build/mismatch/spec/matching 300 | tee build/mismatch/record.txt
+
+# the model subcircuit, written from a run of the model bench at tt
+model: netlist layout $(PYTHON)
+	rm -rf build/model/tt
+	signoff sim signoff/enkir.toml model --corner tt --out build/model/tt
+	$(PYTHON) benches/model.py --write model/enkir_model.sp --parameters build/model/tt/spec/model/tt/model_parameters.json
+
+build/model/enkir.osdi: model/enkir.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# zin records from the model, with the parameters of the last signoff run at each corner
+records: build/model/enkir.osdi $(PYTHON)
+	$(PYTHON) doc/runs/model_records.py
+
+# the trim at tt over 100 fixed-seed mismatch samples; outside ci
+trim-mismatch: netlist layout $(PYTHON)
+	rm -rf build/trim-mismatch
+	signoff sim signoff/enkir.toml trim --corner tt --samples 100 --out build/trim-mismatch
+	$(PYTHON) doc/runs/trim_mismatch.py build/trim-mismatch/spec/trim 100 | tee build/trim-mismatch/record.txt
+
+# current noise at the pin, an estimate from .noise at tt
+noise: build/runs/models.inc
+	cd build/runs && PDK=ihp-sg13g2 ngspice -b ../../doc/runs/noise.sp | grep '^noise'
+
+# the datasheet's plots and its table of rows, from the last signoff run
+plots: $(PYTHON)
+	$(PYTHON) doc/runs/plots.py
+
+datasheet: plots
+	$(PYTHON) doc/runs/datasheet_table.py build/signoff/enkir/spec/values.csv "$(RUN)" > doc/datasheet_table.rst

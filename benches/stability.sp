@@ -21,19 +21,36 @@ cpix in 0 0.3p
 xz in cin vss rppd w=2u l=77.1u b=0
 
 * the core's blocks, with a tian probe at g and at gr
-xin cin ii gp vbp vbcp vbcn vdd vss enkir_input
+xin cx ii gp vbp vbcp vbcn vdd vss enkir_input
 vprobe gp g dc 0 ac 0
 iprobe 0 gp dc 0 ac 0
 xloop ii g s1 s2 io vdd vss enkir_loop
-xmir dm in vbcp vdd enkir_mirror
+xmir dm dout vbcp vdd enkir_mirror
 
 xinr cinr iir gpr vbp vbcp vbcn vdd vss enkir_input
 vprober gpr gr dc 0 ac 0
 iprober 0 gpr dc 0 ac 0
 xloopr iir gr s1r s2r ior vdd vss enkir_loop
-xrep in ior dm io vbcn vbco vss enkir_replica
+xrep out_rep ior dm io vbcn vbco vss enkir_replica
 
-xdac iref d0 d1 d2 d3 d4 d5 s1 s2 s1r s2r vbn vbcn vbco vbp vbcp vdd vss enkir_dac
+xsense dout in out_rep sn cin cx vbp vbcp hold_y hold_yb inject_y inject_yb vdd vss enkir_sense
+xcopier sn hg cmp sample_y sample_yb vbn vdd vddd vss enkir_copier
+
+xdac iref d0 d1 d2 d3 d4 d5 hold_y hold_yb s1 s2 s1r s2r vbn vbcn vbco vbp vbcp vdd vss enkir_dac
+xtrim t0_y t1_y t2_y t3_y t4_y t5_y t6_y t0_yb t1_yb t2_yb t3_yb t4_yb t5_yb t6_yb
++ s1 s2 s1r s2r vbn vss enkir_trim_dac
+
+xlhold hold hold_y hold_yb vdd vddd vss enkir_level
+xlinject inject inject_y inject_yb vdd vddd vss enkir_level
+xlsample sample sample_y sample_yb vdd vddd vss enkir_level
+xlt0 t0 t0_y t0_yb vdd vddd vss enkir_level
+xlt1 t1 t1_y t1_yb vdd vddd vss enkir_level
+xlt2 t2 t2_y t2_yb vdd vddd vss enkir_level
+xlt3 t3 t3_y t3_yb vdd vddd vss enkir_level
+xlt4 t4 t4_y t4_yb vdd vddd vss enkir_level
+xlt5 t5 t5_y t5_yb vdd vddd vss enkir_level
+xlt6 t6 t6_y t6_yb vdd vddd vss enkir_level
+.include logic_idle.inc
 
 .control
 set num_threads=1

@@ -7,10 +7,13 @@ enkir startup
 * the reference current rises with the supply, as the source that feeds iref does:
 * a full 10 uA forced into a circuit at 0 v left ngspice no first time step at cold
 vdd vdd 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 1u {vddd})
 vss vss 0 0
 iref vdd iref pwl(0 0 1u 10u)
 vlevel level 0 {vdd}
 rlevel level 0 1meg
+vleveld leveld 0 {vddd}
+rleveld leveld 0 1meg
 
 * pixel model
 vpix src 0 1.5
@@ -26,7 +29,20 @@ rd3 bits d3 1k
 rd4 bits d4 1k
 rd5 bits d5 1k
 
-xdut in iref d0 d1 d2 d3 d4 d5 vdd vss enkir
+* trim logic at rest after its search, its levels from vddd
+rhold hold 0 1k
+rinject inject 0 1k
+rsample vddd sample 1k
+rt0 t0 0 1k
+rt1 t1 0 1k
+rt2 t2 0 1k
+rt3 t3 0 1k
+rt4 t4 0 1k
+rt5 t5 0 1k
+rt6 vddd t6 1k
+ccmp cmp 0 5f
+
+xdut in iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss enkir
 
 * both loops held off while the operating point is solved, released at 0
 .ic v(xdut.xcore.g)=0 v(xdut.xcore.gr)=0
@@ -36,6 +52,8 @@ set num_threads=1
 op
 let high = v(level)
 set hv = "$&high"
+let low = v(leveld)
+set lv = "$&low"
 destroy all
 save vdd#branch xdut.cin
 
@@ -51,6 +69,7 @@ destroy all
 
 * supply up, loops held
 alter vdd pwl = [ 0 $hv 1u $hv ]
+alter vddd pwl = [ 0 $lv 1u $lv ]
 alter iref pwl = [ 0 10u 1u 10u ]
 alter vcode pwl = [ 0 0 1u 0 ]
 tran 2n 15u 0 10n

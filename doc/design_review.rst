@@ -221,3 +221,56 @@ another run is named.
      - ``signoff sim signoff/enkir.toml coverage --corner cold``: 4 min 47 s with the loop,
        mirror and replica extracted; k of every code within 0.04% of the DC sweep at tt;
        ``tests/test_meas_two_port.py``.
+
+Review of the trim plan
+-----------------------
+
+The start-up trim's plan (Start-up trim) was read by a reviewer who had no part in it and got
+only the specification and the plan. The reviewer worked cases by hand and with small
+ngspice decks of its own sizing (not the project's netlists); the figures below are those.
+The plan was fixed before any trim block was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - Each decision samples kT/C noise on the hold capacitor: 46 uV rms on 2 pF at tt, 50 uV
+       at slow; with a copier gm of 0.86 mS that is 43 nA, 0.64 of a trim step (67.5 nA). A
+       Monte Carlo of the search put 3 sigma of the loaded code at 0.40 % of k, most of the
+       trim row's 0.5 %, before the branch's own noise. ngspice's transient is silent, so
+       neither the trim bench nor the mismatch run would show it.
+     - serious
+     - A long copier (gm near 0.3 mS) and a 4 pF hold capacitor, budgeted at a quarter of a
+       step a decision; a ``.noise`` estimate of the decision noise in the trim notes; the
+       logic bench draws a random comparator threshold each decision.
+     - The decision-noise estimate in the trim notes; ``logic`` prints ``failures``.
+   * - T2
+     - Both searches keep a bit while k is below the aim, so each returns the code just below
+       its own balance, and loading (c0 + c1 + 1) / 2 rounded down lands between one step low
+       and half a step high: x = 27.95 steps gives 27, 0.21 % low.
+     - minor
+     - The trim DAC gains a half-step cell, and the sum c0 + c1 is loaded as a seven-bit code
+       in half steps.
+     - ``trim`` at every corner; ``logic`` checks the loaded code against each search's
+       balance.
+   * - T3
+     - The plan called polarity 0 "order AB" while its sampled phase is B. Logic written to
+       the label would invert the keep rule, run that search to a rail and load a code 3.5 %
+       of k off.
+     - minor
+     - The orders are named by what they sample and compare.
+     - ``logic`` checks each search's code, not only the average.
+
+Found sound by the same review: the trim range against the untrimmed k(32), the mismatch and
+the charge left by the sample switch (hg moved 35 uV at tt with a half-size dummy, 0.56 mV
+without); chopping's cancellation of the comparator offset, the switch charge and D; the
+settling of a sample (25 ns at ss, cold) and of a compared phase; the first decision after
+reset; level shifters at vddd = 1.08 V (0.43 V of overdrive at ss, -20 C); headroom at 3.0 V
+with ``sn`` at 0.96 to 1.07 V, which calls for a PMOS input pair in the comparator; the
+pixel node during the trim (about 20 mV).

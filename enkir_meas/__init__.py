@@ -5,6 +5,8 @@ from .step import settle_time
 from .sweep import flatness, f3db
 from .function import core_two_port, yin_steps, function_misses, residual_current
 from .rows import read_rows, zin_reach
+from .model import (core_hybrid_parameters, fit_branch, capacitance, model_admittance, yin_error,
+                    check_parameters, save_parameters, load_parameters, model_netlist)
 
 __all__ = [
     "MeasurementError",
@@ -20,4 +22,13 @@ __all__ = [
     "core_two_port",
     "read_rows",
     "zin_reach",
+    "core_hybrid_parameters",
+    "fit_branch",
+    "capacitance",
+    "model_admittance",
+    "yin_error",
+    "check_parameters",
+    "save_parameters",
+    "load_parameters",
+    "model_netlist",
 ]

@@ -1,0 +1,162 @@
+Start-up trim
+=============
+
+The trim sets k(32) = 1 once, at start-up, by a small current added to di. It measures the
+gain of the real main branch, M1, M4 and the mirror together, with one test current that
+takes two paths in turn, so that no pair of copies has to match. The rows of the
+specification stay judged untrimmed: every bench but ``trim`` holds the trim DAC at
+mid-scale with the logic idle.
+
+Principle
+---------
+
+A test current D is added to the main branch in one of two places:
+
+* phase A, D into ``ii``, M1's drain under its cascode. The input stage holds ``cin``, so
+  M1 takes D on top of Ib + i, and the mirror's output grows by m k D (m is the mirror's
+  gain, k the loop's);
+* phase B, D straight into the sense node ``sn``, beside the mirror's output.
+
+During the trim the mirror's output goes to ``sn`` instead of ``in``. The current into ``sn``
+is then m k (Ib + i + D) in phase A and m k (Ib + i) + D in phase B. Their difference,
+(m k - 1) D, is zero at the trim's aim. Ib + i is the same in both phases, so the current in
+Z at start-up cancels out, and D is one device in both phases, so its own error cancels too.
+
+``sn`` is held by a current copier: an NMOS whose gate is joined to its drain while one
+phase runs (sample), then left on its hold capacitor while the other phase runs (compare).
+In the compare phase the difference current flows into the copier's drain, and a comparator
+reads the sign of V(sn) - V(hg), hg being the held gate. The copier has no partner to match;
+its error is the charge that the sample switch leaves on hg, which acts as a fixed current e.
+
+Chopping: a search that samples phase B and compares phase A finds m k = 1 - e/D; one that
+samples A and compares B finds m k = 1 + e/D, and the comparator's offset enters both with
+opposite signs in the same way. The whole search runs once in each order and the average of
+the two trim codes is loaded. The trim DAC has a half-step cell below the searched bits, so
+the average is loaded exactly: each search sets six bits in whole steps, and the sum of the
+two codes and one half step, in half steps, is the loaded seven-bit code.
+
+Blocks and ports
+----------------
+
+New blocks, one file each in ``ip/``, analog at vdd unless named; the logic in ``rtl/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 48
+
+   * - cell
+     - ports
+     - job
+   * - ``enkir_sense``
+     - ``dout in out_rep sn ii hg vbp vbcp hold holdb inject injectb vdd vss``
+     - steering of the mirror's output (``dout`` to ``in``, or to ``sn`` while ``hold``) and
+       of the replica's output (``out_rep`` to ``in``, or to vdd while ``hold``); the test
+       source D (30 uA, cascoded PMOS from vbp and vbcp, enabled only while ``hold``) and its
+       steering to ``ii`` (``inject``) or ``sn``
+   * - ``enkir_copier``
+     - ``sn hg cmp sample sampleb vbn vdd vddd vss``
+     - copier NMOS (long, gm near 0.3 mS, against its own sampled noise), sample switch with
+       a half-size dummy, 4 pF MIM hold capacitor, comparator (PMOS differential pair on
+       ``sn`` and ``hg``, which sit near 1 V, and a gain stage) and its output at vddd through
+       an hv inverter supplied from vddd, so that no lv gate sees 3.3 V
+   * - ``enkir_trim_dac``
+     - ``t0 .. t6 t0b .. t6b i1 i2 i1r i2r vbn vss``
+     - seven binary-weighted NMOS sinks from the DAC's vbn, least It/2 with It = Iu/12
+       (0.196 uA), each steered to i1 or i2 (main) and, by a second matched set, to i1r or
+       i2r (replica), so that main and replica keep one k
+   * - ``enkir_level``
+     - ``a y yb vdd vddd vss``
+     - 1.2 V to 3.3 V level shifter: an sg13_lv inverter at vddd gives the complement, an
+       sg13_hv cross-coupled pair gives y and yb at vdd
+   * - ``enkir_trim`` (rtl)
+     - ``clk rst_n cmp hold inject sample t[6:0] done``
+     - the search, on the kit's sg13g2 cells at vddd
+
+The DAC gets a port ``hold`` (3.3 V): its code inverters become gates that force code 32
+while ``hold`` is high, so the code pins need not be driven during the trim.
+
+The analog top ``enkir`` becomes ``in iref d0 .. d5 clk rst_n vdd vddd vss`` only where the
+logic is simulated; benches that hold the logic idle instantiate ``enkir`` with the logic's
+outputs as ports (``hold inject sample t0 .. t6`` in, ``cmp`` out), driven from vddd through
+1 kohm at their idle levels: hold 0, inject 0, sample 1, trim code 64 of 127 (mid-scale).
+``vbp`` and ``vbcp``, which bias D, are the DAC's fixed bias lines, not the mirror's gate, so
+D is the same current in both phases.
+
+Sequence
+--------
+
+Clock ``clk``, 2 MHz nominal, 1 to 2.4 MHz allowed; ``rst_n``, active low, held low by the
+system until vdd, vddd and iref are valid (the datasheet states it).
+
+1. Reset: hold = 1, inject = 0, sample = 1, trim = 64, done = 0. The analog starts up in
+   the trim configuration, with the DAC at code 32 and both outputs steered off ``in``.
+2. Wait: 24 clock cycles after reset leaves, at least 10 us at 2.4 MHz, for the loops, the
+   bias lines and the hold capacitor to settle.
+3. Search with polarity 0 (sample phase B, compare phase A), then polarity 1 (sample A,
+   compare B). Each search sets a six-bit code c, starting at 32 and deciding bits 5 to 0,
+   and drives trim = 2 c (the half-step bit low). A decision takes six cycles:
+
+   * S: sample = 1, inject = polarity (the sampled phase);
+   * H: sample = 0, inject unchanged (the switch opens before D moves);
+   * C, C: inject = not polarity (the compared phase), one microsecond at 2 MHz; at its
+     end the first flop of ``cmp``'s two-flop synchroniser takes the comparator's output
+     (1: V(sn) > V(hg), more current into ``sn`` than the copier holds);
+   * W, W: inject unchanged while ``cmp`` crosses the synchroniser, then the logic decides.
+
+   Polarity 0 compares phase A: cmp = 1 means m k > 1, so the bit is cleared (less current
+   to i1 lowers k). Polarity 1 compares phase B: cmp = 1 means m k < 1, so the bit is kept.
+   The bit is kept when cmp equals the polarity.
+4. Load trim = c0 + c1 + 1, the average in half steps with half a step added, since each
+   search lands on the code just below its own balance; then hold = 0, inject = 0,
+   sample = 1, done = 1. The pins take over the DAC.
+
+Search time: 2 (reset synchroniser) + 24 + 2 x 6 x 6 = 98 cycles, 49 us at 2 MHz; the first
+decision comes 10.5 us after ``rst_n`` rises at 2.4 MHz.
+
+Budgets
+-------
+
+* Trim range: k steps 0.027 a DAC unit near code 32 (2.35 uA of di), so It of 0.196 uA moves
+  k by 0.22 % a trim step and the trim spans +-7.0 % about mid-scale. Needed: untrimmed
+  k(32) of 1.009 (all four corners, from the coverage run), 3 sigma of mismatch 2.7 % (the
+  mismatch record), e/D up to 1.5 % in one search order: 5.1 %.
+* Resolution: each search lands within one step below its own balance; the sum of the two
+  and a half step puts the loaded code within half a step either way, 0.11 %, against the
+  trim row's 0.5 %.
+* Noise: ngspice's transient is silent, so the trim bench and the mismatch run see no noise.
+  The hold capacitor's sampled kT/C noise and the branch's noise, taken from ``.noise`` as an
+  estimate, are budgeted at a quarter of a step a decision (copier gm near 0.3 mS, 4 pF,
+  about 20 nA against a step of 67 nA); the logic bench draws a random threshold of that size
+  each decision.
+* Test current D = 30 uA: the comparison current at 0.1 % is 30 nA; with the copier's and the
+  mirror cascode's output resistance together near 100 kohm that is 3 mV at ``sn``, above
+  the comparator's offset only because chopping cancels the offset.
+* Hold capacitor 4 pF, sample switch w=0.5u l=0.45u with a half-size dummy: the charge left
+  on hg is below 0.1 mV, e below 0.1 uA, e/D near 0.3 %.
+* Settling a decision: the branch's current settles in 17 ns (settle_current_ns), ``sn``
+  with 4 pF on hg and about 3 kohm of copier in about 15 ns; a phase of 0.5 us and a
+  compared phase of 1 us leave more than thirty time constants.
+* Steering: the output switches carry up to 350 uA; their drop (below 0.3 V) leaves the
+  mirror's cascode in saturation at 3.0 V with ``in`` at 1.5 V. Their capacitance at ``in``
+  counts against the flatness row (1.84 dB at slow, limit 3 dB).
+* During the trim ``in`` sees Z alone (Zin = Z + r), so the pixel node stays near its own
+  bias and M1 carries Ib + i with i below 20 uA at cold; k's dependence on that level near
+  balance is second order.
+* Level shifters: at vddd = 1.08 V (slow, cold) the hv NMOS pull-downs have little
+  overdrive (about 0.4 V with a threshold near 0.65 V); they are made wide against the cross-coupled PMOS, and are static after the
+  trim.
+
+Benches and rows
+----------------
+
+* ``trim`` (command bench, every corner): the whole circuit from power-up in ngspice with
+  the logic in Icarus through d_cosim (one input and one output vector); it prints the trim
+  codes of both searches, the loaded code and k(32) after trim, taken by the coverage
+  bench's method on a second deck with the trim code held. Project row ``trim``:
+  abs(k(32) - 1) at most 0.5 %.
+* ``make trim-mismatch``: 100 fixed-seed samples at tt; sigma and the worst
+  abs(k(32) - 1) after trim go to the mismatch record.
+* ``logic`` (command, no corners): a self-checking bench around a model of the analog part
+  with a comparator offset and a slow settle, and the Icarus reset test.
+* ``flow`` (command, no corners): the stock OpenROAD flow on ihp-sg13g2, slow and fast
+  corners, 5 % derate.

@@ -1,0 +1,37 @@
+.subckt enkir_sense dout in out_rep sn cin cx vbp vbcp hold holdb inject injectb vdd vss
+* mirror's output: to in, or to sn while hold; nmos, since a pmos switch here sits with its
+* source 1.5 v under its well and loses most of its drive to the body effect
+* w/l 44: 0.1 v of drop at code 63 and slow, so the mirror's cascode keeps 0.7 v over its saturation
+xmo_in dout holdb in vss sg13_hv_nmos w=20u l=0.45u ng=2
+* up to 130 uA at code 32 with sn lower than in; its drop only moves the mirror's output
+xmo_sn dout hold sn vss sg13_hv_nmos w=10u l=0.45u ng=1
+
+* replica's output: to in, or to vdd while hold
+* up to 200 uA with 1.5 v of gate drive; its drop only lifts the replica's outer drain
+xro_in in holdb out_rep vss sg13_hv_nmos w=10u l=0.45u ng=2
+* keeps the replica's cascodes saturated while off the pin
+xro_dd vdd hold out_rep vss sg13_hv_nmos w=4u l=0.45u ng=1
+
+* z's lower end to the input stage, open while hold: d moves cx by d/gm1, near 23 mV, which
+* with z closed would shift the current in z by 7 % of d between the phases
+* transmission gate, since cx lies near 1.55 v at tt and 1.75 v at cold; 130 ohm in series with z at tt
+xz_n cin holdb cx vss sg13_hv_nmos w=20u l=0.45u ng=2
+xz_p cin hold cx vdd sg13_hv_pmos w=40u l=0.4u ng=4
+
+* test current d, three input-stage units of 10 uA
+xd_src d_a vbp vdd vdd sg13_hv_pmos w=12u l=2u ng=3
+xd_cas d_b vbcp d_a vdd sg13_hv_pmos w=12u l=0.5u ng=3
+
+* enable and steering: d enters at cx, above m1's cascode, so that m1's drain falls with its
+* current as m4's does under its own cascode; entered at ii, m1's drain stays put and dibl
+* takes 1 % off the measured gain
+* w=4u: sources up to 1.75 v at cold with 3 v on the gates, and 0.5 v of drop to spare
+xd_en d_b hold d_c vss sg13_hv_nmos w=4u l=0.45u ng=1
+xd_cx d_c inject cx vss sg13_hv_nmos w=4u l=0.45u ng=1
+xd_sn d_c injectb sn vss sg13_hv_nmos w=4u l=0.45u ng=1
+
+* wire load
+cwd dout vss 10f
+cwr out_rep vss 10f
+cwc d_c vss 5f
+.ends enkir_sense
