@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := enkir_loop enkir_mirror enkir_replica
 
 .PHONY: all netlist layout margins pictures typical test pytest signoff weights headroom crossings mismatch clean \
-	model records trim-mismatch noise plots datasheet
+	model records trim-mismatch trim-dac noise plots datasheet
 
 all: typical
 
@@ -95,6 +95,10 @@ trim-mismatch: netlist layout $(PYTHON)
 	signoff sim signoff/enkir.toml trim --corner tt --samples 100 --out build/trim-mismatch
 	$(PYTHON) doc/runs/trim_mismatch.py build/trim-mismatch/spec/trim 100 | tee build/trim-mismatch/record.txt
 
+# the trim dac alone at every code: its half step, its worst step and the main-replica skew, tt
+trim-dac: build/runs/models.inc
+	cd build/runs && PDK=ihp-sg13g2 ngspice -b ../../doc/runs/trim_dac.sp | grep '^trim_dac'
+
 # current noise at the pin, an estimate from .noise at tt
 noise: build/runs/models.inc
 	cd build/runs && PDK=ihp-sg13g2 ngspice -b ../../doc/runs/noise.sp | grep '^noise'
@@ -105,3 +109,4 @@ plots: $(PYTHON)
 
 datasheet: plots
 	$(PYTHON) doc/runs/datasheet_table.py build/signoff/enkir/spec/values.csv "$(RUN)" > doc/datasheet_table.rst
+	$(PYTHON) doc/runs/code_map.py build/signoff/enkir/spec "$(RUN)" > doc/datasheet_codes.rst

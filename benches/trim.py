@@ -13,16 +13,20 @@ from enkir_meas import MeasurementError, core_two_port, read_rows
 
 TEST = 1e-6
 TRIM_BITS = 7
-FAILED = re.compile(r"^\s*error\b|source stepping failed|singular matrix|timestep too small",
+# with every supply at 0 V the operating point at t = 0 may need ngspice's transient operating
+# point after gmin and source stepping fail (slow, fast and cold); an error line says that it
+# failed too
+FAILED = re.compile(r"^\s*error\b|singular matrix|timestep too small",
                     re.IGNORECASE | re.MULTILINE)
 
-# the logic leaves reset 3 us in and is done 98 clocks later, near 52 us at 2 MHz;
-# the core is then measured as the coverage bench measures it, by a step of the pixel
-# source and a step of a test current at cin, each given 2 us to settle
+# the clock runs at 2.4 MHz, the fastest allowed, so that each phase and the wait before the
+# first decision are their shortest; the logic leaves reset 3 us in and is done 98 clocks
+# later, near 44 us. the core is then measured as the coverage bench measures it, by a step of
+# the pixel source and a step of a test current at cin, each given 2 us to settle
 RELEASE = 3e-6
-DONE_BY = 55e-6
-WINDOWS = {"rest": (56.5e-6, 57e-6), "source": (58.5e-6, 59e-6), "test": (60.5e-6, 61e-6)}
-STOP = 61e-6
+DONE_BY = 47e-6
+WINDOWS = {"rest": (48.5e-6, 49e-6), "source": (50.5e-6, 51e-6), "test": (52.5e-6, 53e-6)}
+STOP = 53e-6
 
 
 class Deck(string.Template):
@@ -50,21 +54,21 @@ rd3 d3 0 1k
 rd4 d4 0 1k
 rd5 high d5 1k
 
-* clock at 2 mhz and reset, from vddd through 1 kohm with 20 ns edges
-vclk clk_src 0 pulse(0 {vddd} 1.25u 20n 20n 230n 500n)
+* clock at 2.4 mhz and reset, from vddd through 1 kohm with 20 ns edges
+vclk clk_src 0 pulse(0 {vddd} 1.25u 20n 20n 188.33n 416.67n)
 rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 @release 0 {@release + 20n} {vddd})
 rrst rst_src rst_n 1k
 
 * pixel model; after the trim a 10 mv step of the source, then a 1 ua step into cin
-vpix src 0 pwl(0 1.5 58u 1.5 58.002u 1.51)
+vpix src 0 pwl(0 1.5 50u 1.5 50.002u 1.51)
 rpix src in 1k
 cpix in 0 0.3p
 
 * enkir as its top cell wires it, opened for ammeters at z and out and a test current at cin
 vzm in zt 0
 xz zt cin vss rppd w=2u l=77.1u b=0
-itest 0 cin pwl(0 0 60u 0 60.002u 1u)
+itest 0 cin pwl(0 0 52u 0 52.002u 1u)
 xcore cin out iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss enkir_core
 vout out in 0
 
@@ -91,7 +95,7 @@ cdone done 0 5f
 .control
 set num_threads=1
 save v(in) v(cin) i(vzm) i(vout) v(done) v(hold) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
-tran 5n @stop 0 10n
+tran 5n @stop 0 100n
 meas tran done_at when v(done)=@half rise=1
 meas tran level0 find v(t0) at=@read
 meas tran level1 find v(t1) at=@read

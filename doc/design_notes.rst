@@ -271,3 +271,96 @@ circuit that sets the operating point and the lone core. Figures of the repaired
 With 0.49 mV of threshold sigma for a 200 um^2 device the loop alone gives 0.86% for
 sigma(k)/k. The matching row of the whole circuit, 30 samples at tt, and the 300-sample record
 are in the README and the mismatch record.
+
+Test current of the trim
+------------------------
+
+The first sense path entered the trim's test current D at M1's drain, under its cascode. M1's
+drain then stayed put while its current rose, where M4's drain falls with its current under
+its own cascodes, and the output conductance of the loop devices took about 1 % off the gain
+that the trim measured, so the trim would have centred k(32) 1 % away from what the pins
+see. D now enters at ``cx``, above M1's cascode, so that both branches carry their change
+the same way.
+
+With Z's lower end joined to ``cx``, D moved ``cx`` by D/gm1, near 23 mV, and changed the
+current in Z by about 7 % of D between the two phases, which the comparison read as gain. A
+transmission gate in ``enkir_sense`` opens Z's lower end while ``hold`` is high; it leaves
+130 ohm in series with Z at tt after the trim. Both figures come from block runs made while
+the sense path was built, whose decks are not kept.
+
+Switches of the test current at cold
+------------------------------------
+
+The first sense path enabled and steered D with NMOS switches gated from vdd. At cold
+(3.0 V, -20 C, ss) ``cx`` sits near 1.75 V, and those switches, with their sources there and
+their threshold raised by the body effect, needed so much of D's headroom that D's cascode
+left saturation in phase A alone: operating points of the whole circuit at cold read 24.6 uA
+of D into ``cx`` against 31.1 uA into ``sn``. The trim took the difference for gain and
+settled at trim code 127 with k(32) = 1.0835 (``signoff sim signoff/enkir.toml trim --corner
+cold``, 2026-12-25), while tt read 0.18 %. The three switches are PMOS, gated low from the
+level shifters' complementary outputs; with D's own node near 1.8 to 2.0 V they have about
+2 V of gate drive, and the same operating points read 31.07 and 31.08 uA.
+
+Output switches of the sense path
+---------------------------------
+
+PMOS switches between the mirror's output and ``in`` sat with their sources near 1.5 V under
+a well at vdd and lost most of their drive to the body effect. The output switches are
+NMOS, gated from vdd through the level shifters.
+
+Their junctions sit at ``in`` and cost flatness. Standalone AC runs of the whole circuit at
+slow, code 6, all cells from the schematic, read the deviation of abs(Zin) to 10 MHz as
+2.81 dB with the first sizes (mirror's pin switch w=20u, its sense switch w=10u), 2.29 dB
+with both output switches replaced by 1 ohm, and 2.66 dB with the mirror's switches at
+w=12u and w=6u. Smaller still (w=8u) read 2.49 dB but dropped 0.43 V at code 63 and left the
+mirror's cascode about 0.3 V above saturation; w=12u drops 0.19 V and leaves 0.55 V. The
+replica's switch stays at w=20u: a smaller one lowers ``out_rep`` and the replica's outer
+cascode has only 0.35 to 0.45 V across it there. The transmission gate at ``cin`` costs
+0.11 dB in the same runs.
+
+Logic and co-simulation
+-----------------------
+
+Facts of the tools met while the trim logic was built and co-simulated, each with the way
+the project meets it:
+
+* ngspice's ``d_cosim`` maps the first node of a vector to the most significant bit of the
+  Verilog port: ``rtl/enkir_trim_cosim.sv`` orders its ports to match the deck.
+* An ``adc_bridge`` with ``in_low`` below ``in_high`` gave two edges on one slow clock edge
+  that lingered in the band; the trim bench sets both to vddd/2.
+* A reset declared low from time zero gives Icarus no edge, so the logic never saw reset;
+  the reset test starts ``rst_n`` at x.
+* Icarus 13 read ``$isunknown`` wrongly on a vector; the reset test checks ``^v !== 1'bx``.
+* ``yosys-abc`` hung in the flow with a long ``TMPDIR``; ``flow/run.py`` sets
+  ``TMPDIR=/tmp``. ORFS with ``WORK_HOME`` set writes nothing under its own tree.
+
+Code gates and operating points
+-------------------------------
+
+The DAC first forced code 32 during the trim by logic gates in the code path: a NAND with
+``holdb`` for bits 0 to 4 and a NOR with ``hold`` for bit 5, each followed by an inverter, so
+that both gates of every steering pair came from a logic output. A code change then flipped
+two logic levels inside the DAC, and an operating point solved from its neighbour's (a
+``.nodeset`` of code 32, code 33 asked for) fell back on gmin stepping: 1275 Newton iterations
+against 31 with the first DAC, standalone ngspice runs of the whole circuit at tt. Each pin now
+reaches its units through a transmission gate, open while ``hold`` is high, when a small
+pull device forces the bit; the units see the pin through about 1.5 kohm and one inverter, as
+in the first DAC, and the same run converges in 31 iterations.
+
+A DC sweep of the code still falls back on gmin stepping at most steps that flip more than
+one bit (at codes 28, 30, 32 and 34 of a sweep from 28 to 36, before the trim parts as well),
+and the trim parts raised the cost of each: the sweep took 62 s against 17 s before them, and
+the function bench at tt took 18 min. Sweeping in eighths with one bit changing at a time was
+slower still (288 s for the same eight codes), since single-bit steps failed too. The
+function, coverage, flatness and THD benches now run through ``benches/seeded.py``: one
+operating point at code 0, solved once, seeds a ``.nodeset`` of every node, and the bench's
+deck then solves each code and source level as an operating point of its own from that seed.
+From the seed, all 64 codes at cold took 1 min 27 s with three gmin steppings, standalone.
+
+A first cut of these decks kept a two-point DC sweep of the source level at each code. A
+sweep's second point starts from its first, and where the first had needed ngspice's
+transient operating point (gmin and source stepping having failed) the second came out
+wrong: at tt, code 1 of the residual sweep read V(in) 10 mV away from what the 1 kohm
+source and the pin current allow, and the residual row read 7.5 uA, at cold 164.6 uA. The
+function bench's post now checks each pair of operating points against the source's KVL and
+fails on a departure above 10 uV.

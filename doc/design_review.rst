@@ -51,8 +51,8 @@ First review
        k's lag adds about 0.15 pF near code 32.
      - serious
      - Z from a lone rppd of Z's geometry at the corner; C from the core's AC at code 32.
-     - The model row at slow and fast, codes 0, 32 and 63. The model is not built yet and
-       stands in ``signoff/pending``.
+     - The ``model`` row at every corner, all 64 codes (``benches/model.py``); the bench
+       prints ``z_kohm`` and ``c_pf`` at each corner.
    * - R5
      - The replica had no path for its DAC lines or its probe; unbiased followers would
        leave (k - 1) Ib at the pixel node.
@@ -99,8 +99,8 @@ First review
      - serious, later work
      - The trim holds the DAC at code 32, starts its trim DAC at mid-scale and leaves
        reset after both supplies are up.
-     - The trim and its logic are not built yet and stand in ``signoff/pending``, with
-       the rules of the second review below.
+     - The ``trim`` row at every corner: the whole circuit from power-up with the logic in
+       Icarus; ``benches/trim.py`` fails a run whose logic is not done by 55 us.
 
 Second review
 -------------
@@ -133,23 +133,25 @@ concerns.
        2 sigma after trim.
      - serious
      - The trim compares the real M1 and M4 branch currents, the mirror included.
-     - A mismatch run of k(32) after trim. Not built yet, listed in ``signoff/pending``.
+     - ``enkir_sense`` and ``enkir_copier``: D enters above M1's cascode and beside the
+       mirror's output, and the copier compares the two (the trim plan). The ``trim`` row;
+       ``make trim-mismatch`` (mismatch record).
    * - S3
      - A successive-approximation search decides each bit with one chop polarity's full
        offset, so swapping the copies between decisions does not cancel it.
      - serious
      - The whole search runs once in each chop polarity and the average of the two trim
        codes is loaded.
-     - The logic bench with a comparator offset. Not built yet, listed in
-       ``signoff/pending``.
+     - ``logic_bench``: 82 seeded runs with comparator offsets, a slow settle and noise per
+       decision; the planted fault ``trim_average_unhalved`` is caught by it.
    * - S4
      - The search may start while the loops are still off or slewing, and wrong early
        bits are never recovered.
      - serious
      - The first decision waits at least 10 us after both supplies and iref are valid,
        and the settling time allowed for each decision is stated.
-     - The search run together with the analog start-up. Not built yet, listed in
-       ``signoff/pending``.
+     - The ``trim`` bench runs the search with the analog start-up: supplies ramp over
+       1 us, ``rst_n`` rises at 3 us, the first decision comes 24 clocks later.
 
 Review of the first cut
 -----------------------

@@ -12,15 +12,20 @@ Principle
 
 A test current D is added to the main branch in one of two places:
 
-* phase A, D into ``ii``, M1's drain under its cascode. The input stage holds ``cin``, so
-  M1 takes D on top of Ib + i, and the mirror's output grows by m k D (m is the mirror's
-  gain, k the loop's);
+* phase A, D into ``cx``, the input stage's node above M1's cascode. While the trim runs a
+  transmission gate cuts Z's lower end ``cin`` off ``cx``, so M1 carries Ib + D, and the
+  mirror's output grows by m k D (m is the mirror's gain, k the loop's);
 * phase B, D straight into the sense node ``sn``, beside the mirror's output.
 
 During the trim the mirror's output goes to ``sn`` instead of ``in``. The current into ``sn``
-is then m k (Ib + i + D) in phase A and m k (Ib + i) + D in phase B. Their difference,
-(m k - 1) D, is zero at the trim's aim. Ib + i is the same in both phases, so the current in
-Z at start-up cancels out, and D is one device in both phases, so its own error cancels too.
+is then m k (Ib + D) in phase A and m k Ib + D in phase B. Their difference, (m k - 1) D, is
+zero at the trim's aim. Ib is the same in both phases, so it cancels out, and D is one device
+in both phases, so its own error cancels too. D enters above the cascode so that M1's drain
+falls with its current as M4's does under its own cascode; entered at M1's drain, under the
+cascode, the drain stays put and its output conductance takes 1 % off the measured gain
+(first cut, recorded in the design notes). With Z joined to ``cx``, D would move ``cx`` by
+D/gm1, near 23 mV, and shift the current in Z by 7 % of D between the phases; the gate
+removes that term and leaves 130 ohm in series with Z at tt after the trim.
 
 ``sn`` is held by a current copier: an NMOS whose gate is joined to its drain while one
 phase runs (sample), then left on its hold capacitor while the other phase runs (compare).
@@ -48,11 +53,12 @@ New blocks, one file each in ``ip/``, analog at vdd unless named; the logic in `
      - ports
      - job
    * - ``enkir_sense``
-     - ``dout in out_rep sn ii hg vbp vbcp hold holdb inject injectb vdd vss``
+     - ``dout in out_rep sn cin cx vbp vbcp hold holdb inject injectb vdd vss``
      - steering of the mirror's output (``dout`` to ``in``, or to ``sn`` while ``hold``) and
-       of the replica's output (``out_rep`` to ``in``, or to vdd while ``hold``); the test
-       source D (30 uA, cascoded PMOS from vbp and vbcp, enabled only while ``hold``) and its
-       steering to ``ii`` (``inject``) or ``sn``
+       of the replica's output (``out_rep`` to ``in``, or to vdd while ``hold``), all by
+       NMOS switches; the transmission gate from ``cin`` to ``cx``, open while ``hold``; the
+       test source D (30 uA, cascoded PMOS from vbp and vbcp, enabled only while ``hold``)
+       and its steering to ``cx`` (``inject``) or ``sn``, by PMOS switches
    * - ``enkir_copier``
      - ``sn hg cmp sample sampleb vbn vdd vddd vss``
      - copier NMOS (long, gm near 0.3 mS, against its own sampled noise), sample switch with
@@ -75,10 +81,12 @@ New blocks, one file each in ``ip/``, analog at vdd unless named; the logic in `
 The DAC gets a port ``hold`` (3.3 V): its code inverters become gates that force code 32
 while ``hold`` is high, so the code pins need not be driven during the trim.
 
-The analog top ``enkir`` becomes ``in iref d0 .. d5 clk rst_n vdd vddd vss`` only where the
-logic is simulated; benches that hold the logic idle instantiate ``enkir`` with the logic's
-outputs as ports (``hold inject sample t0 .. t6`` in, ``cmp`` out), driven from vddd through
-1 kohm at their idle levels: hold 0, inject 0, sample 1, trim code 64 of 127 (mid-scale).
+The analog top ``enkir`` has the ports ``in iref d0 .. d5 hold inject sample t0 .. t6 cmp
+vdd vddd vss``: the logic's outputs come in at vddd levels and are shifted up inside, and
+``cmp`` goes out at vddd. The logic sits beside it on the same supplies, with ``clk`` and
+``rst_n`` its own pins. Benches that hold the logic idle drive these ports from vddd through
+1 kohm at the idle levels: hold 0, inject 0, sample 1, trim code 64 of 127 (mid-scale), and
+load ``cmp`` with 5 fF.
 ``vbp`` and ``vbcp``, which bias D, are the DAC's fixed bias lines, not the mirror's gate, so
 D is the same current in both phases.
 
@@ -136,12 +144,13 @@ Budgets
 * Settling a decision: the branch's current settles in 17 ns (settle_current_ns), ``sn``
   with 4 pF on hg and about 3 kohm of copier in about 15 ns; a phase of 0.5 us and a
   compared phase of 1 us leave more than thirty time constants.
-* Steering: the output switches carry up to 350 uA; their drop (below 0.3 V) leaves the
-  mirror's cascode in saturation at 3.0 V with ``in`` at 1.5 V. Their capacitance at ``in``
-  counts against the flatness row (1.84 dB at slow, limit 3 dB).
-* During the trim ``in`` sees Z alone (Zin = Z + r), so the pixel node stays near its own
-  bias and M1 carries Ib + i with i below 20 uA at cold; k's dependence on that level near
-  balance is second order.
+* Steering: the output switches carry up to 350 uA. The mirror's, w=12u, drops 0.19 V at
+  code 63 and slow and leaves the mirror's cascode 0.55 V above saturation; the replica's,
+  w=20u, drops 0.16 V. Their junctions at ``in`` count against the flatness row: at w=20u
+  for the mirror's switch the slow corner lost 0.15 dB more (design notes).
+* During the trim ``in`` sees no current from Enkir (Z's lower end open, both outputs
+  steered off), so the pixel node stays at its own bias, and M1 carries Ib + D or Ib
+  whatever the pixel does.
 * Level shifters: at vddd = 1.08 V (slow, cold) the hv NMOS pull-downs have little
   overdrive (about 0.4 V with a threshold near 0.65 V); they are made wide against the cross-coupled PMOS, and are static after the
   trim.
@@ -150,10 +159,11 @@ Benches and rows
 ----------------
 
 * ``trim`` (command bench, every corner): the whole circuit from power-up in ngspice with
-  the logic in Icarus through d_cosim (one input and one output vector); it prints the trim
-  codes of both searches, the loaded code and k(32) after trim, taken by the coverage
-  bench's method on a second deck with the trim code held. Project row ``trim``:
-  abs(k(32) - 1) at most 0.5 %.
+  the logic in Icarus through d_cosim (one input and one output vector). After ``done`` it
+  measures k(32) in the same run by the coverage bench's method (a 10 mV step of the pixel
+  source, then a 1 uA step into ``cin``), and prints abs(k(32) - 1) in percent, k(32), the
+  loaded trim code and the time ``done`` rose. Project row ``trim``: abs(k(32) - 1) at most
+  0.5 %.
 * ``make trim-mismatch``: 100 fixed-seed samples at tt; sigma and the worst
   abs(k(32) - 1) after trim go to the mismatch record.
 * ``logic`` (command, no corners): a self-checking bench around a model of the analog part

@@ -1,10 +1,11 @@
 .subckt enkir_sense dout in out_rep sn cin cx vbp vbcp hold holdb inject injectb vdd vss
 * mirror's output: to in, or to sn while hold; nmos, since a pmos switch here sits with its
 * source 1.5 v under its well and loses most of its drive to the body effect
-* w/l 44: 0.1 v of drop at code 63 and slow, so the mirror's cascode keeps 0.7 v over its saturation
-xmo_in dout holdb in vss sg13_hv_nmos w=20u l=0.45u ng=2
+* w/l 27: 0.19 v of drop at code 63 and slow, so the mirror's cascode keeps 0.55 v over its
+* saturation; at w=20u the drop was 0.1 v, but its junctions took 0.15 db more off flatness
+xmo_in dout holdb in vss sg13_hv_nmos w=12u l=0.45u ng=2
 * up to 130 uA at code 32 with sn lower than in; its drop only moves the mirror's output
-xmo_sn dout hold sn vss sg13_hv_nmos w=10u l=0.45u ng=1
+xmo_sn dout hold sn vss sg13_hv_nmos w=6u l=0.45u ng=1
 
 * replica's output: to in, or to vdd while hold
 * up to 200 uA with 1.5 v of gate drive; its drop only lifts the replica's outer drain
@@ -25,10 +26,12 @@ xd_cas d_b vbcp d_a vdd sg13_hv_pmos w=12u l=0.5u ng=3
 * enable and steering: d enters at cx, above m1's cascode, so that m1's drain falls with its
 * current as m4's does under its own cascode; entered at ii, m1's drain stays put and dibl
 * takes 1 % off the measured gain
-* w=4u: sources up to 1.75 v at cold with 3 v on the gates, and 0.5 v of drop to spare
-xd_en d_b hold d_c vss sg13_hv_nmos w=4u l=0.45u ng=1
-xd_cx d_c inject cx vss sg13_hv_nmos w=4u l=0.45u ng=1
-xd_sn d_c injectb sn vss sg13_hv_nmos w=4u l=0.45u ng=1
+* pmos, gated low: cx lies near 1.75 v at cold, where nmos switches from 3 v gates passed
+* 24.6 ua of d into cx against 31.1 ua into sn, and the trim settled on k(32) = 1.08; these
+* pass 31.07 and 31.08 ua there
+xd_en d_b holdb d_c vdd sg13_hv_pmos w=4u l=0.4u ng=1
+xd_cx d_c injectb cx vdd sg13_hv_pmos w=4u l=0.4u ng=1
+xd_sn d_c inject sn vdd sg13_hv_pmos w=4u l=0.4u ng=1
 
 * wire load
 cwd dout vss 10f

@@ -93,27 +93,22 @@ def main():
 
     lines += [
         "",
-        "* code gates: hold forces code 32 while the trim runs, the msb by a nor and the",
-        "* others by a nand on holdb; series devices twice as wide as one inverter's",
+        "* code gates: each pin reaches its units through a transmission gate, open while hold",
+        "* is high, when a pull device forces code 32 (msb up, the rest down); the units then see",
+        "* the pin through about 1.5 kohm, a resistance, so that a code change moves no logic",
+        "* threshold inside the dac and an operating point solves from its neighbour's",
     ]
     for bit in range(BITS):
         if bit == BITS - 1:
-            lines += [
-                f"xgate{bit}_pa g{bit}_a d{bit} vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1",
-                f"xgate{bit}_pb e{bit}b hold g{bit}_a vdd sg13_hv_pmos w=4u l=0.4u ng=1",
-                f"xgate{bit}_na e{bit}b d{bit} vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
-                f"xgate{bit}_nb e{bit}b hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
-            ]
+            force = f"xforce{bit} e{bit} holdb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1"
         else:
-            lines += [
-                f"xgate{bit}_pa e{bit}b d{bit} vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1",
-                f"xgate{bit}_pb e{bit}b holdb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1",
-                f"xgate{bit}_na e{bit}b d{bit} g{bit}_a vss sg13_hv_nmos w=2u l=0.45u ng=1",
-                f"xgate{bit}_nb g{bit}_a holdb vss vss sg13_hv_nmos w=2u l=0.45u ng=1",
-            ]
+            force = f"xforce{bit} e{bit} hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1"
         lines += [
-            f"xinv{bit}_p e{bit} e{bit}b vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1",
-            f"xinv{bit}_n e{bit} e{bit}b vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
+            f"xpass{bit}_n d{bit} holdb e{bit} vss sg13_hv_nmos w=2u l=0.45u ng=1",
+            f"xpass{bit}_p d{bit} hold e{bit} vdd sg13_hv_pmos w=4u l=0.4u ng=1",
+            force,
+            f"xinv{bit}_p e{bit}b e{bit} vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1",
+            f"xinv{bit}_n e{bit}b e{bit} vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
         ]
 
     for pair, (out1, out2) in (("main", ("i1", "i2")), ("replica", ("i1r", "i2r"))):

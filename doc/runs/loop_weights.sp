@@ -2,7 +2,7 @@ enkir loop weights
 * k at code 32 with each loop device's threshold raised by 1 mV in turn, tt
 .include ../../build/runs/models.inc
 .include ../../build/runs/options.inc
-.param vdd=3.3 d1=0 d2=0 d3=0 d4=0
+.param vdd=3.3 vddd=1.2 d1=0 d2=0 d3=0 d4=0
 .include ../../ip/enkir.sp
 .include ../../ip/enkir_core.sp
 .include ../../ip/enkir_dac.sp
@@ -10,6 +10,10 @@ enkir loop weights
 .include ../../ip/enkir_input.sp
 .include ../../ip/enkir_mirror.sp
 .include ../../ip/enkir_replica.sp
+.include ../../ip/enkir_sense.sp
+.include ../../ip/enkir_copier.sp
+.include ../../ip/enkir_trim_dac.sp
+.include ../../ip/enkir_level.sp
 * the loop with an offset source in series with each gate
 .subckt enkir_loop ii g s1 s2 io vdd vss
 v1 s1 g1 {d1}
@@ -24,6 +28,7 @@ cws1 s1 vss 20f
 cws2 s2 vss 20f
 .ends enkir_loop
 .include ../../benches/code_sweep.inc
+.include ../../benches/logic_idle.inc
 vp0 p0 0 0
 vp1 p1 0 0
 vp2 p2 0 0
@@ -37,14 +42,15 @@ irefc vdd irefc 10u
 vpix src 0 1.5
 rpix src in 1k
 cpix in 0 0.3p
-xdut in iref d0 d1 d2 d3 d4 d5 vdd vss enkir
+xdut in iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss enkir
 vz za 0 1
 xz za 0 vss rppd w=2u l=77.1u b=0
 vstep step 0 0
 bcin 0 cinc i = (v(in) - v(xdut.cin)) * (-i(vz)) + v(step) * 1u
 bout outa 0 v = v(in)
 vout outa outc 0
-xcore cinc outc irefc d0 d1 d2 d3 d4 d5 vdd vss enkir_core
+xcore cinc outc irefc d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmpc vdd vddd vss enkir_core
+ccmpc cmpc 0 5f
 .control
 set num_threads=1
 alter vcode dc = 32

@@ -21,9 +21,10 @@ RUNS = "build/signoff/enkir/spec/model/*/model_parameters.json"
 
 DECK = """enkir model records, {name}
 .lib {kit}/models/cornerRES.lib res_typ
-.param vdd=3.3
+.param vdd=3.3 vddd=1.2
 .include {netlist}
 .include {root}/benches/code_sweep.inc
+.include {root}/benches/logic_idle.inc
 
 vp0 p0 0 0
 vp1 p1 0 0

@@ -6,8 +6,13 @@ enkir noise
 .include ../../ip/enkir_loop.sp
 .include ../../ip/enkir_mirror.sp
 .include ../../ip/enkir_replica.sp
+.include ../../ip/enkir_sense.sp
+.include ../../ip/enkir_copier.sp
+.include ../../ip/enkir_trim_dac.sp
+.include ../../ip/enkir_level.sp
 .include ../../ip/enkir_dac_unit.sp
 .include ../../benches/code_sweep.inc
+.include ../../benches/logic_idle.inc
 .include models.inc
 .include options.inc
 .param vdd=3.3
@@ -27,7 +32,7 @@ iref vdd iref 10u
 vsrc src 0 dc 1.5 ac 1
 vsense src in 0
 hsense sc 0 vsense 1
-xdut in iref d0 d1 d2 d3 d4 d5 vdd vss enkir
+xdut in iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss enkir
 
 * lone z beside it with no dc current, for its own thermal noise alone
 vzsrc zs 0 dc 0 ac 1
@@ -38,8 +43,8 @@ xzl za 0 vss rppd w=2u l=77.1u b=0
 .control
 set num_threads=1
 
-* codes nearest +20, +200, -200 and -20 kohm at tt (function bench)
-foreach code 7 30 33 51
+* codes nearest +20, +200, -200 and -20 kohm at tt (coverage bench: 20.4, 186, -196, -20.6 kohm)
+foreach code 6 29 34 52
   alter vcode dc = $code
   noise v(sc) vsrc dec 5 1k 100meg
   setplot noise1

@@ -3,7 +3,7 @@ enkir replica headroom
 * at codes 0, 40 and 63, tt
 .include ../../build/runs/models.inc
 .include ../../build/runs/options.inc
-.param vdd=3.3
+.param vdd=3.3 vddd=1.2
 .include ../../ip/enkir.sp
 .include ../../ip/enkir_core.sp
 .include ../../ip/enkir_dac.sp
@@ -12,7 +12,12 @@ enkir replica headroom
 .include ../../ip/enkir_loop.sp
 .include ../../ip/enkir_mirror.sp
 .include ../../ip/enkir_replica.sp
+.include ../../ip/enkir_sense.sp
+.include ../../ip/enkir_copier.sp
+.include ../../ip/enkir_trim_dac.sp
+.include ../../ip/enkir_level.sp
 .include ../../benches/code_sweep.inc
+.include ../../benches/logic_idle.inc
 vp0 p0 0 0
 vp1 p1 0 0
 vp2 p2 0 0
@@ -25,7 +30,7 @@ iref vdd iref 10u
 vpix src 0 1.5
 rpix src in 1k
 cpix in 0 0.3p
-xdut in iref d0 d1 d2 d3 d4 d5 vdd vss enkir
+xdut in iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss enkir
 .control
 set num_threads=1
 foreach c 0 40 63

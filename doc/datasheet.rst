@@ -1,0 +1,239 @@
+Enkir datasheet
+===============
+
+Enkir is a current-controlled grounded impedance for photo-sensor front ends, in IHP SG13G2
+with ``sg13_hv`` devices on a 3.0 to 3.6 V supply. A 6-bit code sets the impedance Zin seen
+at one pin from +20 kohm through +-200 kohm to -20 kohm, flat beyond 10 MHz, by a
+variable-gain current amplifier whose gain k comes from a four-transistor balanced
+current-scaling loop in moderate inversion. A start-up trim centres k at code 32 once, after
+power-up, with its logic in the kit's standard cells at 1.2 V.
+
+Every figure below names the run that made it and says whether it comes from the model, the
+schematic or the extracted layout. "Schematic" here means the input stage, DAC, sense path,
+copier, trim DAC and level shifters from their schematics and the loop, mirror and replica
+from their extracted layouts (capacitance only), as ``signoff`` simulates them.
+
+Principle
+---------
+
+A 10 kohm rppd resistor Z carries the pin current i from ``in`` to ``cin``. An input stage with
+local feedback forces Ib + i through M1 of the scaling loop; M4 of the loop carries k (Ib + i),
+with k set by the control currents I1 and I2 of a differential current-steering DAC. M4 feeds
+a cascoded PMOS mirror that returns k (Ib + i) to ``in``, and a replica loop takes k Ib back
+out, so that
+
+    Zin = (Z + r) / (1 - k)
+
+with r the small resistance at ``cin``. Code 0 gives the smallest k and the positive end,
+code 63 the largest k and the negative end.
+
+Block diagram
+-------------
+
+::
+
+    in ──┬── Z (rppd 10k) ── cin ──[tg]── cx ── enkir_input ── ii, g ──┐
+         │                                        └── enkir_loop ◄─────┘ ── io ──► enkir_replica ── enkir_mirror ── dout ──┐
+         │                                             ▲ s1 s2                       (main cascodes)                   │
+         │                                             │                                                   enkir_sense ┤
+         ├◄──────────────────────── k (Ib + i) ────────┼───────────────────────────────────────────────────────────────┘
+         │                                             │ i1 i2                                  sn ──► enkir_copier ── cmp ──► logic
+         │                          enkir_dac ◄── iref, d0..d5, hold       enkir_trim_dac ◄── t0..t6 (trim code)
+         │                                             │ i1r i2r
+         │      cinr ── enkir_input ── iir, gr ── enkir_loop ── ior ──► enkir_replica ── out_rep ──┐
+         └◄──────────────────────── k Ib ──────────────────────────────────────────────────────────┘
+                                                      enkir_level (x10): hold, inject, sample, t0..t6 from vddd to vdd
+
+    clk, rst_n ──► enkir_trim (logic at vddd) ──► hold, inject, sample, t0..t6, done
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - pin
+     - kind
+     - function
+   * - ``in``
+     - analog
+     - the impedance, to the pixel node
+   * - ``iref``
+     - analog in
+     - 10 uA reference current into the pin
+   * - ``d0`` .. ``d5``
+     - 3.3 V CMOS in
+     - the code, ``d5`` the MSB; ignored while the trim runs (the DAC then holds code 32)
+   * - ``clk``
+     - 1.2 V CMOS in
+     - trim clock, 2 MHz nominal, 1 to 2.4 MHz
+   * - ``rst_n``
+     - 1.2 V CMOS in
+     - active low; held low by the system until vdd, vddd and iref are valid, and released
+       to start the trim
+   * - ``done``
+     - 1.2 V CMOS out
+     - high once the trim code is loaded and the pins own the DAC
+   * - ``vdd``
+     - supply
+     - 3.0 to 3.6 V
+   * - ``vddd``
+     - supply
+     - 1.08 to 1.32 V, the logic, the level shifters' input side and the comparator's output
+   * - ``vss``
+     - ground
+     -
+
+The analog cell ``enkir`` carries the logic's lines as ports (``hold inject sample t0 .. t6``
+in, ``cmp`` out), so that it can be simulated with the logic idle: hold 0, inject 0, sample 1,
+trim code 64 of 127.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - models
+     - vdd
+     - vddd
+     - temperature
+   * - tt
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+   * - slow
+     - ss, worst-case resistors and capacitors
+     - 3.0 V
+     - 1.08 V
+     - 85 C
+   * - fast
+     - ff, best-case resistors and capacitors
+     - 3.6 V
+     - 1.32 V
+     - -20 C
+   * - cold
+     - ss, worst-case resistors and capacitors
+     - 3.0 V
+     - 1.08 V
+     - -20 C
+
+The benches model the pixel as a 1 kohm source with 0.3 pF at ``in``.
+
+Stability condition
+-------------------
+
+Enkir is short-circuit stable only. The node that drives ``in`` must present a resistance
+below abs(Zin) at every code that is used. A pixel node of higher resistance than abs(Zin) at a
+negative code makes the loop through the pixel's resistance and the negative impedance unstable.
+
+Code map
+--------
+
+Code 0 gives the positive end near +16 kohm (tt), code 63 the negative end near -10 kohm;
+Zin passes through +-infinity near code 31 to 32, where k crosses 1. The code map at each
+corner is ``doc/plots/zin_code.png`` (DC solutions of the function bench) and
+``doc/plots/k_code.png`` (the core's k at its own operating point, coverage bench).
+
+.. include:: datasheet_codes.rst
+
+Rows
+----
+
+Every row of the specification and of the project, with its limit and its figure at each
+corner, from the ``signoff run`` named at the head of the table. Rows bound at one corner
+show one figure. The source column says what was simulated.
+
+.. include:: datasheet_table.rst
+
+Start-up trim
+-------------
+
+The trim sets k(32) = 1 by a 7-bit trim DAC that adds a small current to di. It compares the
+real main branch, M1, M4 and the mirror together, by one test current D of 30 uA entered in
+turn above M1's cascode and beside the mirror's output, sampled and compared by a current
+copier with a 4 pF hold capacitor and a comparator. Each search sets six bits; the search runs
+once in each chop polarity and the average of the two codes, with half a step added, is
+loaded (the trim plan, principle and budgets).
+
+Sequence, at 2 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - clocks
+     - time at 2 MHz
+   * - reset synchroniser after ``rst_n`` rises
+     - 2
+     - 1 us
+   * - wait for the loops, bias lines and hold capacitor
+     - 24
+     - 12 us (10 us at 2.4 MHz)
+   * - search, polarity 0, six decisions of six clocks
+     - 36
+     - 18 us
+   * - search, polarity 1
+     - 36
+     - 18 us
+   * - total, then ``done``
+     - 98
+     - 49 us
+
+While ``hold`` is high the DAC holds code 32, the mirror's output goes to the sense node, the
+replica's output to vdd and Z's lower end is open, so ``in`` carries no current from Enkir.
+
+.. include:: trim_table.rst
+
+Using the model
+---------------
+
+``model/enkir_model.sp`` is an ngspice subcircuit with the same ports as ``enkir``, built on
+the Verilog-A model ``model/enkir.va``:
+
+    Yin = (1 - k) / (Z + r) + 1/R + sC
+
+with k per code as a parameter, referred to the level of ``cin``. It was written by the model
+bench at tt (``make model``) and carries the tt parameters; the model bench prints the
+parameters at each corner. Compile the model and load it before the netlist:
+
+::
+
+    openvaf model/enkir.va -o enkir.osdi
+
+    .control
+    pre_osdi enkir.osdi
+    .endc
+    .include model/enkir_model.sp
+    xz in iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss enkir_model
+
+The model holds the DC operating point, the gain per code, Z, r, R and C; it carries no noise,
+no distortion, no start-up and no trim. Its agreement with the transistors is the ``model``
+row: abs(Yin) at 1 MHz over all 64 codes.
+
+.. include:: model_records.rst
+
+Noise
+-----
+
+.. include:: noise.rst
+
+Residual bias current
+---------------------
+
+.. include:: residual.rst
+
+Plots
+-----
+
+Made by ``make plots`` (``doc/runs/plots.py``) from the ``signoff run`` named above:
+
+* ``doc/plots/zin_frequency.png``: abs(Zin) against frequency at eight codes, 0.3 pF
+  counted, from the model's equation with the tt parameters;
+* ``doc/plots/zin_code.png``: DC Zin against code at the four corners, schematic;
+* ``doc/plots/k_code.png``: k against code at the four corners, schematic;
+* ``doc/plots/thd_spectra.png``: the pin current's harmonics at the two THD codes, tt;
+* ``doc/layout/enkir_loop.png``, ``enkir_mirror.png``, ``enkir_replica.png``: the drawn cells.
