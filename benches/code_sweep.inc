@@ -1,9 +1,9 @@
 * code pins: vcode sets the bits above the levels p0..p5 of the deck, each pin through 1 kohm.
-* at an integer vcode the bits are that code; between codes they ramp over the middle half,
-* so a dc sweep in steps of 1/8 walks from one code to the next
+* at an integer vcode the bits are that code; between two codes the bits that differ ramp
+* linearly over the whole step, so that a dc sweep in sixteenths moves no pin by more than
+* 0.2 v a point and each point solves from the one before
 .func bitof(k, n) {floor(k / n) - 2 * floor(k / (2 * n))}
-.func toward(x) {max(0, min(1, 2 * (x - floor(x)) - 0.5))}
-.func level(x, n) {bitof(floor(x), n) + (bitof(floor(x) + 1, n) - bitof(floor(x), n)) * toward(x)}
+.func level(x, n) {bitof(floor(x), n) + (bitof(floor(x) + 1, n) - bitof(floor(x), n)) * (x - floor(x))}
 vcode code 0 0
 bb0 b0 p0 v = {vdd} * level(v(code), 1)
 bb1 b1 p1 v = {vdd} * level(v(code), 2)

@@ -29,34 +29,31 @@ xdut inp iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd 
 .control
 set num_threads=1
 
-* first code at or above +20 kohm, from the dc admittance of each code in turn
-set poscode = -1
-let cc = 0
-while cc < 64
-  alter vcode dc = cc
-  alter vlevel dc = -0.01
-  op
-  set ilow = "$&i(vamm)"
-  set vlow = "$&v(in)"
-  destroy all
-  alter vlevel dc = 0.0099
-  op
-  let yin = (i(vamm) - ($ilow)) / (v(in) - ($vlow))
-  if yin > 0 & yin <= 50u
-    set poscode = "$&cc"
-    let zdc = 1 / yin
-    let vcin = v(xdut.cin)
-    echo "flatness_code $poscode $&zdc"
-    echo "vcin = $&vcin"
-    destroy all
-    break
+* first code at or above +20 kohm, from the dc admittance of codes 0 to 15 (codes 3 to 6 at the
+* four corners); none found fails the bench
+dc vlevel -0.01 0.01 0.0199 vcode 0 15.01 0.0625
+let points = length(v(code)) / 2
+let poscode = -1
+let m = 0
+while m < points
+  let c = v(code)[2 * m]
+  if c = floor(c)
+    let yin = (i(vamm)[2 * m + 1] - i(vamm)[2 * m]) / (v(in)[2 * m + 1] - v(in)[2 * m])
+    if yin > 0 & yin <= 50u
+      let poscode = c
+      let zdc = 1 / yin
+      let vcin = v(xdut.cin)[2 * m]
+      echo "flatness_code $&poscode $&zdc"
+      echo "vcin = $&vcin"
+      break
+    end
   end
-  destroy all
-  let cc = cc + 1
+  let m = m + 1
 end
+set poscode = "$&poscode"
+destroy all
 
 * zin with the pixel's 0.3 pF counted
-alter vlevel dc = 0
 alter vcode dc = $poscode
 ac dec 40 1k 100meg
 let zin = 1 / (i(vamm) / v(inp) + j(2 * pi * frequency * 0.3p))

@@ -32,45 +32,45 @@ xdut in iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd v
 .control
 set num_threads=1
 
-* final values: the operating point of every code at both source levels, each solved on its
-* own from the seed; a dc sweep's later points start from the point before, and one that
-* followed a point solved by ngspice's transient operating point came out 10 mv off the
-* source's own kvl
-let cc = 0
-while cc < 64
-  alter vcode dc = cc
-  foreach level 0 0.01
-    alter vlevel dc = $level
-    op
-    echo "function_dc $&cc $level $&v(in) $&i(vpix) $&v(xdut.cin)"
-    destroy all
-  end
-  let cc = cc + 1
-end
+* the deck runs in five parts side by side (benches/function.py), each from its own operating
+* point; a part is the lines between its marker and the next
 
+*part dc_low
+* final values: dc solution of codes 0 to 31 at both source levels, swept in sixteenths of a
+* code and read at integer vcode
+dc vlevel 0 0.0101 0.01 vcode 0 31.01 0.0625
+wrdata function_dc_low.txt v(code) v(in) i(vpix) v(xdut.cin)
+
+*part dc_high
+dc vlevel 0 0.0101 0.01 vcode 32 63.01 0.0625
+wrdata function_dc_high.txt v(code) v(in) i(vpix) v(xdut.cin)
+
+*part residual_low
 * residual current: two more levels beside v(cin) of code 32, so that the line
 * to v(in) = v(cin) spans a few mV and not the 0.2 v that v(cin) moves over corners
 alter vcode dc = 32
-alter vlevel dc = 0
 op
 let level_low = v(xdut.cin) - 1.505
-let level_high = level_low + 0.01
+let level_high = level_low + 0.0101
 set level_low = "$&level_low"
 set level_high = "$&level_high"
 destroy all
-let cc = 0
-while cc < 64
-  alter vcode dc = cc
-  foreach level $level_low $level_high
-    alter vlevel dc = $level
-    op
-    echo "function_residual $&cc $level $&v(in) $&i(vpix) $&v(xdut.cin)"
-    destroy all
-  end
-  let cc = cc + 1
-end
-alter vlevel dc = 0
+alter vcode dc = 0
+dc vlevel $level_low $level_high 0.01 vcode 0 31.01 0.0625
+wrdata function_residual_low.txt v(code) v(in) i(vpix) v(xdut.cin)
 
+*part residual_high
+alter vcode dc = 32
+op
+let level_low = v(xdut.cin) - 1.505
+let level_high = level_low + 0.0101
+set level_low = "$&level_low"
+set level_high = "$&level_high"
+destroy all
+dc vlevel $level_low $level_high 0.01 vcode 32 63.01 0.0625
+wrdata function_residual_high.txt v(code) v(in) i(vpix) v(xdut.cin)
+
+*part tran
 * transient over all codes
 alter vcode dc = 0
 save in src

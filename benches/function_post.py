@@ -5,34 +5,38 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from enkir_meas import function_misses, load_wrdata, read_rows, residual_current, settle_time, worst, yin_steps
+from enkir_meas import function_misses, load_wrdata, residual_current, settle_time, worst, yin_steps
 
 PERIOD = 400e-9
 EDGES = ((100.5e-9, 250e-9, 1), (250.5e-9, 400e-9, -1))
 R_SOURCE = 1e3
+LEVEL_STEP = 0.01
 # 1% of the current that the 10 kohm z carries for the 10 mV step
 CURRENT_BAND = 0.01 * 10e-3 / 10e3
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
-def two_levels(tag):
-    """Operating points at two source levels, as (code, level) arrays at codes 0 to 63."""
-    rows = read_rows(folder / "run.log", tag, 5, count=128)
-    code, level, *columns = (column.reshape(-1, 2) for column in rows.T)
-    if not np.array_equal(code[:, 0], np.arange(64)) or not np.array_equal(code[:, 1], np.arange(64)):
-        sys.exit(f"{tag}: the rows do not hold codes 0 to 63 in order, two a code")
+def two_levels(name):
+    """Columns of a dc sweep at two source levels, as (code, level) arrays at codes 0 to 63."""
+    _, vectors = load_wrdata(folder / name, 4)
+    if vectors[0].size % 2:
+        sys.exit(f"{name}: {vectors[0].size} points, not two a code")
+    code, *columns = (vector.reshape(-1, 2) for vector in vectors)
     # each pair is 10 mV of source apart through the 1 kohm source: a solution that breaks
     # that is no solution of the circuit
     v_in, i_vpix = columns[0], columns[1]
-    step = np.diff(level, axis=1)[:, 0]
-    kvl = np.abs(np.diff(v_in, axis=1)[:, 0] - (step + R_SOURCE * np.diff(i_vpix, axis=1)[:, 0]))
+    kvl = np.abs(np.diff(v_in, axis=1)[:, 0] - (LEVEL_STEP + R_SOURCE * np.diff(i_vpix, axis=1)[:, 0]))
     if kvl.max() > 1e-5:
-        sys.exit(f"{tag}: code {np.argmax(kvl)} breaks the source's kvl by {kvl.max() * 1e3:.3g} mV")
-    return columns
+        sys.exit(f"{name}: code {code[np.argmax(kvl), 0]:g} breaks the source's kvl by "
+                 f"{kvl.max() * 1e3:.3g} mV")
+    keep = np.isclose(code[:, 0], np.round(code[:, 0]), atol=1e-6)
+    if not np.array_equal(code[keep, 0], np.arange(64)):
+        sys.exit(f"{name}: the outer sweep does not hold codes 0 to 63 in order")
+    return [column[keep] for column in columns]
 
 
-v_in_dc, i_vpix, v_cin = two_levels("function_dc")
+v_in_dc, i_vpix, v_cin = two_levels("function_dc.txt")
 # the source current leaves the pin as -i(vpix)
 v_low, v_high = v_in_dc[:, 0], v_in_dc[:, 1]
 i_low, i_high = -i_vpix[:, 0], -i_vpix[:, 1]
@@ -42,7 +46,7 @@ yin = yin_steps(v_high, i_high, v_low, i_low)
 misses, detail = function_misses(yin)
 
 # current that the ip draws with no current in z
-v_in_res, i_vpix_res, v_cin_res = two_levels("function_residual")
+v_in_res, i_vpix_res, v_cin_res = two_levels("function_residual.txt")
 x_res = v_in_res - v_cin_res
 residual = residual_current(x_res[:, 0], -i_vpix_res[:, 0], x_res[:, 1], -i_vpix_res[:, 1])
 residual_code = int(np.argmax(np.abs(residual)))

@@ -29,46 +29,53 @@ xdut inp iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd 
 .control
 set num_threads=1
 
-* codes nearest +20 kohm and -50 kohm, at or beyond, from the dc admittance of each code in
-* turn; the admittance falls with the code, so the search stops past -50 kohm
-set poscode = -1
-set negcode = -1
-set vcinpos = 0
-set vcinneg = 0
-let cc = 0
-while cc < 64
-  alter vcode dc = cc
-  alter vlevel dc = -0.01
-  op
-  set ilow = "$&i(vamm)"
-  set vlow = "$&v(in)"
-  destroy all
-  alter vlevel dc = 0.0099
-  op
-  let yin = (i(vamm) - ($ilow)) / (v(in) - ($vlow))
-  let vcinhere = v(xdut.cin)
-  if $poscode < 0 & yin > 0 & yin <= 50u
-    set poscode = "$&cc"
-    set vcinpos = "$&vcinhere"
+* codes nearest +20 kohm and -50 kohm, at or beyond, from the dc admittance of codes 0 to 15
+* and 32 to 47 (codes 3 to 6 and 40 to 41 at the four corners); one not found fails the bench,
+* as does a -50 kohm code at the end of its range
+dc vlevel -0.01 0.01 0.0199 vcode 0 15.01 0.0625
+let points = length(v(code)) / 2
+let poscode = -1
+let m = 0
+while m < points
+  let c = v(code)[2 * m]
+  if c = floor(c)
+    let yin = (i(vamm)[2 * m + 1] - i(vamm)[2 * m]) / (v(in)[2 * m + 1] - v(in)[2 * m])
+    if poscode < 0 & yin > 0 & yin <= 50u
+      let poscode = c
+      let vcinpos = v(xdut.cin)[2 * m]
+    end
   end
-  if yin < 0 & yin >= -20u
-    set negcode = "$&cc"
-    set vcinneg = "$&vcinhere"
-  end
-  if yin < -20u
-    destroy all
-    break
-  end
-  destroy all
-  let cc = cc + 1
+  let m = m + 1
 end
-echo "thd_codes $poscode $negcode"
+set poscode = "$&poscode"
+set vcinpos = "$&vcinpos"
+destroy all
+
+dc vlevel -0.01 0.01 0.0199 vcode 32 47.01 0.0625
+let points = length(v(code)) / 2
+let negcode = -1
+let m = 0
+while m < points
+  let c = v(code)[2 * m]
+  if c = floor(c)
+    let yin = (i(vamm)[2 * m + 1] - i(vamm)[2 * m]) / (v(in)[2 * m + 1] - v(in)[2 * m])
+    if yin < 0 & yin >= -20u
+      let negcode = c
+      let vcinneg = v(xdut.cin)[2 * m]
+    end
+  end
+  let m = m + 1
+end
+if negcode = 47
+  let negcode = -1
+end
+echo "thd_codes $poscode $&negcode"
 echo "vcin_pos = $vcinpos"
-echo "vcin_neg = $vcinneg"
+echo "vcin_neg = $&vcinneg"
+set negcode = "$&negcode"
 destroy all
 
 * one transient at each code
-alter vlevel dc = 0
 save vamm#branch
 foreach which $poscode $negcode
   alter vcode dc = $which

@@ -219,7 +219,60 @@ row: abs(Yin) at 1 MHz over all 64 codes.
 Noise
 -----
 
-.. include:: noise.rst
+.. list-table::
+   :header-rows: 1
+
+   * - code (Zin at tt)
+     - 1 kHz
+     - 10 kHz
+     - 100 kHz
+     - 1 MHz
+     - 10 MHz
+     - 100 MHz
+     - rms, 1 kHz to 100 MHz
+   * - 6 (+20.4 kohm)
+     - 90.4
+     - 29.0
+     - 11.8
+     - 8.48
+     - 8.05
+     - 7.16
+     - 77.7 nA
+   * - 29 (+186 kohm)
+     - 178.7
+     - 56.7
+     - 21.7
+     - 14.4
+     - 13.4
+     - 12.5
+     - 132 nA
+   * - 34 (-196 kohm)
+     - 199.9
+     - 63.3
+     - 24.1
+     - 15.8
+     - 14.7
+     - 13.7
+     - 145 nA
+   * - 52 (-20.6 kohm)
+     - 287.3
+     - 90.7
+     - 34.1
+     - 22.0
+     - 20.4
+     - 18.4
+     - 199 nA
+
+Short-circuit current noise density at ``in``, pA/sqrt(Hz), with the pin held at 1.5 V by
+an ideal source: an estimate from ngspice's ``.noise`` (``make noise``, ``doc/runs/noise.sp``)
+at tt on 2026-12-25, every cell from its schematic, the trim logic idle. The codes are those
+nearest +20, +200, -200 and -20 kohm at tt. The kit's models carry the noise of the
+transistors and of the rppd resistors: the same run puts a lone rppd of Z's geometry beside
+the circuit, and its density, 1.288 pA/sqrt(Hz), is the 4kT/R of its 9.998 kohm. At the
++20 kohm end the pin's density is about nine times that of a 20 kohm resistor
+(0.90 pA/sqrt(Hz)); below 100 kHz the flicker noise of the loop and the mirror rises
+above the white floor. ``.noise`` gives a linear estimate at the operating point; the
+transient benches are silent.
 
 Residual bias current
 ---------------------

@@ -318,6 +318,16 @@ replica's switch stays at w=20u: a smaller one lowers ``out_rep`` and the replic
 cascode has only 0.35 to 0.45 V across it there. The transmission gate at ``cin`` costs
 0.11 dB in the same runs.
 
+The NMOS pin switch alone failed at cold. The residual row measures where V(in) = V(cin),
+and at cold V(cin) lies near 1.74 V; with ``in`` there the switch's source sits 1.7 V above
+its body and its gate, at vdd = 3.0 V, has little drive left. The function bench at cold read
+a residual of 164.6 uA at code 63 (``signoff sim signoff/enkir.toml function --corner cold``,
+2026-12-25), and operating points at code 63 read 1.08 V across the switch with V(in) at
+1.67 V, the mirror out of saturation, against 0.10 V with V(in) at 1.48 V. A PMOS beside it
+makes the pin switch a transmission gate: w=16u dropped 0.16 V there and cost 0.22 dB of
+flatness at slow in the standalone runs above, w=8u dropped 0.28 V and cost 0.11 dB; it is
+w=12u.
+
 Logic and co-simulation
 -----------------------
 
@@ -347,20 +357,38 @@ reaches its units through a transmission gate, open while ``hold`` is high, when
 pull device forces the bit; the units see the pin through about 1.5 kohm and one inverter, as
 in the first DAC, and the same run converges in 31 iterations.
 
-A DC sweep of the code still falls back on gmin stepping at most steps that flip more than
+A DC sweep of the code still fell back on gmin stepping at most steps that flip more than
 one bit (at codes 28, 30, 32 and 34 of a sweep from 28 to 36, before the trim parts as well),
-and the trim parts raised the cost of each: the sweep took 62 s against 17 s before them, and
-the function bench at tt took 18 min. Sweeping in eighths with one bit changing at a time was
-slower still (288 s for the same eight codes), since single-bit steps failed too. The
-function, coverage, flatness and THD benches now run through ``benches/seeded.py``: one
-operating point at code 0, solved once, seeds a ``.nodeset`` of every node, and the bench's
-deck then solves each code and source level as an operating point of its own from that seed.
-From the seed, all 64 codes at cold took 1 min 27 s with three gmin steppings, standalone.
+and the trim parts raised the cost of each: that sweep took 62 s against 17 s before them,
+and the function bench at tt took 18 min. Two ways out failed first. Eighths with one bit
+switched at a time were slower still (288 s for the same eight codes), since single-bit steps
+failed too. Operating points solved one by one from a ``.nodeset`` of a code-0 seed worked at
+tt, but at cold the seed itself needed ngspice's transient operating point and the first
+operating point from it came out NaN; and a DC sweep's second point, started from a first
+that had needed the transient operating point, came out 10 mV off the source's own KVL (the
+residual row read 7.5 uA at tt and 164.6 uA at cold).
 
-A first cut of these decks kept a two-point DC sweep of the source level at each code. A
-sweep's second point starts from its first, and where the first had needed ngspice's
-transient operating point (gmin and source stepping having failed) the second came out
-wrong: at tt, code 1 of the residual sweep read V(in) 10 mV away from what the 1 kohm
-source and the pin current allow, and the residual row read 7.5 uA, at cold 164.6 uA. The
-function bench's post now checks each pair of operating points against the source's KVL and
-fails on a departure above 10 uV.
+The operating points from scratch at cold had a cause of their own. With the trim at rest
+the sense node ``sn`` carried no current but the copier's, whose gate is joined to it, and
+D's drain had no path at all, so both sat at voltages set by leakage. At cold, code 28, gmin
+stepping and source stepping then both failed and ngspice fell back on its transient
+operating point (36.7 s, 7479 iterations, standalone). Two small devices in ``enkir_sense``
+now park ``sn`` at vss and D's drain at vdd while ``hold`` is low; the same operating point
+then solves by gmin stepping in 851 iterations and 4.0 s.
+
+What works is a gentler step for the sweeps, and the seed for the small-signal runs.
+``benches/code_sweep.inc`` now ramps the bits that differ between two codes linearly over the
+whole step, and the DC sweeps run in sixteenths, so that no pin moves by more than 0.2 V
+between two points. The sweep from 28 to 36 then took 8.7 s at fast and 32 s at cold, with
+no gmin stepping after the first point at fast and six at cold (standalone, parking devices
+in). The flatness and THD benches sweep only the codes they search (0 to 15, and 32 to 47 for
+the negative THD code). The function bench needs every code twice and a 25.6 us transient;
+``benches/function.py`` runs its deck in five parts side by side (two halves of the codes
+for each sweep, and the transient), each part from its own operating point. Operating points
+one by one from a ``.nodeset`` of a code-0 seed were tried for it too: at fast every one of
+them beyond code 1 fell back on gmin stepping, and the bench took over 30 min. The coverage
+bench, one small-signal solution a code, does run through ``benches/seeded.py``: one
+operating point at code 0 seeds a ``.nodeset`` of every node and each code's solution starts
+from it; it took 2 min 21 s at cold (``signoff sim signoff/enkir.toml coverage --corner
+cold``), against 9 min for its plain deck at tt. The function bench's post checks each pair
+of source levels against the source's KVL and fails on a departure above 10 uV.

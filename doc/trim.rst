@@ -54,11 +54,12 @@ New blocks, one file each in ``ip/``, analog at vdd unless named; the logic in `
      - job
    * - ``enkir_sense``
      - ``dout in out_rep sn cin cx vbp vbcp hold holdb inject injectb vdd vss``
-     - steering of the mirror's output (``dout`` to ``in``, or to ``sn`` while ``hold``) and
-       of the replica's output (``out_rep`` to ``in``, or to vdd while ``hold``), all by
-       NMOS switches; the transmission gate from ``cin`` to ``cx``, open while ``hold``; the
+     - steering of the mirror's output (``dout`` to ``in`` by a transmission gate, or to
+       ``sn`` while ``hold``) and of the replica's output (``out_rep`` to ``in``, or to vdd
+       while ``hold``), by NMOS switches otherwise; the transmission gate from ``cin`` to ``cx``, open while ``hold``; the
        test source D (30 uA, cascoded PMOS from vbp and vbcp, enabled only while ``hold``)
-       and its steering to ``cx`` (``inject``) or ``sn``, by PMOS switches
+       and its steering to ``cx`` (``inject``) or ``sn``, by PMOS switches; while ``hold``
+       is low, ``sn`` is parked at vss and D's drain at vdd
    * - ``enkir_copier``
      - ``sn hg cmp sample sampleb vbn vdd vddd vss``
      - copier NMOS (long, gm near 0.3 mS, against its own sampled noise), sample switch with
@@ -144,10 +145,11 @@ Budgets
 * Settling a decision: the branch's current settles in 17 ns (settle_current_ns), ``sn``
   with 4 pF on hg and about 3 kohm of copier in about 15 ns; a phase of 0.5 us and a
   compared phase of 1 us leave more than thirty time constants.
-* Steering: the output switches carry up to 350 uA. The mirror's, w=12u, drops 0.19 V at
-  code 63 and slow and leaves the mirror's cascode 0.55 V above saturation; the replica's,
-  w=20u, drops 0.16 V. Their junctions at ``in`` count against the flatness row: at w=20u
-  for the mirror's switch the slow corner lost 0.15 dB more (design notes).
+* Steering: the output switches carry up to 350 uA. The mirror's pin switch is a
+  transmission gate (NMOS w=12u, PMOS w=12u), so that it conducts with ``in`` anywhere from
+  1.5 V to the 1.75 V that V(cin) reaches at cold; its NMOS alone drops 0.19 V at code 63 and
+  slow, leaving the mirror's cascode 0.55 V above saturation. The replica's, w=20u, drops
+  0.16 V. Their junctions at ``in`` count against the flatness row (design notes).
 * During the trim ``in`` sees no current from Enkir (Z's lower end open, both outputs
   steered off), so the pixel node stays at its own bias, and M1 carries Ib + D or Ib
   whatever the pixel does.
@@ -159,7 +161,9 @@ Benches and rows
 ----------------
 
 * ``trim`` (command bench, every corner): the whole circuit from power-up in ngspice with
-  the logic in Icarus through d_cosim (one input and one output vector). After ``done`` it
+  the logic in Icarus through d_cosim (one input and one output vector), clocked at
+  2.4 MHz, the fastest allowed, so that the wait and each phase are their shortest; supplies
+  ramp over 1 us and ``rst_n`` rises at 3 us, so ``done`` comes at 43.8 us. After ``done`` it
   measures k(32) in the same run by the coverage bench's method (a 10 mV step of the pixel
   source, then a 1 uA step into ``cin``), and prints abs(k(32) - 1) in percent, k(32), the
   loaded trim code and the time ``done`` rose. Project row ``trim``: abs(k(32) - 1) at most

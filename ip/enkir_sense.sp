@@ -1,9 +1,14 @@
 .subckt enkir_sense dout in out_rep sn cin cx vbp vbcp hold holdb inject injectb vdd vss
-* mirror's output: to in, or to sn while hold; nmos, since a pmos switch here sits with its
-* source 1.5 v under its well and loses most of its drive to the body effect
-* w/l 27: 0.19 v of drop at code 63 and slow, so the mirror's cascode keeps 0.55 v over its
-* saturation; at w=20u the drop was 0.1 v, but its junctions took 0.15 db more off flatness
+* mirror's output: to in, or to sn while hold. a transmission gate: the nmos carries it with
+* in near 1.5 v, where a pmos with its source 1.5 v under its well loses most of its drive to
+* the body effect; the pmos with in near 1.75 v at cold, where the nmos alone dropped 1.08 v
+* at code 63 and took the mirror out of saturation
+* nmos w/l 27: 0.19 v of drop at code 63 and slow, so the mirror's cascode keeps 0.55 v over
+* its saturation; at w=20u the drop was 0.1 v, but its junctions took 0.15 db more off flatness
 xmo_in dout holdb in vss sg13_hv_nmos w=12u l=0.45u ng=2
+* pmos w=12u: between the 16u (0.16 v of drop at cold, code 63, in at 1.75 v) and the 8u
+* (0.28 v) that were tried, each junction at in costing flatness
+xmo_inp dout hold in vdd sg13_hv_pmos w=12u l=0.4u ng=2
 * up to 130 uA at code 32 with sn lower than in; its drop only moves the mirror's output
 xmo_sn dout hold sn vss sg13_hv_nmos w=6u l=0.45u ng=1
 
@@ -32,6 +37,11 @@ xd_cas d_b vbcp d_a vdd sg13_hv_pmos w=12u l=0.5u ng=3
 xd_en d_b holdb d_c vdd sg13_hv_pmos w=4u l=0.4u ng=1
 xd_cx d_c injectb cx vdd sg13_hv_pmos w=4u l=0.4u ng=1
 xd_sn d_c inject sn vdd sg13_hv_pmos w=4u l=0.4u ng=1
+
+* while the trim rests, sn to vss and d's drain to vdd, so that neither floats on leakage;
+* floating, they made ngspice's gmin stepping fail at cold (design notes); off while hold
+xpark_sn sn holdb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xpark_db d_b hold vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 
 * wire load
 cwd dout vss 10f

@@ -1,0 +1,70 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from seeded import FAILED, circuit
+
+# the function bench's deck in its five parts, each one ngspice, side by side: the dc sweeps
+# of the low and the high codes at the two source levels and beside v(cin), and the transient.
+# one after the other they took 14 min at cold; the longest part alone is the transient
+JOINED = {
+    "function_dc.txt": ("function_dc_low.txt", "function_dc_high.txt"),
+    "function_residual.txt": ("function_residual_low.txt", "function_residual_high.txt"),
+}
+
+
+def parts(control):
+    """The control section's parts, by their '*part NAME' markers."""
+    found = {}
+    name = None
+    for line in control.splitlines():
+        match = re.match(r"^\*part\s+(\S+)", line)
+        if match:
+            name = match[1]
+            found[name] = []
+        elif name and line.strip() not in (".endc", ".end"):
+            found[name].append(line)
+    if not found:
+        raise SystemExit("benches/function.sp has no '*part' markers")
+    return found
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    body, control = circuit("function")
+    runs = []
+    for name, lines in parts(control).items():
+        deck = body + ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
+        (folder / f"{name}.sp").write_text(deck)
+        log, err = open(folder / f"{name}.log", "w"), open(folder / f"{name}.err", "w")
+        runs.append((name, log, err, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                                      stdout=log, stderr=err)))
+    failures = []
+    for name, log, err, process in runs:
+        process.wait()
+        log.close()
+        err.close()
+        text = "".join((folder / f"{name}.{kind}").read_text(errors="replace") for kind in ("log", "err"))
+        problem = FAILED.search(text)
+        if process.returncode or problem:
+            reason = problem.group(0).strip() if problem else f"exit code {process.returncode}"
+            failures.append(f"{name}.sp: {reason} (see {folder / name}.log and .err)")
+    if failures:
+        raise SystemExit("simulation failed: " + "; ".join(failures))
+
+    for joined, pieces in JOINED.items():
+        (folder / joined).write_text("".join((folder / piece).read_text() for piece in pieces))
+    post = subprocess.run([sys.executable, str(ROOT / "benches/function_post.py")], cwd=folder,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+    sys.stdout.write(post.stdout)
+    sys.stderr.write(post.stderr)
+    sys.exit(post.returncode)
+
+
+if __name__ == "__main__":
+    main()
