@@ -87,7 +87,7 @@ build/model/enkir.osdi: model/enkir.va
 
 # zin records from the model, with the parameters of the last signoff run at each corner
 records: build/model/enkir.osdi $(PYTHON)
-	$(PYTHON) doc/runs/model_records.py
+	$(PYTHON) doc/runs/model_records.py --rst doc/datasheet_records.rst
 
 # the trim at tt over 100 fixed-seed mismatch samples; outside ci
 trim-mismatch: netlist layout $(PYTHON)

@@ -24,6 +24,9 @@ FREQUENCY = 1e6
 PARAMETERS = "model_parameters.json"
 FAILED = re.compile(r"^\s*error\b|source stepping failed|singular matrix", re.IGNORECASE | re.MULTILINE)
 BENCH_NODE = re.compile(r"^(code|[bpd]\d)$")
+# the dac's code lines follow the pins; imposed at code 0's levels they kept the operating
+# points of later codes at fast from converging without gmin stepping
+CODE_LINE = re.compile(r"\.xdac\.e\d+b?$")
 
 
 class Deck(string.Template):
@@ -195,7 +198,7 @@ def nodesets(folder, name):
     lines = []
     for line in seed.read_text().splitlines():
         match = re.match(r"^\.ic v\((\S+)\)\s*=\s*(\S+)", line)
-        if match and not BENCH_NODE.match(match[1]):
+        if match and not BENCH_NODE.match(match[1]) and not CODE_LINE.search(match[1]):
             lines.append(f".nodeset v({match[1]})={match[2]}")
     if not lines:
         raise SystemExit(f"{seed}: the seed run wrote no node voltages")

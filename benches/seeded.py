@@ -10,6 +10,10 @@ ROOT = Path(__file__).resolve().parent.parent
 FAILED = re.compile(r"^\s*error\b|singular matrix|timestep too small",
                     re.IGNORECASE | re.MULTILINE)
 BENCH_NODE = re.compile(r"^(code|[bpd]\d)$")
+# the dac's code lines follow the pins through their transmission gates; held at code 0's
+# levels while the seed is imposed, they kept every operating point beyond code 1 at fast
+# from converging without gmin stepping
+CODE_LINE = re.compile(r"\.xdac\.e\d+b?$")
 FIGURE = re.compile(r"^[a-z][a-z0-9_]* = [-+0-9.eE]+\s*$")
 
 # runs a bench deck of benches/ twice: once for one operating point at code 0, whose node
@@ -61,7 +65,7 @@ def nodesets(folder):
     lines = []
     for line in (folder / "seed.txt").read_text().splitlines():
         match = re.match(r"^\.ic v\((\S+)\)\s*=\s*(\S+)", line)
-        if match and not BENCH_NODE.match(match[1]):
+        if match and not BENCH_NODE.match(match[1]) and not CODE_LINE.search(match[1]):
             lines.append(f".nodeset v({match[1]})={match[2]}")
     if not lines:
         raise SystemExit(f"{folder / 'seed.txt'}: the seed run wrote no node voltages")

@@ -214,7 +214,12 @@ The model holds the DC operating point, the gain per code, Z, r, R and C; it car
 no distortion, no start-up and no trim. Its agreement with the transistors is the ``model``
 row: abs(Yin) at 1 MHz over all 64 codes.
 
-.. include:: model_records.rst
+The long records come from the model: ``make records`` solves the model with the parameters
+of each corner of the last ``signoff run`` and writes abs(Zin) against frequency, 1 kHz to
+100 MHz, for every code (``build/records/model_zin_frequency_CORNER.csv``, the pixel's
+0.3 pF not counted there) and Zin against code; the table below is the latter.
+
+.. include:: datasheet_records.rst
 
 Noise
 -----
