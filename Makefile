@@ -89,11 +89,12 @@ build/model/enkir.osdi: model/enkir.va
 records: build/model/enkir.osdi $(PYTHON)
 	$(PYTHON) doc/runs/model_records.py --rst doc/datasheet_records.rst
 
-# the trim at tt over 100 fixed-seed mismatch samples; outside ci
+# the trim at tt over fixed-seed mismatch samples, 100 unless TRIM_SAMPLES says; outside ci
+TRIM_SAMPLES ?= 100
 trim-mismatch: netlist layout $(PYTHON)
 	rm -rf build/trim-mismatch
-	signoff sim signoff/enkir.toml trim --corner tt --samples 100 --out build/trim-mismatch
-	$(PYTHON) doc/runs/trim_mismatch.py build/trim-mismatch/spec/trim 100 | tee build/trim-mismatch/record.txt
+	signoff sim signoff/enkir.toml trim --corner tt --samples $(TRIM_SAMPLES) --out build/trim-mismatch
+	$(PYTHON) doc/runs/trim_mismatch.py build/trim-mismatch/spec/trim $(TRIM_SAMPLES) | tee build/trim-mismatch/record.txt
 
 # the trim dac alone at every code: its half step, its worst step and the main-replica skew, tt
 trim-dac: build/runs/models.inc

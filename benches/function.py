@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from seeded import FAILED, circuit
+from seeded import FAILED, circuit, run_post
 
 # the function bench's deck in its five parts, each one ngspice, side by side: the dc sweeps
 # of the low and the high codes at the two source levels and beside v(cin), and the transient.
@@ -59,11 +59,7 @@ def main():
 
     for joined, pieces in JOINED.items():
         (folder / joined).write_text("".join((folder / piece).read_text() for piece in pieces))
-    post = subprocess.run([sys.executable, str(ROOT / "benches/function_post.py")], cwd=folder,
-                          env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
-    sys.stdout.write(post.stdout)
-    sys.stderr.write(post.stderr)
-    sys.exit(post.returncode)
+    run_post(folder, "function")
 
 
 if __name__ == "__main__":

@@ -72,6 +72,15 @@ def nodesets(folder):
     (folder / "nodeset.inc").write_text("\n".join(lines) + "\n")
 
 
+def run_post(folder, name):
+    """The bench's own post on the folder; its figures and its exit code are the bench's."""
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / f"{name}_post.py")], cwd=folder,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+    sys.stdout.write(post.stdout)
+    sys.stderr.write(post.stderr)
+    sys.exit(post.returncode)
+
+
 def main():
     name = sys.argv[1]
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -84,11 +93,7 @@ def main():
     for line in (folder / "run.log").read_text(errors="replace").splitlines():
         if FIGURE.match(line):
             print(line.strip())
-    post = subprocess.run([sys.executable, str(ROOT / "benches" / f"{name}_post.py")], cwd=folder,
-                          env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
-    sys.stdout.write(post.stdout)
-    sys.stderr.write(post.stderr)
-    sys.exit(post.returncode)
+    run_post(folder, name)
 
 
 if __name__ == "__main__":

@@ -133,8 +133,10 @@ negative code makes the loop through the pixel's resistance and the negative imp
 Code map
 --------
 
-Code 0 gives the positive end near +16 kohm (tt), code 63 the negative end near -10 kohm;
-Zin passes through +-infinity near code 31 to 32, where k crosses 1. The code map at each
+Code 0 gives the positive end, +16.7 kohm at tt (15.1 to 18.8 kohm over the corners), code
+63 the negative end, -11.9 kohm at tt (-10.9 to -13.2 kohm); Zin passes through +-infinity
+between codes 31 and 32, where k crosses 1 (k(32) is 1.009 untrimmed at every corner). The
+first codes at or above +20 kohm are 6 at tt, 3 at slow, 9 at fast and 4 at cold. The code map at each
 corner is ``doc/plots/zin_code.png`` (DC solutions of the function bench) and
 ``doc/plots/k_code.png`` (the core's k at its own operating point, coverage bench).
 
@@ -186,7 +188,44 @@ Sequence, at 2 MHz:
 While ``hold`` is high the DAC holds code 32, the mirror's output goes to the sense node, the
 replica's output to vdd and Z's lower end is open, so ``in`` carries no current from Enkir.
 
-.. include:: trim_table.rst
+The ``trim`` bench runs the start-up of the whole circuit with the logic in Icarus through
+``d_cosim``, clocked at 2.4 MHz, the fastest allowed: supplies ramp over 1 us, ``rst_n`` rises
+at 3 us and ``done`` at 43.8 us. k(32) is then taken by the coverage bench's method. Figures
+from the ``signoff run`` made by ``.ci/run`` for commit c0f9274 on 2026-12-25, schematic with the logic in Icarus:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trim code (of 127, mid-scale 64)
+     - k(32) after trim
+     - abs(k(32) - 1)
+     - k(32) untrimmed (coverage)
+   * - tt
+     - 57
+     - 1.0018
+     - 0.18 %
+     - 1.0092
+   * - slow
+     - 57
+     - 1.0020
+     - 0.20 %
+     - 1.0094
+   * - fast
+     - 56
+     - 1.0006
+     - 0.06 %
+     - 1.0088
+   * - cold
+     - 57
+     - 1.0015
+     - 0.15 %
+     - 1.0091
+
+The limit of the project's ``trim`` row is 0.5 %. The trim leaves k(32) between 0.06 % and
+0.20 % high at every corner, one to two of its half steps (at tt, 7 half steps moved k(32)
+from 1.0092 to 1.0018, 0.11 % each); the cause of this remainder has not been traced. The
+spread of the trim over mismatch is in the mismatch record.
 
 Using the model
 ---------------
@@ -282,7 +321,13 @@ transient benches are silent.
 Residual bias current
 ---------------------
 
-.. include:: residual.rst
+Without mismatch, the pin draws at most 0.23 uA from the pixel with no current in Z, over
+all codes at all four corners (the ``residual`` row, worst at fast; schematic, in the
+``signoff run`` named above). Mismatch spreads it: the 30 fixed-seed samples of the
+``matching`` bench in the same run read, at code 32 and tt, a mean of 0.33 uA, a sigma of
+2.28 uA and a worst sample of 6.71 uA. The mismatch record (``make mismatch``) holds the
+same figures over 300 samples. The start-up trim centres k(32) of the main loop and does not
+null this current; a pixel node at 1.5 V through 1 kohm moves by about 2 mV a sigma.
 
 Plots
 -----

@@ -65,12 +65,12 @@ def residual_current(x_a, i_a, x_b, i_b):
     return i_a - x_a * (i_b - i_a) / span
 
 
-def core_two_port(current_in, voltage_out, current_out, voltage_in):
-    """Current gain k and input resistance r of the core from two small-signal solutions.
+def core_hybrid_parameters(current_in, voltage_out, current_out, voltage_in):
+    """Hybrid parameters of the core per code from two small-signal solutions.
 
-    The core obeys current_out = k current_in + g voltage_out and
-    voltage_in = r current_in + a voltage_out; each argument holds the two
-    solutions, per code, which must differ in current_in against voltage_out.
+    The core obeys voltage_in = r current_in + a voltage_out and
+    current_out = k current_in + g voltage_out; returns (k, g, r, a).
+    Each argument holds the two solutions, per code.
     """
     c1, c2, v1, v2, o1, o2, n1, n2 = _finite_vectors(
         current_in_1=current_in[0], current_in_2=current_in[1],
@@ -84,5 +84,19 @@ def core_two_port(current_in, voltage_out, current_out, voltage_in):
         codes = np.flatnonzero(np.abs(det) <= 1e-9 * scale).tolist()
         raise MeasurementError(f"the two solutions are not independent at codes {codes}")
     k = (o1 * v2 - o2 * v1) / det
+    g = (c1 * o2 - c2 * o1) / det
     r = (n1 * v2 - n2 * v1) / det
+    a = (c1 * n2 - c2 * n1) / det
+    return k, g, r, a
+
+
+
+def core_two_port(current_in, voltage_out, current_out, voltage_in):
+    """Current gain k and input resistance r of the core from two small-signal solutions.
+
+    The core obeys current_out = k current_in + g voltage_out and
+    voltage_in = r current_in + a voltage_out; each argument holds the two
+    solutions, per code, which must differ in current_in against voltage_out.
+    """
+    k, _, r, _ = core_hybrid_parameters(current_in, voltage_out, current_out, voltage_in)
     return k, r

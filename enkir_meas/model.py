@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .common import MeasurementError, as_vector
-from .function import _finite_vectors
+from .function import _finite_vectors, core_hybrid_parameters
 from .rows import read_rows
 
 CODES = 64
@@ -58,31 +58,6 @@ def block_parameters(path, test_current, frequency):
     parameters = {"z": z, "r": r_model, "rout": rout, "c": capacitance(admittance, frequency),
                   "vx": float(vx), "k": k.tolist()}
     return check_parameters(parameters), {"r": r, "g": g, "a": a}
-
-
-def core_hybrid_parameters(current_in, voltage_out, current_out, voltage_in):
-    """Hybrid parameters of the core per code from two small-signal solutions.
-
-    The core obeys voltage_in = r current_in + a voltage_out and
-    current_out = k current_in + g voltage_out; returns (k, g, r, a).
-    Each argument holds the two solutions, per code.
-    """
-    c1, c2, v1, v2, o1, o2, n1, n2 = _finite_vectors(
-        current_in_1=current_in[0], current_in_2=current_in[1],
-        voltage_out_1=voltage_out[0], voltage_out_2=voltage_out[1],
-        current_out_1=current_out[0], current_out_2=current_out[1],
-        voltage_in_1=voltage_in[0], voltage_in_2=voltage_in[1])
-
-    det = c1 * v2 - c2 * v1
-    scale = np.abs(c1 * v2) + np.abs(c2 * v1)
-    if np.any(np.abs(det) <= 1e-9 * scale):
-        codes = np.flatnonzero(np.abs(det) <= 1e-9 * scale).tolist()
-        raise MeasurementError(f"the two solutions are not independent at codes {codes}")
-    k = (o1 * v2 - o2 * v1) / det
-    g = (c1 * o2 - c2 * o1) / det
-    r = (n1 * v2 - n2 * v1) / det
-    a = (c1 * n2 - c2 * n1) / det
-    return k, g, r, a
 
 
 def fit_branch(k, r, g, z):

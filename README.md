@@ -1,9 +1,11 @@
 # Enkir
 
 Enkir is a current-controlled grounded impedance for photo-sensor front ends, in IHP SG13G2
-with `sg13_hv` devices on a 3.0 to 3.6 V supply. One 6-bit code sets Zin from about
-+16 kohm through +-200 kohm to about -10 kohm (typical, from the schematic in the run named
-under Results), and Zin stays flat beyond 10 MHz at the +20 kohm end.
+with `sg13_hv` devices on a 3.0 to 3.6 V supply. One 6-bit code sets Zin from +16.7 kohm
+through +-200 kohm to -11.9 kohm (typical, from the schematic in the run named under Results),
+and Zin stays flat beyond 10 MHz at the +20 kohm end. A start-up trim, with its logic in the
+kit's standard cells at 1.2 V, centres k(32) = 1 once after power-up. The datasheet is
+`doc/datasheet.rst`.
 
 The circuit is a variable-gain current amplifier. A 10 kohm rppd resistor Z carries the pin
 current i from `in` to `cin`. An input stage with local feedback forces Ib + i through M1 of a
@@ -68,44 +70,48 @@ The start-up trim, its plan and budgets are in `doc/trim.rst`; the datasheet is
 ## Results
 
 Figures from `signoff run` on the configurations in `signoff/`, made by `.ci/run` in a fresh
-clone with an empty HOME for commit 0d02229 on 2026-12-25. The loop, mirror and replica are
-simulated from their extracted layouts (capacitance only); the input stage and the DAC from
-their schematics, so signoff words every row "on the schematic". Worst is the worst over the
-corners that the row binds: tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C), fast (ff, 3.6 V,
--20 C) and cold (ss, 3.0 V, -20 C).
+clone with an empty HOME for commit c0f9274 on 2026-12-25. The loop, mirror and replica are
+simulated from their extracted layouts (capacitance only); every other cell from its
+schematic, so signoff words every transistor row "on the schematic". Worst is the worst over
+the corners that the row binds: tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C), fast (ff, 3.6 V,
+-20 C) and cold (ss, 3.0 V, -20 C). The benches hold the trim DAC at mid-scale with the logic
+idle, except `trim`.
 
 | row | limit | tt | worst | corner of worst | state |
 |---|---|---|---|---|---|
 | `function_tt` | 0 misses | 0 | 0 | tt | met |
 | `function` | 0 misses | 0 | 0 | all four | met |
-| `coverage_low` | k at most 0.5 | 0.311 | 0.322 | fast | met |
-| `coverage_high` | k at least 1.5 | 2.001 | 1.964 | fast | met |
-| `coverage_reach` | at least 200 kohm | 741 kohm | 673 kohm | fast | met |
-| `flatness` | at most 3 dB to 10 MHz | not bound | 1.84 dB | slow | met |
-| `flatness_30m` (stretch) | at most 3 dB to 30 MHz | not bound | 7.43 dB | slow | stretch missed |
-| `thd_pos` | at most 1 % | 0.269 % | 0.313 % | fast | met |
-| `thd_neg` | at most 1 % | 0.509 % | 0.551 % | cold | met |
-| `thd_pos_stretch` (stretch) | at most 0.3 % | 0.269 % | 0.313 % | fast | stretch missed |
-| `thd_neg_stretch` (stretch) | at most 0.3 % | 0.509 % | 0.551 % | cold | stretch missed |
+| `coverage_low` | k at most 0.5 | 0.345 | 0.355 | fast | met |
+| `coverage_high` | k at least 1.5 | 1.928 | 1.896 | fast | met |
+| `coverage_reach` | at least 200 kohm | 805 kohm | 728 kohm | fast | met |
+| `flatness` | at most 3 dB to 10 MHz | not bound | 2.53 dB | slow | met |
+| `flatness_30m` (stretch) | at most 3 dB to 30 MHz | not bound | 8.77 dB | slow | stretch missed |
+| `thd_pos` | at most 1 % | 0.262 % | 0.312 % | fast | met |
+| `thd_neg` | at most 1 % | 0.502 % | 0.548 % | cold | met |
+| `thd_pos_stretch` (stretch) | at most 0.3 % | 0.262 % | 0.312 % | fast | stretch missed |
+| `thd_neg_stretch` (stretch) | at most 0.3 % | 0.502 % | 0.548 % | cold | stretch missed |
 | `matching` | sigma/mean of k(32) at most 0.02 | 0.0099 (30 samples) | 0.0099 | tt | met |
-| `settling` | at most 100 ns | 7.58 ns | 8.90 ns | fast | met |
-| `power` | at most 4.6 mW | 4.04 mW | 4.04 mW | tt | met |
-| `stability` | at least 45 deg | 50.5 deg | 47.7 deg | fast | met |
-| `startup` | at most 10 us | 0.633 us | 0.679 us | cold | met |
-| `residual` (project row) | at most 1 uA | 0.205 uA | 0.279 uA | fast | met |
-| `k_order` (project row) | 0 code steps where k does not rise | 0 | 0 | all four | met (run of 452796c) |
-| `model` | at most 0.5 uS | | | | not built, pending |
-| `logic_bench` | 0 failures | | | | not built, pending |
-| `logic_reset` | 0 unknown outputs | | | | not built, pending |
-| `flow_setup` | slack at least 0 ns | | | | not built, pending |
-| `flow_hold` | slack at least 0 ns | | | | not built, pending |
-| `flow_violations` | 0 | | | | not built, pending |
+| `settling` | at most 100 ns | 7.87 ns | 9.12 ns | slow | met |
+| `power` | at most 4.6 mW | 4.11 mW | 4.11 mW | tt | met |
+| `stability` | at least 45 deg | 52.5 deg | 49.5 deg | fast | met |
+| `startup` | at most 10 us | 1.31 us | 1.38 us | fast | met |
+| `model` | at most 0.5 uS | 0.144 uS | 0.178 uS | cold | met |
+| `logic_bench` | 0 failures | 0 | 0 | RTL | met |
+| `logic_reset` | 0 unknown outputs | 0 | 0 | RTL | met |
+| `flow_setup` | slack at least 0 ns | 332.0 ns | 332.0 ns | slow cells | met |
+| `flow_hold` | slack at least 0 ns | 0.125 ns | 0.125 ns | fast cells | met |
+| `flow_violations` | 0 | 0 | 0 | routed block | met |
+| `residual` (project row) | at most 1 uA | 0.164 uA | 0.229 uA | fast | met |
+| `trim` (project row) | abs(k(32) - 1) at most 0.5 % after trim | 0.18 % | 0.20 % | slow | met |
+| `k_order` (project row) | 0 code steps where k does not rise | 0 | 0 | all four | met |
 
 Figures without a row, from the same run: the pin current settles to 10 nA (1% of the 10 mV
-step's current in Z) within 16.6 ns at tt and 17.0 ns at worst (fast), read with the
-function bench's 2 ns maximum step, which reads about 3 ns later than a 0.5 ns step (design
-notes); k(32) is 1.009 at every corner before trim; V(cin) lies between 1.479 and 1.580 V over
-the codes at tt and rises to 1.74 V at cold.
+step's current in Z) within 13.5 ns at tt and 14.5 ns at worst (slow), read with the function
+bench's 2 ns maximum step; k(32) is 1.009 at every corner before trim and 1.0006 to 1.0020
+after it (trim codes 56 and 57 of 127); V(cin) lies between 1.489 and 1.582 V over the codes
+at tt and rises to 1.738 V at cold; the model bench reads Z from 8.94 kohm (fast) to
+11.12 kohm (slow) and C from 0.459 to 0.492 pF. The trim logic is 252 cells, 4092 um^2 after
+the flow.
 
 The drawn cells' own configurations, each signed off with SIGNOFF PASS in the same run:
 
@@ -115,22 +121,20 @@ The drawn cells' own configurations, each signed off with SIGNOFF PASS in the sa
 | `enkir_mirror` | `bandwidth` | at least 50 MHz | 98.6 MHz | 75.3 MHz | 115 MHz |
 | `enkir_replica` | `out_capacitance_ff` | at most 80 fF | 46.5 fF | 47.2 fF | 46.1 fF |
 
-That run ended `SIGNOFF OPEN` for `signoff/enkir.toml`: the spec stage passed 14 of its 20
-items, the six open ones being the model, logic and flow rows that are not built, and the
-planted fault `swapped_control_currents` was caught by `function_tt`. `enkir_loop`,
-`enkir_mirror` and `enkir_replica` each ended `SIGNOFF PASS` (DRC, LVS, extraction, their
-row), and the layout fault `loop_gate_wrong_row` was caught by `lvs`. The spec stage took
-909 s and the fault stage 866 s, and the whole of `.ci/run` took 31 min 39 s on 8 cores, over
-the 30 minutes that CI is given: the faulted circuit's function bench at tt was the longest
-run. The fault now answers to the `k_order` row on the coverage bench instead. `.ci/run`
-was then run again, whole, for commit 452796c in a fresh clone with an empty HOME: rc 0 in
-25 min 0 s (spec stage 964 s, fault stage 410 s), with every figure above unchanged,
-`k_order` met at 0 at all four corners, the fault caught by `k_order` (63 code steps at which
-k falls, at every corner), and the three drawn cells again `SIGNOFF PASS`.
+That run ended `SIGNOFF PASS` for `signoff/enkir.toml` (spec stage 22 of 22 items, 1955 s;
+faults stage 3 of 3, 662 s) and for each drawn cell. The planted faults were caught:
+`swapped_control_currents` (circuit) by `k_order`, `z_length_transposed` (circuit, Z's length
+typed 71.7 um in the top cell, moving a figure of the model) by `model`,
+`trim_average_unhalved` (logic) by `logic_bench`, and `loop_gate_wrong_row` (layout) by
+`lvs`. `.ci/run` returned 0 after 45 min 53 s on 8 cores (276 CPU-minutes), over the 30
+minutes that CI is given: the benches of the whole circuit with the trim parts in it take
+about twice the time of the first cut's, and the `trim` bench, which signoff starts last,
+takes about 8 minutes a corner and started after the other benches in that run. This
+stands open.
 
-Outside CI: the crossings (`doc/crossings.rst`), the 300-sample mismatch record
-(`doc/mismatch.rst`: sigma/mean of k(32) 0.88%, residual current at code 32 with a sigma of
-2.0 uA) and the layout's rule margins (`doc/layout.rst`).
+Outside CI: the crossings (`doc/crossings.rst`, run on the circuit before the trim parts),
+the mismatch record (`doc/mismatch.rst`), the layout's rule margins (`doc/layout.rst`), the
+current noise at the pin and the model's records (`doc/datasheet.rst`).
 
 ## Use
 
