@@ -325,8 +325,9 @@ Without mismatch, the pin draws at most 0.23 uA from the pixel with no current i
 all codes at all four corners (the ``residual`` row, worst at fast; schematic, in the
 ``signoff run`` named above). Mismatch spreads it: the 30 fixed-seed samples of the
 ``matching`` bench in the same run read, at code 32 and tt, a mean of 0.33 uA, a sigma of
-2.28 uA and a worst sample of 6.71 uA. The mismatch record (``make mismatch``) holds the
-same figures over 300 samples. The start-up trim centres k(32) of the main loop and does not
+2.28 uA and a worst sample of 6.71 uA. The mismatch record's 300 samples (``make
+mismatch``), taken on the circuit before the trim parts were added, read a sigma of 2.0 uA.
+The start-up trim centres k(32) of the main loop and does not
 null this current; a pixel node at 1.5 V through 1 kohm moves by about 2 mV a sigma.
 
 Plots

@@ -14,8 +14,12 @@ bench takes k) and, from the same sample, the residual bias current at code 32: 
 current taken to V(in) = V(cin) on the line through two DC solutions 5 mV to either side of
 V(cin), as the function bench takes it.
 
-Run of 2026-12-25, loop, mirror and replica extracted, input stage and DAC from the
-schematic, 12 min 37 s on 8 cores:
+Run of 2026-12-25 on the circuit before the trim parts (sense path, copier, trim DAC, level
+shifters) were added, loop, mirror and replica extracted, input stage and DAC from the
+schematic, 12 min 37 s on 8 cores. It has not been repeated on the circuit with the trim
+parts; the 30 samples of the ``signoff run`` named in the README, on that circuit, read a
+mean k(32) of 1.0109, sigma/mean 0.995 %, and a residual current at code 32 of 0.33 uA mean,
+2.28 uA sigma and 6.71 uA in the worst sample:
 
 .. list-table::
    :header-rows: 1

@@ -68,8 +68,8 @@ New blocks, one file each in ``ip/``, analog at vdd unless named; the logic in `
        an hv inverter supplied from vddd, so that no lv gate sees 3.3 V
    * - ``enkir_trim_dac``
      - ``t0 .. t6 t0b .. t6b i1 i2 i1r i2r vbn vss``
-     - seven binary-weighted NMOS sinks from the DAC's vbn, least It/2 with It = Iu/12
-       (0.196 uA), each steered to i1 or i2 (main) and, by a second matched set, to i1r or
+     - seven binary-weighted NMOS sinks from the DAC's vbn, least 0.112 uA (a half step;
+       the whole step It is 0.224 uA, built in fingers a fifth of the DAC unit's w/l), each steered to i1 or i2 (main) and, by a second matched set, to i1r or
        i2r (replica), so that main and replica keep one k
    * - ``enkir_level``
      - ``a y yb vdd vddd vss``
@@ -125,13 +125,16 @@ decision comes 10.5 us after ``rst_n`` rises at 2.4 MHz.
 Budgets
 -------
 
-* Trim range: k steps 0.027 a DAC unit near code 32 (2.35 uA of di), so It of 0.196 uA moves
-  k by 0.22 % a trim step and the trim spans +-7.0 % about mid-scale. Needed: untrimmed
+* Trim range: k steps 0.027 a DAC unit near code 32 (2.35 uA of di). As built, ``make
+  trim-dac`` reads a half step of 111.9 nA, and in the trim bench at tt seven half steps took
+  k(32) from 1.0092 to 1.0018, 0.106 % each, so the trim spans +-6.8 % about mid-scale. Needed: untrimmed
   k(32) of 1.009 (all four corners, from the coverage run), 3 sigma of mismatch 2.7 % (the
   mismatch record), e/D up to 1.5 % in one search order: 5.1 %.
 * Resolution: each search lands within one step below its own balance; the sum of the two
   and a half step puts the loaded code within half a step either way, 0.11 %, against the
-  trim row's 0.5 %.
+  trim row's 0.5 %. As built, the trim bench reads k(32) 0.06 % to 0.20 % high after trim
+  over the four corners (the ``signoff run`` named in the README): up to two half steps,
+  more than this budget and within the row; the cause of the remainder has not been traced.
 * Noise: ngspice's transient is silent, so the trim bench and the mismatch run see no noise.
   The hold capacitor's sampled kT/C noise and the branch's noise, taken from ``.noise`` as an
   estimate, are budgeted at a quarter of a step a decision (copier gm near 0.3 mS, 4 pF,

@@ -5,28 +5,28 @@ from pathlib import Path
 
 import numpy as np
 
-FIGURE = re.compile(r"^(k_mid|residual_code32_ua) = (\S+)$")
-
-
-def sample_figures(folder):
-    figures = {}
-    for line in (folder / "run.log").read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match[1]] = float(match[2])
-    if set(figures) != {"k_mid", "residual_code32_ua"}:
-        raise SystemExit(f"{folder}: k_mid or residual_code32_ua missing")
-    return figures
+def samples(root, count, log, names):
+    """The named figures of each sample folder's log, in sample order, as arrays."""
+    folders = sorted(root.glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if len(folders) != count:
+        raise SystemExit(f"{root}: {len(folders)} samples, {count} expected")
+    pattern = re.compile(rf"^({'|'.join(names)}) = (\S+)$")
+    rows = []
+    for folder in folders:
+        figures = {}
+        for line in (folder / log).read_text(errors="replace").splitlines():
+            match = pattern.match(line.strip())
+            if match:
+                figures[match[1]] = float(match[2])
+        if set(figures) != set(names):
+            raise SystemExit(f"{folder}: {' or '.join(names)} missing")
+        rows.append(figures)
+    return folders, {name: np.array([row[name] for row in rows]) for name in names}
 
 
 def main():
-    root = Path(sys.argv[1])
-    folders = sorted(root.glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    if len(folders) != int(sys.argv[2]):
-        raise SystemExit(f"{root}: {len(folders)} samples, {sys.argv[2]} expected")
-    rows = [sample_figures(folder) for folder in folders]
-    k = np.array([row["k_mid"] for row in rows])
-    residual = np.array([row["residual_code32_ua"] for row in rows])
+    folders, figures = samples(Path(sys.argv[1]), int(sys.argv[2]), "run.log", ("k_mid", "residual_code32_ua"))
+    k, residual = figures["k_mid"], figures["residual_code32_ua"]
     worst = int(np.argmax(np.abs(k - k.mean())))
     print(f"date = {datetime.date.today()}")
     print(f"samples = {k.size}")

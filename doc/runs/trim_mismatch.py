@@ -1,32 +1,16 @@
 import datetime
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-FIGURE = re.compile(r"^(k_code32|trim_code) = (\S+)$")
-
-
-def sample_figures(folder):
-    figures = {}
-    for line in (folder / "command.log").read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match[1]] = float(match[2])
-    if set(figures) != {"k_code32", "trim_code"}:
-        raise SystemExit(f"{folder}: k_code32 or trim_code missing")
-    return figures
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from mismatch import samples
 
 
 def main():
-    root = Path(sys.argv[1])
-    folders = sorted(root.glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    if len(folders) != int(sys.argv[2]):
-        raise SystemExit(f"{root}: {len(folders)} samples, {sys.argv[2]} expected")
-    rows = [sample_figures(folder) for folder in folders]
-    k = np.array([row["k_code32"] for row in rows])
-    codes = np.array([row["trim_code"] for row in rows])
+    folders, figures = samples(Path(sys.argv[1]), int(sys.argv[2]), "command.log", ("k_code32", "trim_code"))
+    k, codes = figures["k_code32"], figures["trim_code"]
     error = np.abs(k - 1)
     worst = int(np.argmax(error))
     print(f"date = {datetime.date.today()}")

@@ -167,7 +167,7 @@ Runs kept outside CI, each recorded in `doc/`:
 | `make pictures` | the cell pictures in `doc/layout/` | `doc/layout.rst` |
 | `make model` | the model bench at tt, then `model/enkir_model.sp` from its parameters | `model/enkir_model.sp` |
 | `make records` | abs(Zin) against frequency for every code and Zin against code at each corner, from the model with the parameters of the last `signoff run` | `build/records/` |
-| `make trim-mismatch` | 100 fixed-seed samples of the trim bench at tt | `doc/mismatch.rst` |
+| `make trim-mismatch` | fixed-seed samples of the trim bench at tt, 100 unless `TRIM_SAMPLES` says | `doc/mismatch.rst` |
 | `make trim-dac` | the trim DAC alone at every code: its half step, worst step and main-replica skew | `doc/design_notes.rst` |
 | `make noise` | current noise density at the pin from `.noise` at four codes, tt | `doc/datasheet.rst` |
 | `make plots`, `make datasheet RUN=...` | the datasheet's plots and its table of rows, from the last `signoff run` | `doc/plots/`, `doc/datasheet_table.rst` |
