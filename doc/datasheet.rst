@@ -224,8 +224,10 @@ from the ``signoff run`` made by ``.ci/run`` for commit c0f9274 on 2026-12-25, s
 
 The limit of the project's ``trim`` row is 0.5 %. The trim leaves k(32) between 0.06 % and
 0.20 % high at every corner, one to two of its half steps (at tt, 7 half steps moved k(32)
-from 1.0092 to 1.0018, 0.11 % each); the cause of this remainder has not been traced. The
-spread of the trim over mismatch is in the mismatch record.
+from 1.0092 to 1.0018, 0.11 % each); the cause of this remainder has not been traced. Over
+mismatch, 15 fixed-seed samples at tt read k(32) after trim with a mean of 1.00087, a sigma
+of 0.043 % and a worst of 0.16 % (trim codes 33 to 77); that record stops short of the 100
+samples that ``make trim-mismatch`` takes (mismatch record).
 
 Using the model
 ---------------

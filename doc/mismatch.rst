@@ -53,3 +53,33 @@ about 100 uA of k Ib, and the threshold sigma of their loops, their input stages
 and the mirror each move one branch against the other by a fraction of a percent. A pixel node
 at 1.5 V through 1 kohm then moves by 2 mV a sigma. The start-up trim centres k(32) of the
 main loop and does not null this current.
+
+Trim over mismatch
+------------------
+
+``make trim-mismatch`` runs the ``trim`` bench at tt over fixed-seed mismatch samples, 100
+unless ``TRIM_SAMPLES`` says otherwise, and ``doc/runs/trim_mismatch.py`` over their logs.
+Each sample is the whole start-up of the circuit with its own draw of the kit's mismatch
+models and the logic in Icarus, followed by k(32) taken as the coverage bench takes it.
+Run of 2026-12-25 with ``TRIM_SAMPLES=16``, schematic with the logic in Icarus, about 8.5 min a round of eight samples on 8 cores: 15 samples finished and the 16th was stopped for time, so the figures below are those of samples 1 to 15, taken by ``doc/runs/trim_mismatch.py`` over their folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - samples
+     - 15
+   * - mean of k(32) after trim
+     - 1.00087
+   * - sigma of k(32) after trim
+     - 0.00043
+   * - worst abs(k(32) - 1) after trim
+     - 0.1600 % (sample 10)
+   * - samples over the trim row's 0.5 %
+     - 0
+   * - trim codes
+     - 33 to 77 of 127
+
+Before trim, the matching row's 30 samples spread k(32) with a sigma of 0.99 % of its mean
+(README). The full 100 samples of ``make trim-mismatch`` have not been run.

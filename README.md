@@ -133,7 +133,9 @@ takes about 8 minutes a corner and started after the other benches in that run. 
 stands open.
 
 Outside CI: the crossings (`doc/crossings.rst`, run on the circuit before the trim parts),
-the mismatch record (`doc/mismatch.rst`), the layout's rule margins (`doc/layout.rst`), the
+the mismatch record (`doc/mismatch.rst`: 300 samples of k(32) before the trim parts, and 15
+samples of the trim at tt, worst 0.16 % after trim; the 100 that `make trim-mismatch` takes
+have not been run), the layout's rule margins (`doc/layout.rst`), the
 current noise at the pin and the model's records (`doc/datasheet.rst`).
 
 ## Use
