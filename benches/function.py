@@ -1,12 +1,11 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from seeded import FAILED, circuit, run_post
+from seeded import circuit, run_post, side_by_side
 
 # the function bench's deck in its five parts, each one ngspice, side by side: the dc sweeps
 # of the low and the high codes at the two source levels and beside v(cin), and the transient.
@@ -37,25 +36,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     body, control = circuit("function")
-    runs = []
-    for name, lines in parts(control).items():
-        deck = body + ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
-        (folder / f"{name}.sp").write_text(deck)
-        log, err = open(folder / f"{name}.log", "w"), open(folder / f"{name}.err", "w")
-        runs.append((name, log, err, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                                      stdout=log, stderr=err)))
-    failures = []
-    for name, log, err, process in runs:
-        process.wait()
-        log.close()
-        err.close()
-        text = "".join((folder / f"{name}.{kind}").read_text(errors="replace") for kind in ("log", "err"))
-        problem = FAILED.search(text)
-        if process.returncode or problem:
-            reason = problem.group(0).strip() if problem else f"exit code {process.returncode}"
-            failures.append(f"{name}.sp: {reason} (see {folder / name}.log and .err)")
-    if failures:
-        raise SystemExit("simulation failed: " + "; ".join(failures))
+    side_by_side(folder, {name: body + ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
+                          for name, lines in parts(control).items()})
 
     for joined, pieces in JOINED.items():
         (folder / joined).write_text("".join((folder / piece).read_text() for piece in pieces))

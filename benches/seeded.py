@@ -49,16 +49,31 @@ def circuit(name):
     return head + "\n" + body, ".control" + control
 
 
+def side_by_side(folder, decks):
+    """Writes the decks and runs them, one ngspice each, side by side; fails on any failure."""
+    runs = []
+    for name, text in decks.items():
+        (folder / f"{name}.sp").write_text(text)
+        # ngspice's notes go to stderr unbuffered and would land inside the deck's echoed rows
+        log, err = open(folder / f"{name}.log", "w"), open(folder / f"{name}.err", "w")
+        runs.append((name, log, err, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                                      stdout=log, stderr=err)))
+    failures = []
+    for name, log, err, process in runs:
+        process.wait()
+        log.close()
+        err.close()
+        text = "".join((folder / f"{name}.{kind}").read_text(errors="replace") for kind in ("log", "err"))
+        problem = FAILED.search(text)
+        if process.returncode or problem:
+            reason = problem.group(0).strip() if problem else f"exit code {process.returncode}"
+            failures.append(f"{name}.sp: {reason} (see {folder / name}.log and .err)")
+    if failures:
+        raise SystemExit("simulation failed: " + "; ".join(failures))
+
+
 def ngspice(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    # ngspice's notes go to stderr unbuffered and would land inside the deck's echoed rows
-    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as err:
-        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=err)
-    log_text = "".join((folder / f"{name}.{kind}").read_text(errors="replace") for kind in ("log", "err"))
-    problem = FAILED.search(log_text)
-    if run.returncode or problem:
-        reason = problem.group(0).strip() if problem else f"exit code {run.returncode}"
-        raise SystemExit(f"{name}.sp: {reason} (see {folder / name}.log and .err)")
+    side_by_side(folder, {name: text})
 
 
 def nodesets(folder):
