@@ -392,3 +392,50 @@ operating point at code 0 seeds a ``.nodeset`` of every node and each code's sol
 from it; it took 2 min 21 s at cold (``signoff sim signoff/enkir.toml coverage --corner
 cold``), against 9 min for its plain deck at tt. The function bench's post checks each pair
 of source levels against the source's KVL and fails on a departure above 10 uV.
+
+Units of a DAC bit
+------------------
+
+The DAC carried each of its 126 units (63 for the main pair, 63 for the replica) as an
+instance of its own, four transistors and two inner nodes each: 504 of the 983 transistors of
+the whole circuit. Every Newton iteration evaluates each of them, and one iteration of the
+whole circuit took about 80 ms (standalone ngspice at tt: four operating points from a
+``.nodeset``, 126 iterations, 9.3 s of matrix load). At those costs the signoff run of
+``.ci/run`` on 2026-12-25 spent 276 CPU minutes and 45 min 53 s on 8 cores.
+
+The units of one bit share their gates and their outputs and always switch together, so each
+bit is now one ``enkir_dac_unit`` whose devices carry ``m`` equal to its count of units
+(parameter ``units``, 1 to 32), with its wire load scaled alike. The kit scales the threshold
+and mobility mismatch of a device by 1/sqrt(m), as for units summed; its 3 nm width and length
+spreads are drawn once a bit, 0.07% of the source's 4.5 um. The whole circuit now has 527
+transistors. ``signoff sim signoff/enkir.toml BENCH --corner tt`` on 2026-12-25 read the same
+figures to the printed digits before and after the change for ``function``, ``coverage``,
+``model``, ``trim``, ``thd``, ``stability`` and ``power``, and the CPU time of each bench fell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench at tt
+     - one instance a unit
+     - one instance a bit
+   * - ``function``
+     - 528 s
+     - 255 s
+   * - ``coverage``
+     - 203 s
+     - 50 s
+   * - ``model``
+     - 389 s
+     - 96 s
+   * - ``trim``
+     - 439 s
+     - 207 s
+   * - ``thd``
+     - 169 s
+     - 85 s
+   * - ``startup``
+     - 193 s
+     - 95 s
+   * - ``stability``
+     - 102 s
+     - 48 s

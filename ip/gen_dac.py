@@ -112,11 +112,10 @@ def main():
         ]
 
     for pair, (out1, out2) in (("main", ("i1", "i2")), ("replica", ("i1r", "i2r"))):
-        lines += ["", f"* {pair} units, 2.35 uA each"]
+        lines += ["", f"* {pair} units, 2.35 uA each, a bit's units as one instance"]
         for bit in range(BITS):
-            for index in range(2 ** bit):
-                lines.append(f"x{pair}_b{bit}_{index} {out1} {out2} e{bit} e{bit}b "
-                             "vbn vbcn vss enkir_dac_unit")
+            lines.append(f"x{pair}_b{bit} {out1} {out2} e{bit} e{bit}b "
+                         f"vbn vbcn vss enkir_dac_unit units={2 ** bit}")
 
     lines += ["", "* wire load: output lines along 63 units, gate lines along the array"]
     for net in ("i1", "i2", "i1r", "i2r"):

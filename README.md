@@ -52,7 +52,7 @@ parallel with 0.3 pF).
 | `enkir_mirror` | `din dout vbcp vdd` | low-voltage cascode PMOS mirror, 1:1 |
 | `enkir_replica` | `out io main_out main_io vbcn vbco vss` | two NMOS cascodes under each loop's M4, replica to `out` and main to the mirror, as two matched pairs |
 | `enkir_dac` | `iref d0 .. d5 hold holdb i1 i2 i1r i2r vbn vbcn vbco vbp vbcp vdd vss` | 6-bit differential DAC, two matched output pairs, bias lines; holds code 32 while `hold` |
-| `enkir_dac_unit` | `o1 o2 d db vbn vbcn vss` | one cascoded 2.35 uA unit and its steering pair |
+| `enkir_dac_unit` | `o1 o2 d db vbn vbcn vss` | one cascoded 2.35 uA unit and its steering pair; `units` copies that switch together |
 | `enkir_sense` | `dout in out_rep sn cin cx vbp vbcp hold holdb inject injectb vdd vss` | the trim's steering: mirror's output to `in` or the sense node, replica's output to `in` or vdd, Z's lower end to the input stage, test current D of 30 uA into `cx` or `sn`; `sn` and D's drain parked while the trim rests |
 | `enkir_copier` | `sn hg cmp sample sampleb vbn vdd vddd vss` | current copier with a 4 pF hold capacitor, comparator, output at vddd |
 | `enkir_trim_dac` | `t0 .. t6 t0b .. t6b i1 i2 i1r i2r vbn vss` | 7-bit trim DAC, a half-step cell below six binary bits, steering a small current between i1 and i2 of both loops |
