@@ -10,10 +10,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from enkir_meas import MeasurementError
 from enkir_meas.model import (
     block_parameters, code_admittances, load_parameters, model_admittance, model_netlist,
     save_parameters, yin_error)
+from seeded import nodesets, side_by_side
 
 # instance lines of the circuit's cells, kept here alone; the nets carry the port names
 ENKIR = "xdut in iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss"
@@ -22,11 +24,9 @@ CORE = "xcore cin out iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t
 TEST = 1e-6
 FREQUENCY = 1e6
 PARAMETERS = "model_parameters.json"
+# a failed source stepping is a failure here too, not only the error line after ngspice's
+# transient operating point
 FAILED = re.compile(r"^\s*error\b|source stepping failed|singular matrix", re.IGNORECASE | re.MULTILINE)
-BENCH_NODE = re.compile(r"^(code|[bpd]\d)$")
-# the dac's code lines follow the pins; imposed at code 0's levels they kept the operating
-# points of later codes at fast from converging without gmin stepping
-CODE_LINE = re.compile(r"\.xdac\.e\d+b?$")
 
 
 class Deck(string.Template):
@@ -172,37 +172,11 @@ wrnodev @file
 
 def ngspice(folder, decks):
     """Runs the decks side by side, one ngspice each, and returns their logs."""
-    runs = []
-    for name, text in decks.items():
-        (folder / f"{name}.sp").write_text(text)
-        log = open(folder / f"{name}.log", "w")
-        runs.append((name, log, subprocess.Popen(
-            ["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
-    failures = []
-    for name, log, process in runs:
-        process.wait()
-        log.close()
-        text = (folder / f"{name}.log").read_text(errors="replace")
-        problem = FAILED.search(text)
-        if process.returncode or problem:
-            reason = problem.group(0).strip() if problem else f"exit code {process.returncode}"
-            failures.append(f"{name}.sp: {reason} (see {folder / name}.log)")
-    if failures:
-        raise SystemExit("simulation failed: " + "; ".join(failures))
-    return {name: folder / f"{name}.log" for name in decks}
+    return side_by_side(folder, decks, FAILED)
 
 
-def nodesets(folder, name):
-    """The seed run's node voltages as .nodeset lines, leaving out the code pins."""
-    seed = folder / f"{name}_seed.txt"
-    lines = []
-    for line in seed.read_text().splitlines():
-        match = re.match(r"^\.ic v\((\S+)\)\s*=\s*(\S+)", line)
-        if match and not BENCH_NODE.match(match[1]) and not CODE_LINE.search(match[1]):
-            lines.append(f".nodeset v({match[1]})={match[2]}")
-    if not lines:
-        raise SystemExit(f"{seed}: the seed run wrote no node voltages")
-    (folder / f"{name}_nodeset.inc").write_text("\n".join(lines) + "\n")
+def seeded(folder, name):
+    nodesets(folder, f"{name}_seed.txt", f"{name}_nodeset.inc")
     return f".include {name}_nodeset.inc"
 
 
@@ -240,10 +214,10 @@ def bench():
     }
     ngspice(folder, decks)
     decks = {
-        "blocks": BLOCKS.substitute(shared, nodeset=nodesets(folder, "blocks"), core=CORE,
+        "blocks": BLOCKS.substitute(shared, nodeset=seeded(folder, "blocks"), core=CORE,
                                     control=BLOCK_RUNS),
         "enkir": PIXEL.substitute(shared, title="transistors", include=transistors,
-                                  nodeset=nodesets(folder, "enkir"), enkir=f"{ENKIR} enkir",
+                                  nodeset=seeded(folder, "enkir"), enkir=f"{ENKIR} enkir",
                                   control=Deck(PIXEL_RUNS).substitute(tag="model_yin")),
     }
     logs = ngspice(folder, decks)

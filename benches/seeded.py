@@ -49,8 +49,9 @@ def circuit(name):
     return head + "\n" + body, ".control" + control
 
 
-def side_by_side(folder, decks):
-    """Writes the decks and runs them, one ngspice each, side by side; fails on any failure."""
+def side_by_side(folder, decks, failed=FAILED):
+    """Writes the decks and runs them, one ngspice each, side by side; fails on any run whose
+    exit code is not 0 or whose output matches the pattern failed. Returns their logs."""
     runs = []
     for name, text in decks.items():
         (folder / f"{name}.sp").write_text(text)
@@ -64,27 +65,30 @@ def side_by_side(folder, decks):
         log.close()
         err.close()
         text = "".join((folder / f"{name}.{kind}").read_text(errors="replace") for kind in ("log", "err"))
-        problem = FAILED.search(text)
+        problem = failed.search(text)
         if process.returncode or problem:
             reason = problem.group(0).strip() if problem else f"exit code {process.returncode}"
             failures.append(f"{name}.sp: {reason} (see {folder / name}.log and .err)")
     if failures:
         raise SystemExit("simulation failed: " + "; ".join(failures))
+    return {name: folder / f"{name}.log" for name in decks}
 
 
 def ngspice(folder, name, text):
     side_by_side(folder, {name: text})
 
 
-def nodesets(folder):
+def nodesets(folder, seed="seed.txt", out="nodeset.inc"):
+    """The seed run's node voltages as .nodeset lines, leaving out the bench's code pins and
+    the dac's code lines."""
     lines = []
-    for line in (folder / "seed.txt").read_text().splitlines():
+    for line in (folder / seed).read_text().splitlines():
         match = re.match(r"^\.ic v\((\S+)\)\s*=\s*(\S+)", line)
         if match and not BENCH_NODE.match(match[1]) and not CODE_LINE.search(match[1]):
             lines.append(f".nodeset v({match[1]})={match[2]}")
     if not lines:
-        raise SystemExit(f"{folder / 'seed.txt'}: the seed run wrote no node voltages")
-    (folder / "nodeset.inc").write_text("\n".join(lines) + "\n")
+        raise SystemExit(f"{folder / seed}: the seed run wrote no node voltages")
+    (folder / out).write_text("\n".join(lines) + "\n")
 
 
 def run_post(folder, name):
