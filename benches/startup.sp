@@ -49,12 +49,11 @@ xdut in iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd v
 
 .control
 set num_threads=1
-op
-let high = v(level)
+* the supply levels from their sources' values, with no operating point of the circuit at rest
+let high = @vlevel[dc]
 set hv = "$&high"
-let low = v(leveld)
+let low = @vleveld[dc]
 set lv = "$&low"
-destroy all
 save vdd#branch xdut.cin
 
 * from rest

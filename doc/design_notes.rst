@@ -102,6 +102,12 @@ still stood at 0 V, which no reference powered from that supply can do. The refe
 now ramps with the supply, and the held run starts it at 10 uA; with the three cells extracted
 the bench reads 0.679 us at cold and 0.633 us at tt.
 
+The bench first read the supply levels for its held runs from an operating point of the
+circuit with every supply at 0 V, which gmin and source stepping could not solve, and signoff
+noted that ngspice's transient operating point had stood in. It now takes them from the
+sources' own values (``@vlevel[dc]``); at tt the run has no fallback and reads 1.306 us
+(``signoff sim signoff/enkir.toml startup --corner tt``, 2026-12-25).
+
 Function bench time step
 ------------------------
 

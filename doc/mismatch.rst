@@ -14,12 +14,9 @@ bench takes k) and, from the same sample, the residual bias current at code 32: 
 current taken to V(in) = V(cin) on the line through two DC solutions 5 mV to either side of
 V(cin), as the function bench takes it.
 
-Run of 2026-12-25 on the circuit before the trim parts (sense path, copier, trim DAC, level
-shifters) were added, loop, mirror and replica extracted, input stage and DAC from the
-schematic, 12 min 37 s on 8 cores. It has not been repeated on the circuit with the trim
-parts; the 30 samples of the ``signoff run`` named in the README, on that circuit, read a
-mean k(32) of 1.0109, sigma/mean 0.995 %, and a residual current at code 32 of 0.33 uA mean,
-2.28 uA sigma and 6.71 uA in the worst sample:
+Run of 2026-12-25 at commit 948b4e7, on the circuit with the trim parts (sense path, copier,
+trim DAC, level shifters) and each DAC bit as one instance of its units, loop, mirror and
+replica extracted, input stage, DAC and trim parts from the schematic, 6 min 52 s on 8 cores:
 
 .. list-table::
    :header-rows: 1
@@ -29,19 +26,23 @@ mean k(32) of 1.0109, sigma/mean 0.995 %, and a residual current at code 32 of 0
    * - samples
      - 300
    * - mean of k(32)
-     - 1.00964
+     - 1.00947
    * - sigma/mean of k(32)
-     - 0.884%
+     - 0.885%
    * - k(32), worst sample
-     - 0.98241 (sample 149), 3.1 sigma below the mean
+     - 1.03843 (sample 227), 3.2 sigma above the mean
    * - k(32), range
-     - 0.98241 to 1.03480
+     - 0.98369 to 1.03843
    * - mean of the residual current at code 32
-     - 0.028 uA
+     - 0.039 uA
    * - sigma of the residual current at code 32
      - 2.00 uA
    * - residual current at code 32, worst sample
-     - 6.72 uA
+     - 7.01 uA
+
+An earlier run of 300 samples, on the circuit before the trim parts with one instance a DAC
+unit, read a mean k(32) of 1.00964, sigma/mean 0.884 %, and a residual current at code 32 of
+0.028 uA mean, 2.00 uA sigma and 6.72 uA in the worst sample.
 
 The sigma of k(32) against the specification's 2% leaves the 30-sample row a wide margin;
 the 30 samples of the ``signoff run`` read 0.990% (README).
