@@ -17,8 +17,11 @@ of ``signoff/enkir.toml`` already) and a deck that prints the drain-source volta
 M4 in both loops over their saturation voltage (PSP's ``vsat``) at codes 0 and 63, on the
 schematic, since extracted devices lose their names.
 
-Every row met at every crossing, so no crossing is kept as a corner of the project's
-configuration and none stands in ``signoff/pending``. The smallest figures against their rows:
+Run of 2026-12-25 at commit 4dec0db with the drain-voltage deck's instance given the trim
+ports (``make crossings``, 7 min 4 s on 8 cores beside another run), on the circuit with the
+trim parts and the trim logic idle. Every row met at every crossing, so no crossing is kept as
+a corner of the project's configuration and none stands in ``signoff/pending``. The smallest
+figures against their rows:
 
 .. list-table::
    :header-rows: 1
@@ -41,29 +44,29 @@ configuration and none stands in ``signoff/pending``. The smallest figures again
      - cold
    * - stability
      - at least 45 degrees
-     - 49.4 degrees (replica, code 0)
+     - 51.5 degrees (replica, code 0)
      - hot_low
    * - coverage_low, coverage_high
      - k at most 0.5, at least 1.5
-     - 0.335, 1.929
+     - 0.369, 1.862
      - hot_low
    * - coverage_reach
      - at least 200 kohm
-     - 689 kohm
+     - 759 kohm
      - slow_bcs
    * - residual
      - at most 1 uA
-     - 0.267 uA
+     - 0.219 uA
      - fast_wcs
    * - settling
      - at most 100 ns
-     - 8.90 ns
+     - 9.06 ns
      - slow_bcs
 
 The function bench reports no miss at any crossing. V_ds stays above the saturation voltage by
-113 mV or more for every M1 and M4 at codes 0 and 63; the least is the replica's M4 at code 63
-at cold, and the M4 margins at code 0 lie between 306 and 361 mV. At hot_low V(cin) falls to
-1.29 V at code 0, 0.21 V under the 1.5 V that the specification sets at tt; k is taken at the
+120 mV or more for every M1 and M4 at codes 0 and 63; the least is the replica's M4 at code 63
+at cold, and the M4 margins at code 0 lie between 300 and 354 mV. At hot_low V(cin) falls to
+1.30 V at code 0, 0.20 V under the 1.5 V that the specification sets at tt; k is taken at the
 circuit's own operating point there as everywhere.
 
 The table below is written by the script; its figures come from the loop, mirror and replica
