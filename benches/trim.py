@@ -1,5 +1,4 @@
 import os
-import re
 import string
 import subprocess
 import sys
@@ -10,14 +9,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from enkir_meas import MeasurementError, core_two_port, read_rows
+sys.path.insert(0, str(ROOT / "benches"))
+from seeded import side_by_side
 
 TEST = 1e-6
 TRIM_BITS = 7
-# with every supply at 0 V the operating point at t = 0 may need ngspice's transient operating
-# point after gmin and source stepping fail (slow, fast and cold); an error line says that it
-# failed too
-FAILED = re.compile(r"^\s*error\b|singular matrix|timestep too small",
-                    re.IGNORECASE | re.MULTILINE)
 
 # the clock runs at 2.4 MHz, the fastest allowed, so that each phase and the wait before the
 # first decision are their shortest; the logic leaves reset 3 us in and is done 98 clocks
@@ -142,15 +138,9 @@ def simulate(folder):
     if compiled.returncode:
         raise SystemExit(f"iverilog failed on rtl/:\n{compiled.stdout}{compiled.stderr}")
 
-    (folder / "trim.sp").write_text(deck())
-    with open(folder / "trim.log", "w") as log:
-        run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "trim.log").read_text(errors="replace")
-    problem = FAILED.search(text)
-    if run.returncode or problem:
-        reason = problem.group(0).strip() if problem else f"exit code {run.returncode}"
-        raise SystemExit(f"trim.sp: {reason} (see {folder / 'trim.log'})")
-    return folder / "trim.log"
+    # with every supply at 0 V the operating point at t = 0 may need ngspice's transient
+    # operating point (slow, fast and cold); the runner fails on the error line if that fails too
+    return side_by_side(folder, {"trim": deck()})["trim"]
 
 
 def results(log):

@@ -62,7 +62,9 @@ Trim over mismatch
 unless ``TRIM_SAMPLES`` says otherwise, and ``doc/runs/trim_mismatch.py`` over their logs.
 Each sample is the whole start-up of the circuit with its own draw of the kit's mismatch
 models and the logic in Icarus, followed by k(32) taken as the coverage bench takes it.
-Run of 2026-12-25 with ``TRIM_SAMPLES=16``, schematic with the logic in Icarus, about 8.5 min a round of eight samples on 8 cores: 15 samples finished and the 16th was stopped for time, so the figures below are those of samples 1 to 15, taken by ``doc/runs/trim_mismatch.py`` over their folders.
+Run of 2026-12-25, started at commit 317597d (the circuit and the trim bench were not changed
+while it ran), 100 samples, schematic with the logic in Icarus, 48 min 28 s on 8 cores, part
+of it beside ``make crossings``:
 
 .. list-table::
    :header-rows: 1
@@ -70,17 +72,20 @@ Run of 2026-12-25 with ``TRIM_SAMPLES=16``, schematic with the logic in Icarus, 
    * - figure
      - value
    * - samples
-     - 15
+     - 100
    * - mean of k(32) after trim
-     - 1.00087
+     - 1.00093
    * - sigma of k(32) after trim
-     - 0.00043
+     - 0.00049
    * - worst abs(k(32) - 1) after trim
-     - 0.1600 % (sample 10)
+     - 0.2000 % (sample 60)
    * - samples over the trim row's 0.5 %
      - 0
    * - trim codes
-     - 33 to 77 of 127
+     - 33 to 74 of 127
 
-Before trim, the matching row's 30 samples spread k(32) with a sigma of 0.99 % of its mean
-(README). The full 100 samples of ``make trim-mismatch`` have not been run.
+Before trim, the 300 samples above spread k(32) with a sigma of 0.885 % of its mean; after
+it the sigma is 0.049 %, and every sample lies within 0.2 % of k(32) = 1. The mean stays
+0.09 % high, as k(32) after trim does without mismatch at every corner (datasheet). An earlier
+run of 15 samples, with one instance a DAC unit, read a mean of 1.00087, a sigma of 0.043 %
+and a worst of 0.16 %.
