@@ -191,7 +191,8 @@ replica's output to vdd and Z's lower end is open, so ``in`` carries no current 
 The ``trim`` bench runs the start-up of the whole circuit with the logic in Icarus through
 ``d_cosim``, clocked at 2.4 MHz, the fastest allowed: supplies ramp over 1 us, ``rst_n`` rises
 at 3 us and ``done`` at 43.8 us. k(32) is then taken by the coverage bench's method. Figures
-from the ``signoff run`` made by ``.ci/run`` for commit c0f9274 on 2026-12-25, schematic with the logic in Icarus:
+from the ``signoff run`` made by ``.ci/run`` for commit 247a64c on 2026-12-25, schematic with
+the logic in Icarus:
 
 .. list-table::
    :header-rows: 1
@@ -218,16 +219,16 @@ from the ``signoff run`` made by ``.ci/run`` for commit c0f9274 on 2026-12-25, s
      - 1.0088
    * - cold
      - 57
-     - 1.0015
-     - 0.15 %
+     - 1.0013
+     - 0.13 %
      - 1.0091
 
 The limit of the project's ``trim`` row is 0.5 %. The trim leaves k(32) between 0.06 % and
 0.20 % high at every corner, one to two of its half steps (at tt, 7 half steps moved k(32)
 from 1.0092 to 1.0018, 0.11 % each); the cause of this remainder has not been traced. Over
-mismatch, 15 fixed-seed samples at tt read k(32) after trim with a mean of 1.00087, a sigma
-of 0.043 % and a worst of 0.16 % (trim codes 33 to 77); that record stops short of the 100
-samples that ``make trim-mismatch`` takes (mismatch record).
+mismatch, 100 fixed-seed samples at tt (``make trim-mismatch``) read k(32) after trim with a
+mean of 1.00093, a sigma of 0.049 % and a worst of 0.20 %, none over the row's 0.5 % (trim
+codes 33 to 74; Mismatch record, "Trim over mismatch").
 
 Using the model
 ---------------
@@ -326,9 +327,9 @@ Residual bias current
 Without mismatch, the pin draws at most 0.23 uA from the pixel with no current in Z, over
 all codes at all four corners (the ``residual`` row, worst at fast; schematic, in the
 ``signoff run`` named above). Mismatch spreads it: the 30 fixed-seed samples of the
-``matching`` bench in the same run read, at code 32 and tt, a mean of 0.33 uA, a sigma of
-2.28 uA and a worst sample of 6.71 uA. The mismatch record's 300 samples (``make
-mismatch``), taken on the circuit before the trim parts were added, read a sigma of 2.0 uA.
+``matching`` bench in the same run read, at code 32 and tt, a mean of 0.27 uA, a sigma of
+2.28 uA and a worst sample of 7.01 uA. The mismatch record's 300 samples (``make
+mismatch``) read a mean of 0.04 uA, a sigma of 2.00 uA and a worst sample of 7.01 uA.
 The start-up trim centres k(32) of the main loop and does not
 null this current; a pixel node at 1.5 V through 1 kohm moves by about 2 mV a sigma.
 

@@ -445,3 +445,11 @@ figures to the printed digits before and after the change for ``function``, ``co
    * - ``stability``
      - 102 s
      - 48 s
+
+With the change, the signoff run of ``.ci/run`` for commit 247a64c, in a fresh clone on 8
+cores, took 12 min 51 s and 76 CPU minutes. Against the run of commit c0f9274 its row figures
+(``values.csv``) are the same except these, each within its row: ``matching``, 0.0102 against
+0.0099, from new draws of the bits' mismatch; ``startup`` at tt, slow and fast, 1.306, 1.140
+and 1.371 us against 1.307, 1.141 and 1.375 us, a bench that also changed in between (its
+supply levels now read from the sources); and ``trim`` at fast and cold, 0.0616 % against
+0.0606 % and 0.133 % against 0.145 %, with the same trim codes.

@@ -45,10 +45,10 @@ unit, read a mean k(32) of 1.00964, sigma/mean 0.884 %, and a residual current a
 0.028 uA mean, 2.00 uA sigma and 6.72 uA in the worst sample.
 
 The sigma of k(32) against the specification's 2% leaves the 30-sample row a wide margin;
-the 30 samples of the ``signoff run`` read 0.990% (README).
+the 30 samples of the ``signoff run`` made by ``.ci/run`` for commit 247a64c read 1.016%.
 
 The residual current is set by mismatch, not by the circuit's own offset: without mismatch it
-stays within 0.28 uA over all codes at all four corners (the ``residual`` row), while 300
+stays within 0.23 uA over all codes at all four corners (the ``residual`` row), while 300
 samples spread it with 2.0 uA of sigma at code 32. The main and the replica branch each carry
 about 100 uA of k Ib, and the threshold sigma of their loops, their input stages' Ib sources
 and the mirror each move one branch against the other by a fraction of a percent. A pixel node
@@ -85,7 +85,8 @@ of it beside ``make crossings``:
      - 33 to 74 of 127
 
 Before trim, the 300 samples above spread k(32) with a sigma of 0.885 % of its mean; after
-it the sigma is 0.049 %, and every sample lies within 0.2 % of k(32) = 1. The mean stays
-0.09 % high, as k(32) after trim does without mismatch at every corner (datasheet). An earlier
+it the sigma is 0.049 %, and no sample lies further than 0.20 % from k(32) = 1. The mean stays
+0.09 % high, as k(32) after trim is without mismatch at every corner (0.06 to 0.20 %, Enkir
+datasheet). An earlier
 run of 15 samples, with one instance a DAC unit, read a mean of 1.00087, a sigma of 0.043 %
 and a worst of 0.16 %.

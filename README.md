@@ -70,7 +70,7 @@ The start-up trim, its plan and budgets are in `doc/trim.rst`; the datasheet is
 ## Results
 
 Figures from `signoff run` on the configurations in `signoff/`, made by `.ci/run` in a fresh
-clone with an empty HOME for commit c0f9274 on 2026-12-25. The loop, mirror and replica are
+clone with an empty HOME for commit 247a64c on 2026-12-25. The loop, mirror and replica are
 simulated from their extracted layouts (capacitance only); every other cell from its
 schematic, so signoff words every transistor row "on the schematic". Worst is the worst over
 the corners that the row binds: tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C), fast (ff, 3.6 V,
@@ -90,11 +90,11 @@ idle, except `trim`.
 | `thd_neg` | at most 1 % | 0.502 % | 0.548 % | cold | met |
 | `thd_pos_stretch` (stretch) | at most 0.3 % | 0.262 % | 0.312 % | fast | stretch missed |
 | `thd_neg_stretch` (stretch) | at most 0.3 % | 0.502 % | 0.548 % | cold | stretch missed |
-| `matching` | sigma/mean of k(32) at most 0.02 | 0.0099 (30 samples) | 0.0099 | tt | met |
+| `matching` | sigma/mean of k(32) at most 0.02 | 0.0102 (30 samples) | 0.0102 | tt | met |
 | `settling` | at most 100 ns | 7.87 ns | 9.12 ns | slow | met |
 | `power` | at most 4.6 mW | 4.11 mW | 4.11 mW | tt | met |
 | `stability` | at least 45 deg | 52.5 deg | 49.5 deg | fast | met |
-| `startup` | at most 10 us | 1.31 us | 1.38 us | fast | met |
+| `startup` | at most 10 us | 1.31 us | 1.37 us | fast | met |
 | `model` | at most 0.5 uS | 0.144 uS | 0.178 uS | cold | met |
 | `logic_bench` | 0 failures | 0 | 0 | RTL | met |
 | `logic_reset` | 0 unknown outputs | 0 | 0 | RTL | met |
@@ -121,22 +121,20 @@ The drawn cells' own configurations, each signed off with SIGNOFF PASS in the sa
 | `enkir_mirror` | `bandwidth` | at least 50 MHz | 98.6 MHz | 75.3 MHz | 115 MHz |
 | `enkir_replica` | `out_capacitance_ff` | at most 80 fF | 46.5 fF | 47.2 fF | 46.1 fF |
 
-That run ended `SIGNOFF PASS` for `signoff/enkir.toml` (spec stage 22 of 22 items, 1955 s;
-faults stage 3 of 3, 662 s) and for each drawn cell. The planted faults were caught:
+That run ended `SIGNOFF PASS` for `signoff/enkir.toml` (spec stage 22 of 22 items, 567 s;
+faults stage 3 of 3, 154 s) and for each drawn cell. The planted faults were caught:
 `swapped_control_currents` (circuit) by `k_order`, `z_length_transposed` (circuit, Z's length
 typed 71.7 um in the top cell, moving a figure of the model) by `model`,
 `trim_average_unhalved` (logic) by `logic_bench`, and `loop_gate_wrong_row` (layout) by
-`lvs`. `.ci/run` returned 0 after 45 min 53 s on 8 cores (276 CPU-minutes), over the 30
-minutes that CI is given: the benches of the whole circuit with the trim parts in it take
-about twice the time of the first cut's, and the `trim` bench, which signoff starts last,
-takes about 8 minutes a corner and started after the other benches in that run. This
-stands open.
+`lvs`. `.ci/run` returned 0 after 12 min 51 s on 8 cores (76 CPU-minutes). An earlier run,
+with each DAC unit an instance of its own, took 45 min 53 s; each bit's units are now one
+instance (design notes, "Units of a DAC bit").
 
-Outside CI: the crossings (`doc/crossings.rst`, run on the circuit before the trim parts),
-the mismatch record (`doc/mismatch.rst`: 300 samples of k(32) before the trim parts, and 15
-samples of the trim at tt, worst 0.16 % after trim; the 100 that `make trim-mismatch` takes
-have not been run), the layout's rule margins (`doc/layout.rst`), the
-current noise at the pin and the model's records (`doc/datasheet.rst`).
+Outside CI, each on the circuit with the trim parts: the crossings (Crossings), the mismatch
+record (Mismatch record: 300 samples of k(32) before trim, sigma/mean 0.885 %, and 100 samples
+of the trim at tt, sigma 0.049 % and worst 0.20 % after trim), the layout's rule margins
+(Layout), the current noise at the pin and the model's records (Enkir datasheet). The table
+under Use names each record's file.
 
 ## Use
 
