@@ -175,7 +175,8 @@ def ngspice(folder, decks):
     return side_by_side(folder, decks, FAILED)
 
 
-def seeded(folder, name):
+def nodeset_include(folder, name):
+    """The seed run's .nodeset lines written beside the deck, and the line that includes them."""
     nodesets(folder, f"{name}_seed.txt", f"{name}_nodeset.inc")
     return f".include {name}_nodeset.inc"
 
@@ -214,10 +215,10 @@ def bench():
     }
     ngspice(folder, decks)
     decks = {
-        "blocks": BLOCKS.substitute(shared, nodeset=seeded(folder, "blocks"), core=CORE,
+        "blocks": BLOCKS.substitute(shared, nodeset=nodeset_include(folder, "blocks"), core=CORE,
                                     control=BLOCK_RUNS),
         "enkir": PIXEL.substitute(shared, title="transistors", include=transistors,
-                                  nodeset=seeded(folder, "enkir"), enkir=f"{ENKIR} enkir",
+                                  nodeset=nodeset_include(folder, "enkir"), enkir=f"{ENKIR} enkir",
                                   control=Deck(PIXEL_RUNS).substitute(tag="model_yin")),
     }
     logs = ngspice(folder, decks)

@@ -90,7 +90,6 @@ def core_hybrid_parameters(current_in, voltage_out, current_out, voltage_in):
     return k, g, r, a
 
 
-
 def core_two_port(current_in, voltage_out, current_out, voltage_in):
     """Current gain k and input resistance r of the core from two small-signal solutions.
 
