@@ -414,7 +414,8 @@ bit is now one ``enkir_dac_unit`` whose devices carry ``m`` equal to its count o
 (parameter ``units``, 1 to 32), with its wire load scaled alike. The kit scales the threshold
 and mobility mismatch of a device by 1/sqrt(m), as for units summed; its 3 nm width and length
 spreads are drawn once a bit, 0.07% of the source's 4.5 um. The whole circuit now has 527
-transistors. ``signoff sim signoff/enkir.toml BENCH --corner tt`` on 2026-12-25 read the same
+transistors. ``signoff sim signoff/enkir.toml BENCH --corner tt`` on 2026-12-25 (loop, mirror
+and replica extracted, the rest schematic) read the same
 figures to the printed digits before and after the change for ``function``, ``coverage``,
 ``model``, ``trim``, ``thd``, ``stability`` and ``power``, and the CPU time of each bench fell:
 

@@ -130,7 +130,8 @@ typed 71.7 um in the top cell, moving a figure of the model) by `model`,
 with each DAC unit an instance of its own, took 45 min 53 s; each bit's units are now one
 instance (design notes, "Units of a DAC bit").
 
-Outside CI, each on the circuit with the trim parts: the crossings (Crossings), the mismatch
+Outside CI, each on the circuit with the trim parts, loop, mirror and replica extracted and the
+rest from the schematic: the crossings (Crossings), the mismatch
 record (Mismatch record: 300 samples of k(32) before trim, sigma/mean 0.885 %, and 100 samples
 of the trim at tt, sigma 0.049 % and worst 0.20 % after trim), the layout's rule margins
 (Layout), the current noise at the pin and the model's records (Enkir datasheet). The table
