@@ -39,7 +39,7 @@ vout out 0 1.5
 xinr cinr iir gr vbp vbcp vbcn vdd vss enkir_input
 xloopr iir gr s1r s2r ior vdd vss enkir_loop
 
-xdac iref d0 d1 d2 d3 d4 d5 vss vdd s1 s2 s1r s2r vbn vbcn vbco vbp vbcp vdd vss enkir_dac
+xdac iref d0 d1 d2 d3 d4 d5 vss vdd vss vdd s1 s2 s1r s2r vbn vbcn vbco vbp vbcp vdd vss enkir_dac
 
 .control
 set num_threads=1

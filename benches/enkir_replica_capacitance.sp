@@ -34,7 +34,7 @@ xinr cinr iir gr vbp vbcp vbcn vdd vss enkir_input
 xloopr iir gr s1r s2r ior vdd vss enkir_loop
 xrep out ior dm io vbcn vbco vss enkir_replica
 
-xdac iref d0 d1 d2 d3 d4 d5 vss vdd s1 s2 s1r s2r vbn vbcn vbco vbp vbcp vdd vss enkir_dac
+xdac iref d0 d1 d2 d3 d4 d5 vss vdd vss vdd s1 s2 s1r s2r vbn vbcn vbco vbp vbcp vdd vss enkir_dac
 
 .control
 set num_threads=1

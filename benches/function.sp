@@ -26,7 +26,7 @@ vp3 p3 0 pulse(0 {vdd} {8*period} 1n 1n {8*period-1n} {16*period})
 vp4 p4 0 pulse(0 {vdd} {16*period} 1n 1n {16*period-1n} {32*period})
 vp5 p5 0 pulse(0 {vdd} {32*period} 1n 1n {32*period-1n} {64*period})
 
-xdut in iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss enkir
+xdut in vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss enkir
 .include logic_idle.inc
 
 .control

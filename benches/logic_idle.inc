@@ -13,3 +13,10 @@ rt6 vddd t6 1k
 
 * the logic's input on cmp
 ccmp cmp 0 5f
+
+* power-down low, from a 3.3 v driver through 1 kohm
+rpd pd 0 1k
+
+* loads: the pixel bias's gate at vx, the logic's input at pdl
+cvx vx 0 1p
+cpdl pdl 0 5f

@@ -18,8 +18,8 @@ from enkir_meas.model import (
 from seeded import nodesets, side_by_side
 
 # instance lines of the circuit's cells, kept here alone; the nets carry the port names
-ENKIR = "xdut in iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss"
-CORE = "xcore cin out iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss enkir_core"
+ENKIR = "xdut in vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss"
+CORE = "xcore cin out vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss enkir_core"
 
 TEST = 1e-6
 FREQUENCY = 1e6

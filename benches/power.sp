@@ -22,7 +22,7 @@ rd3 blow d3 1k
 rd4 blow d4 1k
 rd5 bhigh d5 1k
 
-xdut in iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss enkir
+xdut in vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss enkir
 .include logic_idle.inc
 
 .control

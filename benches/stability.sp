@@ -33,13 +33,19 @@ iprober 0 gpr dc 0 ac 0
 xloopr iir gr s1r s2r ior vdd vss enkir_loop
 xrep out_rep ior dm io vbcn vbco vss enkir_replica
 
-xsense dout in out_rep sn cin cx vbp vbcp hold_y hold_yb inject_y inject_yb vdd vss enkir_sense
-xcopier sn hg cmp sample_y sample_yb vbn vdd vddd vss enkir_copier
+* the vx buffer, with a tian probe in its feedback
+xvx cinr fbv vx vbn pd_y pd_yb vdd vss enkir_vx
+vprobev vx fbv dc 0 ac 0
+iprobev 0 vx dc 0 ac 0
 
-xdac iref d0 d1 d2 d3 d4 d5 hold_y hold_yb s1 s2 s1r s2r vbn vbcn vbco vbp vbcp vdd vss enkir_dac
+xsense dout in out_rep sn cin cx vbp vbcp hold_y hold_yb inject_y inject_yb pd_y vdd vss enkir_sense
+xcopier sn hg cmp sample_y sample_yb vbn pd_y pd_yb vdd vddd vss enkir_copier
+
+xdac iref d0 d1 d2 d3 d4 d5 hold_y hold_yb pd_y pd_yb s1 s2 s1r s2r vbn vbcn vbco vbp vbcp vdd vss enkir_dac
 xtrim t0_y t1_y t2_y t3_y t4_y t5_y t6_y t0_yb t1_yb t2_yb t3_yb t4_yb t5_yb t6_yb
 + s1 s2 s1r s2r vbn vss enkir_trim_dac
 
+xpd pd pd_y pd_yb pdl vdd vddd vss enkir_pd
 xlhold hold hold_y hold_yb vdd vddd vss enkir_level
 xlinject inject inject_y inject_yb vdd vddd vss enkir_level
 xlsample sample sample_y sample_yb vdd vddd vss enkir_level
@@ -61,16 +67,22 @@ foreach code 0 32 63
   echo "vcin_$code = $&v(cin)"
   destroy all
 
-  * tian: voltage then current injection, main and replica
-  foreach probe 1 2
+  * tian: voltage then current injection, main, replica and the vx buffer
+  foreach probe 1 2 3
     if $probe = 1
       set vsource = vprobe
       set isource = iprobe
       set node = gp
-    else
+    end
+    if $probe = 2
       set vsource = vprober
       set isource = iprober
       set node = gpr
+    end
+    if $probe = 3
+      set vsource = vprobev
+      set isource = iprobev
+      set node = vx
     end
     alter $vsource ac = 1
     ac dec 20 10k 3g

@@ -42,7 +42,12 @@ rt5 t5 0 1k
 rt6 vddd t6 1k
 ccmp cmp 0 5f
 
-xdut in iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss enkir
+* power-down low; loads at vx and pdl
+rpd pd 0 1k
+cvx vx 0 1p
+cpdl pdl 0 5f
+
+xdut in vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss enkir
 
 * both loops held off while the operating point is solved, released at 0
 .ic v(xdut.xcore.g)=0 v(xdut.xcore.gr)=0

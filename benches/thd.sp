@@ -23,7 +23,7 @@ rpix src1 in 1k
 cpix in 0 0.3p
 vamm in inp 0
 
-xdut inp iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss enkir
+xdut inp vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss enkir
 .include logic_idle.inc
 
 .control

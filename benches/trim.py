@@ -65,8 +65,13 @@ cpix in 0 0.3p
 vzm in zt 0
 xz zt cin vss rppd w=2u l=77.1u b=0
 itest 0 cin pwl(0 0 52u 0 52.002u 1u)
-xcore cin out iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss enkir_core
+xcore cin out vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss enkir_core
 vout out in 0
+
+* power-down low; loads at vx and pdl
+rpd pd 0 1k
+cvx vx 0 1p
+cpdl pdl 0 5f
 
 * the trim logic in icarus; each output through 1 kohm, standing for a cell's drive
 aadc [clk rst_n cmp] [clk_d rst_n_d cmp_d] to_logic

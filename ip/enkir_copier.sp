@@ -1,4 +1,4 @@
-.subckt enkir_copier sn hg cmp sample sampleb vbn vdd vddd vss
+.subckt enkir_copier sn hg cmp sample sampleb vbn pd pdb vdd vddd vss
 * copier: w/l 4 puts gm near 0.34 mS at 130 uA, so gm sqrt(kT/C) on 4 pF stays near 11 nA;
 * 64 um2 against its own flicker noise between sample and compare
 xcopy sn hg vss vss sg13_hv_nmos w=16u l=4u ng=2
@@ -35,6 +35,11 @@ xi_n c3 c2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 * output at vddd: hv gates take the 3.3 v swing of c3
 xo_p cmp c3 vddd vddd sg13_hv_pmos w=2u l=0.4u ng=1
 xo_n cmp c3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+
+* power-down: the pmos bias line to vdd and the gain stage's output to vss, so that no
+* inverter input floats between the rails once vbn is off
+xpd_pb pb_n pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xpd_c2 c2 pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * wire load
 cwsn sn vss 20f

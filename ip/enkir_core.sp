@@ -1,4 +1,4 @@
-.subckt enkir_core cin out iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss
+.subckt enkir_core cin out vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss
 * main branch; the input stage meets z at cx, behind the trim's switch
 xin cx ii g vbp vbcp vbcn vdd vss enkir_input
 xloop ii g s1 s2 io vdd vss enkir_loop
@@ -9,14 +9,20 @@ xinr cinr iir gr vbp vbcp vbcn vdd vss enkir_input
 xloopr iir gr s1r s2r ior vdd vss enkir_loop
 xrep out_rep ior dm io vbcn vbco vss enkir_replica
 
+* the level about which zin acts, from the replica's cinr
+xvx cinr vx vx vbn pd_y pd_yb vdd vss enkir_vx
+
 * trim: steering, test current and copier
-xsense dout out out_rep sn cin cx vbp vbcp hold_y hold_yb inject_y inject_yb vdd vss enkir_sense
-xcopier sn hg cmp sample_y sample_yb vbn vdd vddd vss enkir_copier
+xsense dout out out_rep sn cin cx vbp vbcp hold_y hold_yb inject_y inject_yb pd_y vdd vss enkir_sense
+xcopier sn hg cmp sample_y sample_yb vbn pd_y pd_yb vdd vddd vss enkir_copier
 
 * control currents, bias and trim dac
-xdac iref d0 d1 d2 d3 d4 d5 hold_y hold_yb s1 s2 s1r s2r vbn vbcn vbco vbp vbcp vdd vss enkir_dac
+xdac iref d0 d1 d2 d3 d4 d5 hold_y hold_yb pd_y pd_yb s1 s2 s1r s2r vbn vbcn vbco vbp vbcp vdd vss enkir_dac
 xtrim t0_y t1_y t2_y t3_y t4_y t5_y t6_y t0_yb t1_yb t2_yb t3_yb t4_yb t5_yb t6_yb
 + s1 s2 s1r s2r vbn vss enkir_trim_dac
+
+* power-down pin, and its copy at vddd for the logic
+xpd pd pd_y pd_yb pdl vdd vddd vss enkir_pd
 
 * logic inputs from vddd
 xlhold hold hold_y hold_yb vdd vddd vss enkir_level

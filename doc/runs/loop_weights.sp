@@ -14,6 +14,8 @@ enkir loop weights
 .include ../../ip/enkir_copier.sp
 .include ../../ip/enkir_trim_dac.sp
 .include ../../ip/enkir_level.sp
+.include ../../ip/enkir_vx.sp
+.include ../../ip/enkir_pd.sp
 * the loop with an offset source in series with each gate
 .subckt enkir_loop ii g s1 s2 io vdd vss
 v1 s1 g1 {d1}
@@ -42,14 +44,14 @@ irefc vdd irefc 10u
 vpix src 0 1.5
 rpix src in 1k
 cpix in 0 0.3p
-xdut in iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss enkir
+xdut in vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss enkir
 vz za 0 1
 xz za 0 vss rppd w=2u l=77.1u b=0
 vstep step 0 0
 bcin 0 cinc i = (v(in) - v(xdut.cin)) * (-i(vz)) + v(step) * 1u
 bout outa 0 v = v(in)
 vout outa outc 0
-xcore cinc outc irefc d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmpc vdd vddd vss enkir_core
+xcore cinc outc vxc irefc d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmpc pdlc vdd vddd vss enkir_core
 ccmpc cmpc 0 5f
 .control
 set num_threads=1

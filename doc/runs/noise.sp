@@ -10,6 +10,8 @@ enkir noise
 .include ../../ip/enkir_copier.sp
 .include ../../ip/enkir_trim_dac.sp
 .include ../../ip/enkir_level.sp
+.include ../../ip/enkir_vx.sp
+.include ../../ip/enkir_pd.sp
 .include ../../ip/enkir_dac_unit.sp
 .include ../../benches/code_sweep.inc
 .include ../../benches/logic_idle.inc
@@ -32,7 +34,7 @@ iref vdd iref 10u
 vsrc src 0 dc 1.5 ac 1
 vsense src in 0
 hsense sc 0 vsense 1
-xdut in iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss enkir
+xdut in vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss enkir
 
 * lone z beside it with no dc current, for its own thermal noise alone
 vzsrc zs 0 dc 0 ac 1

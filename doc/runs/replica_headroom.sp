@@ -16,6 +16,8 @@ enkir replica headroom
 .include ../../ip/enkir_copier.sp
 .include ../../ip/enkir_trim_dac.sp
 .include ../../ip/enkir_level.sp
+.include ../../ip/enkir_vx.sp
+.include ../../ip/enkir_pd.sp
 .include ../../benches/code_sweep.inc
 .include ../../benches/logic_idle.inc
 vp0 p0 0 0
@@ -30,7 +32,7 @@ iref vdd iref 10u
 vpix src 0 1.5
 rpix src in 1k
 cpix in 0 0.3p
-xdut in iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss enkir
+xdut in vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss enkir
 .control
 set num_threads=1
 foreach c 0 40 63

@@ -1,0 +1,68 @@
+import math
+from pathlib import Path
+
+from .common import MeasurementError
+from .step import settle_time
+from .wrdata import load_wrdata
+
+# the flow's liberty corner for each of the project's corners: cold takes the slow cells at
+# 125 C, an upper bound on their leakage at -20 C
+LIBERTY_CORNER = {"tt": "typ", "slow": "slow", "cold": "slow", "fast": "fast"}
+
+PIN_TOLERANCE = 0.01
+PIN_FLOOR = 20e-9
+SUPPLY_TOLERANCE = 0.01
+CIN_BAND = 1e-3
+
+
+def wake_time(path, release, supply, pin, vcin):
+    """Seconds from the release of pd until the supply current, the pin current and V(cin) of
+    the wrdata file (time, supply, pin, vcin) all stay in their bands about the values of a
+    run that never powered down: 1% of the supply current, 1% of the pin current or 20 nA,
+    whichever is larger, and 1 mV. A trace still outside at the end gives the whole window,
+    with settled False."""
+    time, traces = load_wrdata(path, 3)
+    bands = (SUPPLY_TOLERANCE * abs(supply), max(PIN_TOLERANCE * abs(pin), PIN_FLOOR), CIN_BAND)
+    if not bands[0] > 0:
+        raise MeasurementError(f"{path}: the reference supply current is {supply!r}")
+    if release <= time[0] or release >= time[-1]:
+        raise MeasurementError(f"{path}: release at {release:g} s lies outside {time[0]:g} to {time[-1]:g} s")
+    worst_seconds, all_settled = 0.0, True
+    for trace, reference, band in zip(traces, (supply, pin, vcin), bands):
+        if not math.isfinite(reference):
+            raise MeasurementError(f"{path}: reference {reference!r}")
+        # the step's start only names the trace's level at the release; the band is absolute
+        start = reference + 2 * band
+        seconds, settled = settle_time(time, trace, release, time[-1], start, reference, band=band)
+        worst_seconds = max(worst_seconds, seconds)
+        all_settled = all_settled and settled
+    return worst_seconds, all_settled
+
+
+def logic_leakage(path, corner):
+    """The trim logic's leakage in A at a project corner, from the flow's committed record of
+    its power report (lines 'corner nanowatts at volts', comments after #)."""
+    path = Path(path)
+    if corner not in LIBERTY_CORNER:
+        raise MeasurementError(f"no liberty corner for the corner {corner!r}")
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        if len(words) != 4 or words[2] != "at":
+            raise MeasurementError(f"{path}:{number}: expected 'corner nanowatts at volts', got {line!r}")
+        try:
+            watts, volts = float(words[1]) * 1e-9, float(words[3])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not numeric: {line!r}") from None
+        if not (math.isfinite(watts) and watts >= 0 and volts > 0):
+            raise MeasurementError(f"{path}:{number}: out of range: {line!r}")
+        found[words[0]] = watts / volts
+    wanted = LIBERTY_CORNER[corner]
+    if wanted not in found:
+        raise MeasurementError(f"{path}: no line for the {wanted} cells")
+    return found[wanted]
