@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := enkir_loop enkir_mirror enkir_replica
 
 .PHONY: all netlist layout margins pictures typical test pytest signoff weights headroom crossings mismatch clean \
-	model records trim-mismatch trim-dac noise plots datasheet
+	model records trim-mismatch trim-dac noise plots datasheet window
 
 all: typical
 
@@ -74,6 +74,13 @@ mismatch: netlist layout
 	rm -rf build/mismatch
 	signoff sim signoff/enkir.toml matching --corner tt --samples 300 --out build/mismatch
 	$(PYTHON) doc/runs/mismatch.py build/mismatch/spec/matching 300 | tee build/mismatch/record.txt
+
+# the input window about v_x at five codes and every corner; outside ci
+window: netlist layout $(PYTHON)
+	rm -rf build/window
+	mkdir -p build/window
+	$(PYTHON) doc/runs/window.py > build/window/table.rst
+	cp build/window/table.rst doc/window_table.rst
 
 # the model subcircuit, written from a run of the model bench at tt
 model: netlist layout $(PYTHON)

@@ -5,6 +5,7 @@ from .step import settle_time
 from .sweep import flatness, f3db
 from .function import core_two_port, yin_steps, function_misses, residual_current
 from .rows import read_rows, zin_reach
+from .window import Window, input_window
 from .model import (core_hybrid_parameters, fit_branch, capacitance, model_admittance, yin_error,
                     check_parameters, save_parameters, load_parameters, model_netlist)
 
@@ -22,6 +23,8 @@ __all__ = [
     "core_two_port",
     "read_rows",
     "zin_reach",
+    "Window",
+    "input_window",
     "core_hybrid_parameters",
     "fit_branch",
     "capacitance",
