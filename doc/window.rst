@@ -1,0 +1,107 @@
+Input window
+============
+
+Enkir's Zin acts about V_X, the level of ``in`` at which no current flows into the pin. The
+input stage holds ``cin`` between 1.44 and 1.76 V over the codes and corners below, and V_X
+lies at or just below V(cin). Away from V_X the current in Z moves the drain levels of the
+loops, the mirror and the replica, so k and Zin change with V(in). As V(in) rises, the
+mirror's output cascode is left less source-drain voltage, and at the negative codes at slow
+and cold Zin changes sign inside the sweep where that cascode leaves saturation. The
+window is the band of V(in) about V_X within which the incremental input impedance
+
+    Zin(V(in)) = dV(in) / dI(in)
+
+stays within 10% of its value at V_X. I(in) is the current into the pin.
+
+Measurement
+-----------
+
+The deck ``doc/runs/window/window.sp`` drives ``in`` as the other benches do, from a source
+through the 1 kohm pixel resistance with 0.3 pF at the node, and sweeps the source from 0.8 to
+2.4 V in 5 mV steps at codes 0, 16, 32, 48 and 63, one DC sweep a code. The trim logic is
+idle and the trim DAC at mid-scale. I(in) is (V(src) - V(in)) / 1 kohm, taken from the
+source's current. Each sweep solves its first point from scratch, and ngspice's dynamic gmin
+stepping found it at every code and corner, so the deck needs no seeded operating point.
+
+``input_window`` of ``enkir_meas`` takes the sweep's V(in), I(in) and V(cin) and returns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is taken
+   * - V_X
+     - zero of I(in), interpolated linearly between sweep points; where I(in) crosses zero more
+       than once, the crossing nearest V(cin) is taken
+   * - V(cin) at V_X
+     - V(cin) interpolated at V_X
+   * - Zin at V_X
+     - the inverse of dI/dV at V_X, with dI/dV from second-order central differences over the
+       sweep, interpolated
+   * - window low and high
+     - the first levels below and above V_X at which dI/dV leaves 1/1.1 to 1/0.9 of its value
+       at V_X (Zin outside +-10%), interpolated; a band that reaches the sweep's end is given
+       that end
+   * - Zin changes sign at
+     - the first levels below and above V_X at which dI/dV reaches zero, interpolated
+   * - I(in) and V(cin), source at 1.5 V
+     - the sweep's point at 1.5 V, printed by the deck
+
+The measurement works on dI/dV, not on Zin, so that a Zin passing through infinity stays
+continuous and the sign change is found where dI/dV crosses zero. A sign change above V_X
+means that the mirror no longer returns the added current to ``in``. Where the sweep runs on
+past it, the pin current can cross zero a second time (code 32 at slow, near 2.34 V), which
+is why V_X is taken at the crossing nearest V(cin).
+
+The run is kept outside CI:
+
+    make window
+
+which runs ``doc/runs/window.py``. It calls ``signoff sim doc/runs/window/enkir.toml window``
+at tt, slow, fast and cold, two corners at once, and writes the tables below.
+``doc/runs/window/enkir.toml`` includes the project's configuration and adds the bench, so
+the corners and netlists are those of CI.
+
+Results
+-------
+
+Run of 2026-12-25 at commit 9cef4c2 (``make window``, 1 min 21 s, two corners at once), from
+the schematic with the loop, mirror and replica extracted (capacitance only). The narrowest
+window at each corner is at code 32:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - V_X (V)
+     - window (V)
+     - narrower side (mV)
+     - Zin changes sign at (V), codes 32, 48, 63
+   * - tt
+     - 1.531
+     - 1.343 to 1.700
+     - 169 above
+     - not in the sweep
+   * - slow
+     - 1.558
+     - 1.356 to 1.725
+     - 167 above
+     - 2.166, 2.320, 2.194
+   * - fast
+     - 1.466
+     - 1.291 to 1.631
+     - 164 above
+     - not in the sweep
+   * - cold
+     - 1.718
+     - 1.553 to 1.859
+     - 141 above
+     - 2.291, none, 2.323
+
+At codes 0, 16, 48 and 63 the window reaches at least 202 mV to either side of V_X, and Zin
+keeps its sign over the whole sweep at codes 0 and 16. Code 32 is narrowest because k(32) is
+within 1% of 1, so Zin is above 1 Mohm in magnitude and a change of k by 0.1% moves it by about
+10%. For the same reason V_X at code 32 lies 10 to 30 mV below V(cin), which across more than
+1 Mohm is a pin current of only 7 to 28 nA at V(in) = V(cin).
+
+.. include:: window_table.rst

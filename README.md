@@ -171,6 +171,7 @@ Runs kept outside CI, each recorded in `doc/`:
 | `make trim-mismatch` | fixed-seed samples of the trim bench at tt, 100 unless `TRIM_SAMPLES` says | `doc/mismatch.rst` |
 | `make trim-dac` | the trim DAC alone at every code: its half step, worst step and main-replica skew | `doc/design_notes.rst` |
 | `make noise` | current noise density at the pin from `.noise` at four codes, tt | `doc/datasheet.rst` |
+| `make window` | the input window: the band of V(in) about V_X in which Zin stays within 10%, and where Zin changes sign, at five codes and every corner | `doc/window.rst` |
 | `make plots`, `make datasheet RUN=...` | the datasheet's plots and its table of rows, from the last `signoff run` | `doc/plots/`, `doc/datasheet_table.rst` |
 
 ## Layout of the project
