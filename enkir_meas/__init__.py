@@ -7,6 +7,7 @@ from .function import core_two_port, yin_steps, function_misses, residual_curren
 from .rows import read_rows, zin_reach
 from .level import level_errors
 from .power import wake_time, logic_leakage
+from .window import Window, input_window
 from .model import (core_hybrid_parameters, fit_branch, capacitance, model_admittance, yin_error,
                     check_parameters, save_parameters, load_parameters, model_netlist)
 
@@ -27,6 +28,8 @@ __all__ = [
     "level_errors",
     "wake_time",
     "logic_leakage",
+    "Window",
+    "input_window",
     "core_hybrid_parameters",
     "fit_branch",
     "capacitance",
