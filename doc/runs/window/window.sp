@@ -20,7 +20,7 @@ vpix src 0 0.8
 rpix src in 1k
 cpix in 0 0.3p
 
-xdut in iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss enkir
+xdut in vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss enkir
 .include ../../../benches/logic_idle.inc
 
 .control
