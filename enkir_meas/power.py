@@ -1,13 +1,15 @@
 import math
+import re
 from pathlib import Path
 
 from .common import MeasurementError
 from .step import settle_time
 from .wrdata import load_wrdata
 
-# the flow's liberty corner for each of the project's corners: cold takes the slow cells at
-# 125 C, an upper bound on their leakage at -20 C
-LIBERTY_CORNER = {"tt": "typ", "slow": "slow", "cold": "slow", "fast": "fast"}
+# the flow's liberty corner and its supply for each of the project's corners: cold takes the
+# slow cells at 125 C, an upper bound on their leakage at -20 C
+LIBERTY_CORNER = {"tt": ("typ", 1.2), "slow": ("slow", 1.08), "cold": ("slow", 1.08), "fast": ("fast", 1.32)}
+LEAKAGE_LINE = re.compile(r"^leakage_(\w+)_nw = (\S+)$")
 
 PIN_TOLERANCE = 0.01
 PIN_FLOOR = 20e-9
@@ -40,8 +42,8 @@ def wake_time(path, release, supply, pin, vcin):
 
 
 def logic_leakage(path, corner):
-    """The trim logic's leakage in A at a project corner, from the flow's committed record of
-    its power report (lines 'corner nanowatts at volts', comments after #)."""
+    """The trim logic's leakage current in A at a project corner, from the flow's record of its
+    power report (lines 'leakage_CORNER_nw = VALUE' of the liberty corners, comments after #)."""
     path = Path(path)
     if corner not in LIBERTY_CORNER:
         raise MeasurementError(f"no liberty corner for the corner {corner!r}")
@@ -52,17 +54,17 @@ def logic_leakage(path, corner):
         line = line.split("#", 1)[0].strip()
         if not line:
             continue
-        words = line.split()
-        if len(words) != 4 or words[2] != "at":
-            raise MeasurementError(f"{path}:{number}: expected 'corner nanowatts at volts', got {line!r}")
+        match = LEAKAGE_LINE.match(line)
+        if not match:
+            raise MeasurementError(f"{path}:{number}: expected 'leakage_CORNER_nw = VALUE', got {line!r}")
         try:
-            watts, volts = float(words[1]) * 1e-9, float(words[3])
+            watts = float(match[2]) * 1e-9
         except ValueError:
             raise MeasurementError(f"{path}:{number}: not numeric: {line!r}") from None
-        if not (math.isfinite(watts) and watts >= 0 and volts > 0):
+        if not (math.isfinite(watts) and watts >= 0):
             raise MeasurementError(f"{path}:{number}: out of range: {line!r}")
-        found[words[0]] = watts / volts
-    wanted = LIBERTY_CORNER[corner]
+        found[match[1]] = watts
+    wanted, volts = LIBERTY_CORNER[corner]
     if wanted not in found:
         raise MeasurementError(f"{path}: no line for the {wanted} cells")
-    return found[wanted]
+    return found[wanted] / volts
