@@ -7,6 +7,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "rtl" / "enkir_trim.sv"
+# the clock gate's model and its primitives, from the kit
+CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+CELLS = [CELL_MODELS / "sg13g2_stdcell.v", CELL_MODELS / "sg13g2_udp.v"]
 TESTS = {
     "trim_bench": ("tests/logic/trim_bench.sv", "failures"),
     "reset_test": ("tests/logic/reset_test.sv", "unknown_outputs"),
@@ -31,7 +34,8 @@ def main():
     figures = {}
     for name, (source, figure) in TESTS.items():
         image = folder / f"{name}.vvp"
-        run(["iverilog", "-g2012", "-o", str(image), source, str(DESIGN)], folder / f"{name}_build.log")
+        run(["iverilog", "-g2012", "-o", str(image), source, str(DESIGN), *map(str, CELLS)],
+            folder / f"{name}_build.log")
         output = run(["vvp", "-n", str(image)], folder / f"{name}.log")
         found = re.findall(rf"^{figure} = (\d+)$", output, re.MULTILINE)
         if len(found) != 1:

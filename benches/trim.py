@@ -12,6 +12,9 @@ from enkir_meas import MeasurementError, core_two_port, read_rows
 sys.path.insert(0, str(ROOT / "benches"))
 from seeded import side_by_side
 
+# the kit's cell models, for the logic's clock gate
+CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+
 TEST = 1e-6
 TRIM_BITS = 7
 
@@ -133,7 +136,8 @@ def deck():
 def simulate(folder):
     compiled = subprocess.run(
         ["iverilog", "-g2012", "-o", str(folder / "enkir_trim_cosim.vvp"),
-         str(ROOT / "rtl/enkir_trim_cosim.sv"), str(ROOT / "rtl/enkir_trim.sv")],
+         str(ROOT / "rtl/enkir_trim_cosim.sv"), str(ROOT / "rtl/enkir_trim.sv"),
+         str(CELL_MODELS / "sg13g2_stdcell.v"), str(CELL_MODELS / "sg13g2_udp.v")],
         capture_output=True, text=True)
     if compiled.returncode:
         raise SystemExit(f"iverilog failed on rtl/:\n{compiled.stdout}{compiled.stderr}")

@@ -11,6 +11,7 @@ module enkir_trim #(
   input  logic                 clk,
   input  logic                 rst_n,
   input  logic                 cmp,
+  input  logic                 pd,
   output logic                 hold,
   output logic                 inject,
   output logic                 sample,
@@ -37,11 +38,25 @@ module enkir_trim #(
     IDLE
   } phase_t;
 
+  // clock gate
+  // the reset release runs on the gated clock too, since rst_n clears done at once and so
+  // opens the gate again
+  logic clock_enable;
+  logic gated_clk;
+
+  assign clock_enable = ~done;
+
+  sg13g2_lgcp_1 clock_gate (
+    .CLK  (clk),
+    .GATE (clock_enable),
+    .GCLK (gated_clk)
+  );
+
   // reset release
   logic [SYNC_STAGES-1:0] reset_chain;
   logic                   reset_n;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n) reset_chain <= '0;
     else        reset_chain <= {reset_chain[SYNC_STAGES-2:0], 1'b1};
 
@@ -51,11 +66,21 @@ module enkir_trim #(
   logic [SYNC_STAGES-1:0] cmp_chain;
   logic                   cmp_sync;
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge gated_clk or negedge reset_n)
     if (!reset_n) cmp_chain <= '0;
     else          cmp_chain <= {cmp_chain[SYNC_STAGES-2:0], cmp};
 
   assign cmp_sync = cmp_chain[SYNC_STAGES-1];
+
+  // power-down input
+  logic [SYNC_STAGES-1:0] pd_chain;
+  logic                   pd_sync;
+
+  always_ff @(posedge gated_clk or negedge reset_n)
+    if (!reset_n) pd_chain <= '0;
+    else          pd_chain <= {pd_chain[SYNC_STAGES-2:0], pd};
+
+  assign pd_sync = pd_chain[SYNC_STAGES-1];
 
   // search
   phase_t                 phase;
@@ -83,7 +108,7 @@ module enkir_trim #(
     if (index != 0) trial[index - 1] = 1'b1;
   end
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge gated_clk or negedge reset_n)
     if (!reset_n) begin
       phase      <= WAIT;
       count      <= COUNT_BITS'(WAIT_CYCLES - 1);
@@ -96,6 +121,17 @@ module enkir_trim #(
       done       <= 1'b0;
       code       <= MID_CODE;
       trim       <= {MID_CODE, 1'b0};
+    end else if (pd_sync) begin
+      // pd restarts the wait; it is never seen after done, since the clock stops then
+      phase  <= WAIT;
+      count  <= COUNT_BITS'(WAIT_CYCLES - 1);
+      second <= 1'b0;
+      index  <= INDEX_BITS'(CODE_BITS - 1);
+      hold   <= 1'b1;
+      inject <= 1'b0;
+      sample <= 1'b1;
+      code   <= MID_CODE;
+      trim   <= {MID_CODE, 1'b0};
     end else if (count != 0) begin
       count <= count - 1'b1;
     end else begin
