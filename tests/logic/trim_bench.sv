@@ -29,6 +29,7 @@ module trim_bench;
   logic                 clk = 1'b0;
   logic                 rst_n;
   logic                 cmp;
+  logic                 pd = 1'b0;
   wire                  hold;
   wire                  inject;
   wire                  sample;
@@ -39,6 +40,7 @@ module trim_bench;
     .clk    (clk),
     .rst_n  (rst_n),
     .cmp    (cmp),
+    .pd     (pd),
     .hold   (hold),
     .inject (inject),
     .sample (sample),
@@ -124,9 +126,11 @@ module trim_bench;
     end
   end
 
-  // expected sequence
+  // expected sequence; a restart by pd shows the reset state from abort_cycle until the new start
   int decision_cycles;
   int decisions;
+  int first_start;
+  int abort_cycle;
   int start_cycle;
 
   logic [CODE_BITS-1:0] trial   [SEARCHES * CODE_BITS];
@@ -161,13 +165,15 @@ module trim_bench;
   function automatic logic [CODE_BITS+4:0] expected(input int cycle);
     int d;
     int step;
+    int start;
     logic polarity;
 
-    if (cycle < start_cycle)
+    start = cycle < abort_cycle ? first_start : start_cycle;
+    if (cycle < start)
       return {1'b1, 1'b0, 1'b1, 1'b0, 7'd64};
 
-    d = (cycle - start_cycle) / decision_cycles;
-    step = (cycle - start_cycle) % decision_cycles;
+    d = (cycle - start) / decision_cycles;
+    step = (cycle - start) % decision_cycles;
     if (d >= decisions)
       return {1'b0, 1'b0, 1'b1, 1'b1, loaded};
 
@@ -218,18 +224,34 @@ module trim_bench;
 
   always @(posedge done) if (rst_n === 1'b1) done_rises++;
 
+  // the flops' clock once done is set; the edge that sets done reads done low here
+  int gated_edges;
+
+  always @(posedge dut.gated_clk) if (rst_n === 1'b1 && done === 1'b1) gated_edges++;
+
+  // pd falls, or rises, after the negative clock edge of a given cycle, at a seeded phase
+  task automatic move_pd(input logic level);
+    pd <= #(half_period_ns * (0.2 + 0.6 * ($unsigned($random(seed)) % 1000) / 1000.0)) level;
+  endtask
+
+  // pd_low_cycle: pd is high from reset and falls in that cycle, 0 for low throughout;
+  // pulse_after, pulse_cycles: a pd pulse that many cycles into the first search, and its length
   task automatic run_case(input real clock_mhz, input real ideal_code, input real error_ua,
                           input real offset_mv, input real settle_ns, input int shows,
-                          input bit with_noise = 1'b0);
+                          input bit with_noise = 1'b0, input int pd_low_cycle = 0,
+                          input int pulse_after = 0, input int pulse_cycles = 0);
     logic [CODE_BITS+4:0] seen;
     logic [CODE_BITS+4:0] want;
     real                  tolerance;
     bit                   sequence_ok;
     real                  first_decision_ns;
     int                   total;
+    int                   pulse_cycle;
+    int                   search_cycles;
 
     runs++;
     rst_n = 1'b0;
+    pd = pd_low_cycle > 0;
     half_period_ns = 1e3 / clock_mhz / 2.0;
     gain_offset = 1.0 - ideal_code * GAIN_STEP;
     error_current = error_ua * 1e-6;
@@ -245,8 +267,18 @@ module trim_bench;
 
     decision_cycles = dut.SAMPLE_CYCLES + dut.HOLD_CYCLES + dut.COMPARE_CYCLES + dut.SYNC_STAGES;
     decisions = SEARCHES * CODE_BITS;
-    start_cycle = dut.SYNC_STAGES + dut.WAIT_CYCLES;
+    search_cycles = decisions * decision_cycles;
     if (!noisy) plan_searches();
+
+    // the wait counts from the clock edge after pd falls, and its synchroniser adds its stages
+    first_start = pd_low_cycle + dut.SYNC_STAGES + dut.WAIT_CYCLES;
+    abort_cycle = 1 << 30;
+    start_cycle = first_start;
+    pulse_cycle = pulse_cycles > 0 ? first_start + pulse_after : 0;
+    if (pulse_cycles > 0 && pulse_cycle + dut.SYNC_STAGES + 1 <= first_start + search_cycles) begin
+      abort_cycle = pulse_cycle + dut.SYNC_STAGES + 1;
+      start_cycle = pulse_cycle + pulse_cycles + dut.SYNC_STAGES + dut.WAIT_CYCLES;
+    end
 
     // release away from the edges, at a seeded phase
     @(negedge clk);
@@ -256,14 +288,21 @@ module trim_bench;
     sampled_inject = inject;
     shortest_compare = 1e9;
     done_rises = 0;
+    gated_edges = 0;
     rst_n = 1'b1;
     release_time = $realtime;
 
     sequence_ok = 1'b1;
-    total = start_cycle + decisions * decision_cycles + IDLE_CYCLES;
+    total = start_cycle + search_cycles + IDLE_CYCLES;
+    // a pulse after done is followed by more than a whole wait and a decision
+    if (pulse_cycles > 0 && pulse_cycle + pulse_cycles + dut.SYNC_STAGES + dut.WAIT_CYCLES + decision_cycles > total)
+      total = pulse_cycle + pulse_cycles + dut.SYNC_STAGES + dut.WAIT_CYCLES + decision_cycles;
     for (int cycle = 1; cycle <= total; cycle++) begin
       @(posedge clk);
       @(negedge clk);
+      if (cycle == pd_low_cycle) move_pd(1'b0);
+      if (pulse_cycles > 0 && cycle == pulse_cycle) move_pd(1'b1);
+      if (pulse_cycles > 0 && cycle == pulse_cycle + pulse_cycles) move_pd(1'b0);
       seen = {hold, inject, sample, done, trim};
       want = expected(cycle);
       // with noise the decisions are not known beforehand: only the phases are checked
@@ -292,6 +331,9 @@ module trim_bench;
     if (done_rises != 1)
       fail($sformatf("done rose %0d times", done_rises));
 
+    if (gated_edges != 0)
+      fail($sformatf("%0d clock edges reached the flops after done", gated_edges));
+
     if (noisy)
       $display("run %0d: %.2f MHz ideal %.2f e %.2f uA offset %+.1f mV settle %.0f ns shows %0d, noisy: loaded %0d of %.1f half steps first decision %.2f us compared phase %.2f us",
                runs, clock_mhz, ideal_code, error_ua, offset_mv, settle_ns, shows,
@@ -309,6 +351,7 @@ module trim_bench;
 
   initial begin
     int n;
+    int search;
     real ideal;
 
     rst_n = 1'bx;
@@ -344,6 +387,32 @@ module trim_bench;
                3.0 * OFFSET_SIGMA * 1e3 * (($unsigned($random(seed)) % 2001) / 1000.0 - 1.0),
                700.0, i % 3, i >= 12);
     end
+
+    // pd high through power-up, falling long after a whole wait
+    run_case(2.0, 30.6, 0.3, 5.0, 700.0, SHOWS_WRONG, 1'b0, 60);
+    run_case(2.4, 41.2, -0.3, -15.0, 700.0, SHOWS_UNKNOWN, 1'b0, 31);
+    run_case(1.0, 19.8, 0.45, 15.0, 700.0, SHOWS_PREVIOUS, 1'b1, 45);
+
+    // pd pulses in the wait and in each search, from one cycle to longer than a whole wait
+    search = SEARCHES * CODE_BITS * (dut.SAMPLE_CYCLES + dut.HOLD_CYCLES + dut.COMPARE_CYCLES + dut.SYNC_STAGES);
+    run_case(2.0, 23.5, 0.3, -5.0, 700.0, SHOWS_PREVIOUS, 1'b0, 0, -10, 3);
+    run_case(2.0, 27.1, 0.3, 5.0, 700.0, SHOWS_WRONG, 1'b0, 0, 8, 1);
+    run_case(2.4, 37.4, -0.3, 0.0, 700.0, SHOWS_UNKNOWN, 1'b0, 0, search / 2 + 4, 30);
+    run_case(1.0, 44.7, 0.45, -15.0, 700.0, SHOWS_WRONG, 1'b0, 40, search - 9, 2);
+    for (int i = 0; i < 6; i++) begin
+      ideal = 16.0 + 32.0 * ($unsigned($random(seed)) % 10000) / 10000.0;
+      run_case(i % 2 ? 2.4 : 2.0, ideal, 0.3, i % 2 ? 5.0 : -5.0, 700.0, i % 3, i >= 3, 0,
+               1 + $unsigned($random(seed)) % (search - 4), 1 + $unsigned($random(seed)) % 30);
+    end
+
+    // pd reaching the logic on the clock edge that would set done restarts the search; one
+    // cycle later it is ignored
+    run_case(2.0, 33.9, 0.3, 5.0, 700.0, SHOWS_WRONG, 1'b0, 0, search - dut.SYNC_STAGES - 1, 4);
+    run_case(2.0, 33.9, 0.3, 5.0, 700.0, SHOWS_WRONG, 1'b0, 0, search - dut.SYNC_STAGES, 4);
+
+    // power-down after done, one cycle and longer than a whole wait
+    run_case(2.0, 16.3, 0.3, -15.0, 700.0, SHOWS_UNKNOWN, 1'b0, 0, search + 5, 1);
+    run_case(2.4, 48.0, -0.45, 15.0, 700.0, SHOWS_PREVIOUS, 1'b0, 35, search + 12, 40);
 
     $display("runs = %0d", runs);
     $display("failures = %0d", failures);
