@@ -76,8 +76,9 @@ New blocks, one file each in ``ip/``, analog at vdd unless named; the logic in `
      - 1.2 V to 3.3 V level shifter: an sg13_lv inverter at vddd gives the complement, an
        sg13_hv cross-coupled pair gives y and yb at vdd
    * - ``enkir_trim`` (rtl)
-     - ``clk rst_n cmp hold inject sample t[6:0] done``
-     - the search, on the kit's sg13g2 cells at vddd
+     - ``clk rst_n cmp pd hold inject sample t[6:0] done``
+     - the search, on the kit's sg13g2 cells at vddd, its flops clocked through a clock gate
+       that stops them once ``done`` is set
 
 The DAC gets a port ``hold`` (3.3 V): its code inverters become gates that force code 32
 while ``hold`` is high, so the code pins need not be driven during the trim.
@@ -85,9 +86,10 @@ while ``hold`` is high, so the code pins need not be driven during the trim.
 The analog top ``enkir`` has the ports ``in iref d0 .. d5 hold inject sample t0 .. t6 cmp
 vdd vddd vss``: the logic's outputs come in at vddd levels and are shifted up inside, and
 ``cmp`` goes out at vddd. The logic sits beside it on the same supplies, with ``clk`` and
-``rst_n`` its own pins. Benches that hold the logic idle drive these ports from vddd through
-1 kohm at the idle levels: hold 0, inject 0, sample 1, trim code 64 of 127 (mid-scale), and
-load ``cmp`` with 5 fF.
+``rst_n`` its own pins, and takes ``pd``, the power-down input, active high at vddd levels.
+Benches that hold the logic idle drive these ports from vddd through 1 kohm at the idle
+levels: hold 0, inject 0, sample 1, trim code 64 of 127 (mid-scale), and load ``cmp`` with
+5 fF.
 ``vbp`` and ``vbcp``, which bias D, are the DAC's fixed bias lines, not the mirror's gate, so
 D is the same current in both phases.
 
@@ -119,8 +121,36 @@ system until vdd, vddd and iref are valid (the datasheet states it).
    search lands on the code just below its own balance; then hold = 0, inject = 0,
    sample = 1, done = 1. The pins take over the DAC.
 
-Search time: 2 (reset synchroniser) + 24 + 2 x 6 x 6 = 98 cycles, 49 us at 2 MHz; the first
-decision comes 10.5 us after ``rst_n`` rises at 2.4 MHz.
+Search time with ``pd`` low: 2 (reset synchroniser) + 24 + 2 x 6 x 6 = 98 cycles, 49 us at
+2 MHz; the first decision comes 10.5 us after ``rst_n`` rises at 2.4 MHz.
+
+Power-down
+----------
+
+``pd`` enters through a two-flop synchroniser, as ``cmp`` does. Before ``done``, each clock
+cycle in which the synchronised ``pd`` is high puts the search back to its reset state: the
+wait with its count reloaded, hold = 1, inject = 0, sample = 1, trim = 64, the first search
+next and bit 5 first. The outputs therefore stay at their reset levels while ``pd`` is high
+through power-up, and a pulse of ``pd`` during a search discards it. The search starts once
+the synchronised ``pd`` has been low for a whole wait of 24 cycles, on the 26th clock edge
+(2 + 24) after ``pd`` falls, and then runs in full.
+
+After ``done`` the logic ignores ``pd``. The loaded trim code, hold = 0 and done = 1 are kept
+through any power-down, and no new search starts until ``rst_n`` is asserted.
+
+Clock gate
+----------
+
+Every flop of the logic, the synchronisers included, is clocked through one latch-based
+integrated clock gate of the kit, ``sg13g2_lgcp_1``, whose enable is the inverse of ``done``.
+Its latch is transparent while ``clk`` is low, so the edge that sets ``done`` is the last to
+pass and the gated clock stays low afterwards. ``rst_n`` clears the reset synchroniser at
+once, which clears ``done`` and opens the gate again.
+
+The RTL instantiates the cell by name. Synthesis takes it from the kit's Liberty as a black
+box, and the flow times its enable as a clock-gating check. The Icarus benches compile the
+kit's Verilog model of the cell together with its primitives (``sg13g2_stdcell.v`` and
+``sg13g2_udp.v`` of the kit's standard cells).
 
 Budgets
 -------
@@ -174,6 +204,33 @@ Benches and rows
 * ``make trim-mismatch``: 100 fixed-seed samples at tt; sigma and the worst
   abs(k(32) - 1) after trim go to the mismatch record.
 * ``logic`` (command, no corners): a self-checking bench around a model of the analog part
-  with a comparator offset and a slow settle, and the Icarus reset test.
-* ``flow`` (command, no corners): the stock OpenROAD flow on ihp-sg13g2, slow and fast
-  corners, 5 % derate.
+  with a comparator offset and a slow settle, and the Icarus reset test. The bench also holds
+  ``pd`` high through power-up, pulses it during the search (from one cycle to longer than a
+  wait, and on the clock edge that would set ``done``) and after ``done``, checks every output
+  each cycle, and counts the gated clock's rising edges after ``done``, which must be none.
+  The reset test leaves ``pd`` unknown until ``rst_n`` rises and then drives it low, high or
+  toggling.
+* ``flow`` (command, no corners): the stock OpenROAD flow on ihp-sg13g2 with a 5 % derate, at
+  the slow, fast and typical corners of the kit's Liberty (1.08 V 125 C, 1.32 V -40 C,
+  1.2 V 25 C). Setup and hold are judged at slow and fast. The logic's leakage at each corner
+  is read from ``report_power`` in the finish stage's report and must stay within 5 % of the
+  record in ``flow/leakage.txt``, which ``python3 flow/run.py --record`` writes.
+
+Leakage of the routed logic, from the kit's Liberty on the flow's final netlist at each
+corner, by ``python3 flow/run.py --record`` on the flow run of commit ae2279f on 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Liberty
+     - leakage
+   * - typical
+     - 1.2 V, 25 C
+     - 78 nW
+   * - slow
+     - 1.08 V, 125 C
+     - 233 nW
+   * - fast
+     - 1.32 V, -40 C
+     - 138 nW

@@ -57,7 +57,7 @@ parallel with 0.3 pF).
 | `enkir_copier` | `sn hg cmp sample sampleb vbn vdd vddd vss` | current copier with a 4 pF hold capacitor, comparator, output at vddd |
 | `enkir_trim_dac` | `t0 .. t6 t0b .. t6b i1 i2 i1r i2r vbn vss` | 7-bit trim DAC, a half-step cell below six binary bits, steering a small current between i1 and i2 of both loops |
 | `enkir_level` | `a y yb vdd vddd vss` | 1.2 V to 3.3 V level shifter |
-| `enkir_trim` (`rtl/`) | `clk rst_n cmp hold inject sample trim[6:0] done` | the trim's search, synthesisable SystemVerilog on the kit's sg13g2 cells at vddd |
+| `enkir_trim` (`rtl/`) | `clk rst_n cmp pd hold inject sample trim[6:0] done` | the trim's search, synthesisable SystemVerilog on the kit's sg13g2 cells at vddd, its clock gated off once done |
 | `enkir_model` (`model/`) | as `enkir` | the Verilog-A model with the tt parameters |
 
 `iref` takes 10 uA into the pin. Code pins are 3.3 V CMOS, `d5` the MSB. The DAC sets
