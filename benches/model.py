@@ -105,10 +105,10 @@ while code < 64
   let code = code + 1
 end
 
-* level of cin at code 32
+* level of the vx pin at code 32
 alter vcode dc = 32
 op
-echo model_level $&v(cin) $&v(in) $&v(iref)
+echo model_level $&v(vx) $&v(in) $&v(iref)
 destroy all
 
 * the pixel source alone at 1 mhz, code 32, so that k's lag is in c

@@ -19,13 +19,17 @@ TEST = 1e-6
 TRIM_BITS = 7
 
 # the clock runs at 2.4 MHz, the fastest allowed, so that each phase and the wait before the
-# first decision are their shortest; the logic leaves reset 3 us in and is done 98 clocks
-# later, near 44 us. the core is then measured as the coverage bench measures it, by a step of
-# the pixel source and a step of a test current at cin, each given 2 us to settle
+# first decision are their shortest; the logic leaves reset 3 us in, pd holds it until 20 us,
+# and it is done 98 clocks after pd falls, near 62 us. the core is then measured as the
+# coverage bench measures it, by a step of the pixel source and a step of a test current at
+# cin, each given 2 us to settle
 RELEASE = 3e-6
-DONE_BY = 47e-6
-WINDOWS = {"rest": (48.5e-6, 49e-6), "source": (50.5e-6, 51e-6), "test": (52.5e-6, 53e-6)}
-STOP = 53e-6
+WAKE = 20e-6
+DONE_BY = 65e-6
+SOURCE_STEP = 68e-6
+TEST_STEP = 70e-6
+WINDOWS = {"rest": (66.5e-6, 67e-6), "source": (68.5e-6, 69e-6), "test": (70.5e-6, 71e-6)}
+STOP = 71e-6
 
 
 class Deck(string.Template):
@@ -60,26 +64,29 @@ vrst rst_src 0 pwl(0 0 @release 0 {@release + 20n} {vddd})
 rrst rst_src rst_n 1k
 
 * pixel model; after the trim a 10 mv step of the source, then a 1 ua step into cin
-vpix src 0 pwl(0 1.5 50u 1.5 50.002u 1.51)
+vpix src 0 pwl(0 1.5 @source_step 1.5 {@source_step + 2n} 1.51)
 rpix src in 1k
 cpix in 0 0.3p
 
 * enkir as its top cell wires it, opened for ammeters at z and out and a test current at cin
 vzm in zt 0
 xz zt cin vss rppd w=2u l=77.1u b=0
-itest 0 cin pwl(0 0 52u 0 52.002u 1u)
+itest 0 cin pwl(0 0 @test_step 0 {@test_step + 2n} 1u)
 xcore cin out vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss enkir_core
 vout out in 0
 
-* power-down low; loads at vx and pdl
-rpd pd 0 1k
+* power-down from a 3.3 v driver through 1 kohm: up with the supply, down at 20 us
+vpd pd_src 0 pwl(0 0 1u {vdd} @wake {vdd} {@wake + 1n} 0)
+rpd pd_src pd 1k
+
+* loads at vx and at pdl, the logic's input
 cvx vx 0 1p
 cpdl pdl 0 5f
 
 * the trim logic in icarus; each output through 1 kohm, standing for a cell's drive
-aadc [clk rst_n cmp] [clk_d rst_n_d cmp_d] to_logic
+aadc [clk rst_n cmp pdl] [clk_d rst_n_d cmp_d pd_d] to_logic
 .model to_logic adc_bridge(in_low={vddd / 2} in_high={vddd / 2} rise_delay=1p fall_delay=1p)
-alogic [clk_d rst_n_d cmp_d] [hold_d inject_d sample_d done_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] trim_logic
+alogic [clk_d rst_n_d cmp_d pd_d] [hold_d inject_d sample_d done_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] trim_logic
 .model trim_logic d_cosim simulation="ivlng" sim_args=["enkir_trim_cosim.vvp"]
 adac [hold_d inject_d sample_d done_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
 + [hold_l inject_l sample_l done t6_l t5_l t4_l t3_l t2_l t1_l t0_l] from_logic
@@ -133,7 +140,8 @@ def deck():
         for index, (name, (start, end)) in enumerate(WINDOWS.items()))
     return DECK.substitute(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        release=f"{RELEASE:.4g}", stop=f"{STOP:.4g}", read=f"{WINDOWS['rest'][0]:.4g}",
+        release=f"{RELEASE:.4g}", wake=f"{WAKE:.4g}", source_step=f"{SOURCE_STEP:.4g}",
+        test_step=f"{TEST_STEP:.4g}", stop=f"{STOP:.4g}", read=f"{WINDOWS['rest'][0]:.4g}",
         half=f"{vddd() / 2:.4g}",
         windows=windows)
 
@@ -158,8 +166,9 @@ def results(log):
     windows = read_rows(log, "trim_window", 5, count=len(WINDOWS))
     if not np.array_equal(windows[:, 0], np.arange(len(WINDOWS))):
         raise MeasurementError("trim_window rows are not in order")
-    if not 0 < done[0] < DONE_BY:
-        raise MeasurementError(f"the logic was done at {done[0] * 1e6:.4g} us, not before {DONE_BY * 1e6:g} us")
+    if not WAKE < done[0] < DONE_BY:
+        raise MeasurementError(f"the logic was done at {done[0] * 1e6:.4g} us, "
+                               f"not between pd's fall at {WAKE * 1e6:g} us and {DONE_BY * 1e6:g} us")
 
     half = vddd() / 2
     if np.any(np.abs(bits - half) < 0.6 * half):

@@ -1,9 +1,10 @@
 `include "disciplines.vams"
 
-module enkir_va(in, vss, vdd, d0, d1, d2, d3, d4, d5);
+module enkir_va(in, level, vss, vdd, d0, d1, d2, d3, d4, d5);
   inout in, vss;
+  output level;
   input vdd, d0, d1, d2, d3, d4, d5;
-  electrical in, vss, vdd, d0, d1, d2, d3, d4, d5;
+  electrical in, level, vss, vdd, d0, d1, d2, d3, d4, d5;
 
   // z and r in ohm, rout is R (r and R would clash in a case-blind simulator)
   parameter real z = 10e3 from (0:inf);
@@ -52,5 +53,8 @@ module enkir_va(in, vss, vdd, d0, d1, d2, d3, d4, d5);
     // yin = (1 - k)/(z + r) + 1/rout + s c, referred to the level of cin
     conductance = (1 - k) / (z + r) + 1 / rout;
     I(in, vss) <+ conductance * (V(in, vss) - vx) + c * ddt(V(in, vss));
+
+    // the level output, vx
+    V(level, vss) <+ vx;
   end
 endmodule
