@@ -4,7 +4,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-BENCHES := function coverage flatness thd thd_floor matching power stability startup model trim logic flow
+# longest first, so that the side-by-side run ends soonest
+BENCHES := function trim model thd startup coverage flatness stability powerdown thd_floor matching power level logic flow
+JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := enkir_loop enkir_mirror enkir_replica
 
@@ -36,9 +38,19 @@ margins: layout $(PYTHON)
 pictures: layout $(PYTHON)
 	$(PYTHON) layout/render.py
 
-# every bench at the typical corner, on the schematic
+# every bench at the typical corner, side by side, a line as each ends; the function bench
+# runs five ngspice of its own, so it starts first
 typical: netlist layout
-	for bench in $(BENCHES); do signoff sim signoff/enkir.toml $$bench --corner tt || exit 1; done
+	rm -rf build/typical
+	mkdir -p build/typical
+	$(MAKE) --no-print-directory -k -j$(JOBS) $(BENCHES:%=typical-%)
+
+typical-%: FORCE
+	@start=$$(date +%s); \
+	signoff sim signoff/enkir.toml $* --corner tt --out build/typical/$* > build/typical/$*.log 2>&1; \
+	code=$$?; \
+	echo "$* ended after $$(($$(date +%s) - start)) s, exit $$code: $$(grep -m1 '^$* tt:' build/typical/$*.log | cut -c1-160)"; \
+	exit $$code
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -118,3 +130,5 @@ plots: $(PYTHON)
 datasheet: plots
 	$(PYTHON) doc/runs/datasheet_table.py build/signoff/enkir/spec/values.csv "$(RUN)" > doc/datasheet_table.rst
 	$(PYTHON) doc/runs/code_map.py build/signoff/enkir/spec "$(RUN)" > doc/datasheet_codes.rst
+
+FORCE:
