@@ -65,5 +65,24 @@ let xb = v(in) - v(cin)
 let ib = -i(vpix)
 let residual = ($ia - $xa * (ib - $ia) / (xb - $xa)) * 1e6
 echo "residual_code32_ua = $&residual"
+destroy all
+
+* the level output of the same sample: v(vx) - v(cin), and the pin current with the source at
+* v(vx); vx follows the replica, which the source does not reach, so one step sets it
+foreach code 0 32 63
+  alter vcode dc = $code
+  alter vpix dc = 1.5
+  op
+  let level = v(vx)
+  set level = "$&level"
+  destroy all
+  alter vpix dc = $level
+  op
+  let offset = (v(vx) - v(cin)) * 1e3
+  let pin = -i(vpix) * 1e6
+  echo "vx_offset_code{$code}_mv = $&offset"
+  echo "vx_current_code{$code}_ua = $&pin"
+  destroy all
+end
 .endc
 .end

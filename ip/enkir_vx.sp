@@ -6,21 +6,24 @@
 xtail tail vbn vss vss sg13_hv_nmos w=18u l=4.5u ng=4
 * input pair: the feedback fb (vx, joined by the core) on the diode side, so that the output
 * stage's inversion closes the loop
-* w/l 10 keeps them in weak inversion at 4.7 uA and their vgs low against cinr near 1.45 v at fast
-xin_fb n1 fb tail vss sg13_hv_nmos w=10u l=1u ng=2
-xin_rp n2 cinr tail vss sg13_hv_nmos w=10u l=1u ng=2
+* w/l 20 keeps them in weak inversion at 4.7 uA and their vgs low against cinr near 1.45 v at
+* fast; 80 um2 each holds the pair to 1.1 mV sigma, where 10 um2 gave 3.3 mV at vx
+xin_fb n1 fb tail vss sg13_hv_nmos w=40u l=2u ng=4
+xin_rp n2 cinr tail vss sg13_hv_nmos w=40u l=2u ng=4
+* short against the mirror's pole; their 1.6 mV each counts a third at the input
 xld_a n1 n1 vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 xld_b n2 n1 vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 
-* output stage at four times the loads' current density ratio, so that n2 rests where n1
+* output stage: four load widths at four times a load's current, so that n2 rests where n1
 * does and the first stage carries no systematic offset
 xout vx n2 vdd vdd sg13_hv_pmos w=16u l=2u ng=4
 xsink vx vbn vss vss sg13_hv_nmos w=36u l=4.5u ng=8
 
-* miller compensation with its zero moved into the left half plane: 2 pF over 10 kohm
-* against the 1 pF gate load at vx
+* miller compensation, 2 pF over 20 kohm: the zero moves into the left half plane below the
+* output pole, 81 deg or more with 10 fF to 1 pF at vx over the corners, where 10 kohm left
+* 47 deg at fast once the input pair was sized for matching
 xcc vx cz cap_cmim w=36.5u l=36.5u
-xrz cz n2 vss rppd w=1u l=38.5u b=0
+xrz cz n2 vss rppd w=1u l=77u b=0
 
 * power-down: the output stage off and vx parked at vss; the bias goes with vbn
 xpd_n2 n2 pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1

@@ -5,6 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
+# codes of the level output's record, the pixel source at v(vx)
+CODES = (0, 32, 63)
+
+
 def samples(root, count, log, names):
     """The named figures of each sample folder's log, in sample order, as arrays."""
     folders = sorted(root.glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
@@ -25,7 +29,9 @@ def samples(root, count, log, names):
 
 
 def main():
-    folders, figures = samples(Path(sys.argv[1]), int(sys.argv[2]), "run.log", ("k_mid", "residual_code32_ua"))
+    levels = [f"vx_{kind}_code{code}_{unit}" for code in CODES for kind, unit in (("offset", "mv"), ("current", "ua"))]
+    folders, figures = samples(Path(sys.argv[1]), int(sys.argv[2]), "run.log",
+                               ("k_mid", "residual_code32_ua", *levels))
     k, residual = figures["k_mid"], figures["residual_code32_ua"]
     worst = int(np.argmax(np.abs(k - k.mean())))
     print(f"date = {datetime.date.today()}")
@@ -38,6 +44,11 @@ def main():
     print(f"residual32_mean_ua = {residual.mean():.4f}")
     print(f"residual32_sigma_ua = {residual.std(ddof=1):.4f}")
     print(f"residual32_worst_ua = {residual[np.argmax(np.abs(residual))]:.4f}")
+    for name in levels:
+        values = figures[name]
+        print(f"{name}_mean = {values.mean():.4f}")
+        print(f"{name}_sigma = {values.std(ddof=1):.4f}")
+        print(f"{name}_worst = {values[np.argmax(np.abs(values))]:.4f}")
 
 
 if __name__ == "__main__":
