@@ -17,7 +17,8 @@ CASES = (
     [("enkir_loop", "bandwidth", corner, []) for corner in CROSSINGS]
     + [("enkir_mirror", "bandwidth", corner, []) for corner in CROSSINGS]
     + [("enkir_replica", "capacitance", corner, []) for corner in CROSSINGS]
-    + [("enkir", bench, corner, []) for bench in ("stability", "coverage", "function") for corner in CROSSINGS[1:]]
+    + [("enkir", bench, corner, []) for bench in ("stability", "coverage", "function", "level", "powerdown")
+       for corner in CROSSINGS[1:]]
     + [("enkir", "vds_margin", corner, ["--schematic"])
        for corner in ["tt", "slow", "fast", "cold"] + CROSSINGS[1:]]
 )
