@@ -454,3 +454,49 @@ cores, took 12 min 51 s and 76 CPU minutes. Against the run of commit c0f9274 it
 and 1.371 us against 1.307, 1.141 and 1.375 us, a bench that also changed in between (its
 supply levels now read from the sources); and ``trim`` at fast and cold, 0.0616 % against
 0.0606 % and 0.133 % against 0.145 %, with the same trim codes.
+
+Level output
+------------
+
+Zin acts about V_X = vgs1(Ib + i) + vgs2(I1), which follows code, process and temperature
+(1.44 to 1.77 V over the four corners). Moving V_X would need a servo inside the local loop
+or several times the branch currents, so Enkir exports its level on ``vx`` for the pixel's
+bias to follow. The replica's ``cinr`` sits at vgs1(Ib) + vgs2(I1r), the main branch's level
+with no current in Z, from devices of the same size at the same currents, and carries no
+signal; ``enkir_vx`` buffers it. The buffer is a two-stage amplifier in unity gain, 28 uA
+from ``vbn``, and its gates are the only load on ``cinr``: a current drawn there would come
+back k times into ``in`` through the replica. Its output stage runs at the density of the
+first stage's loads, so that both sides of the mirror rest at one level and the first stage
+carries no systematic offset. The ``level`` bench reads V(vx) - V(cin) of 15 to 26 uV over
+codes 0 to 63 at the four corners (``signoff sim signoff/enkir.toml level --corner C`` on
+2026-12-25, schematic).
+
+The first sizing, an input pair of 10 um2 a device, gave V(vx) - V(cin) a sigma of 3.3 mV at
+code 32 over the 30 samples of the ``matching`` bench at tt; with 80 um2 a device it is
+1.6 mV. The larger pair loaded the first stage's output and the feedback node, and the
+buffer's loop fell from 56 to 47 deg at fast (Tian probe at ``vx`` in the ``stability``
+bench, 1 pF at ``vx``). A lone run of the buffer with a diode for ``vbn`` (not kept) swept
+the Miller capacitor and its series resistor: 2 pF over 20 kohm moves the zero into the left
+half plane below the output pole and gives 81 to 93 deg with 1 pF at ``vx`` and 106 to
+115 deg with 10 fF, over tt, slow, fast and cold, where 2 pF over 10 kohm gave 47 deg at fast.
+The ``stability`` bench then reads 80.3 deg for the buffer at fast.
+
+Power-down
+----------
+
+``pd`` reaches the analog blocks through ``enkir_pd`` (two hv inverters, ``pd_y`` and
+``pd_yb``) and the logic through an hv inverter on vddd (``pdl``). In power-down the DAC
+opens the reference switch in series with ``iref``, pulls ``vbn``, ``vbcn`` and ``vbco`` to
+vss and ``vbp`` and ``vbcp`` to vdd, so that every current source, cascode and the vx buffer
+are off; the copier parks its PMOS bias line at vdd and its gain stage's output at vss, so
+that no inverter input floats between the rails; the vx buffer parks ``vx`` at vss. The three
+switches at the pin (Z's lower end, the mirror's and the replica's outputs) take the gate
+nor(hold, pd), and the mirror's and replica's outputs are parked on ``sn`` and vdd as they
+are while the trim holds. No device was added at ``in``.
+
+With ``pd`` high most inner nodes have no DC path, and the ``powerdown`` bench's operating
+points failed dynamic gmin stepping, true gmin stepping and source stepping at tt, each
+falling back on ngspice's transient operating point, 2 min 29 s for the bench. The deck now
+sets ``.option rshunt=1e12``, 1 Tohm from every node to ground: each operating point solves
+directly, the bench takes 1 min 33 s, and the shunts add at most 3.6 pA a node to the
+measured currents (``signoff sim signoff/enkir.toml powerdown --corner tt``, 2026-12-25).
