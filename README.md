@@ -45,16 +45,18 @@ parallel with 0.3 pF).
 
 | cell | ports | contents |
 |---|---|---|
-| `enkir` | `in iref d0 .. d5 hold inject sample t0 .. t6 cmp vdd vddd vss` | Z and `enkir_core` with `out` tied to `in` |
-| `enkir_core` | `cin out iref d0 .. d5 hold inject sample t0 .. t6 cmp vdd vddd vss` | main and replica branches, DAC, sense path, copier, trim DAC, level shifters |
+| `enkir` | `in vx iref d0 .. d5 pd hold inject sample t0 .. t6 cmp pdl vdd vddd vss` | Z and `enkir_core` with `out` tied to `in` |
+| `enkir_core` | `cin out vx iref d0 .. d5 pd hold inject sample t0 .. t6 cmp pdl vdd vddd vss` | main and replica branches, DAC, sense path, copier, trim DAC, level shifters, vx buffer, power-down buffer |
 | `enkir_input` | `cin ii g vbp vbcp vbcn vdd vss` | Ib of 100 uA into `cin` (cascoded PMOS), M1's NMOS cascode from `cin` to `ii`, feedback to `g`, 1.25 pF at `cin` |
 | `enkir_loop` | `ii g s1 s2 io vdd vss` | M1..M4, each w=200u l=1u |
 | `enkir_mirror` | `din dout vbcp vdd` | low-voltage cascode PMOS mirror, 1:1 |
 | `enkir_replica` | `out io main_out main_io vbcn vbco vss` | two NMOS cascodes under each loop's M4, replica to `out` and main to the mirror, as two matched pairs |
-| `enkir_dac` | `iref d0 .. d5 hold holdb i1 i2 i1r i2r vbn vbcn vbco vbp vbcp vdd vss` | 6-bit differential DAC, two matched output pairs, bias lines; holds code 32 while `hold` |
+| `enkir_dac` | `iref d0 .. d5 hold holdb pd pdb i1 i2 i1r i2r vbn vbcn vbco vbp vbcp vdd vss` | 6-bit differential DAC, two matched output pairs, bias lines; holds code 32 while `hold`; opens `iref` and turns every bias line off while `pd` |
 | `enkir_dac_unit` | `o1 o2 d db vbn vbcn vss` | one cascoded 2.35 uA unit and its steering pair; `units` copies that switch together |
-| `enkir_sense` | `dout in out_rep sn cin cx vbp vbcp hold holdb inject injectb vdd vss` | the trim's steering: mirror's output to `in` or the sense node, replica's output to `in` or vdd, Z's lower end to the input stage, test current D of 30 uA into `cx` or `sn`; `sn` and D's drain parked while the trim rests |
-| `enkir_copier` | `sn hg cmp sample sampleb vbn vdd vddd vss` | current copier with a 4 pF hold capacitor, comparator, output at vddd |
+| `enkir_sense` | `dout in out_rep sn cin cx vbp vbcp hold holdb inject injectb pd vdd vss` | the trim's steering: mirror's output to `in` or the sense node, replica's output to `in` or vdd, Z's lower end to the input stage, test current D of 30 uA into `cx` or `sn`; `sn` and D's drain parked while the trim rests; the three switches at `in` open while `hold` or `pd` |
+| `enkir_copier` | `sn hg cmp sample sampleb vbn pd pdb vdd vddd vss` | current copier with a 4 pF hold capacitor, comparator, output at vddd |
+| `enkir_vx` | `cinr fb vx vbn pd pdb vdd vss` | two-stage buffer of the replica's `cinr` to `vx`, feedback on `fb`; `vx` parked at vss while `pd` |
+| `enkir_pd` | `pd pd_y pd_yb pdl vdd vddd vss` | the `pd` pin buffered at vdd, and its copy `pdl` at vddd for the logic |
 | `enkir_trim_dac` | `t0 .. t6 t0b .. t6b i1 i2 i1r i2r vbn vss` | 7-bit trim DAC, a half-step cell below six binary bits, steering a small current between i1 and i2 of both loops |
 | `enkir_level` | `a y yb vdd vddd vss` | 1.2 V to 3.3 V level shifter |
 | `enkir_trim` (`rtl/`) | `clk rst_n cmp pd hold inject sample trim[6:0] done` | the trim's search, synthesisable SystemVerilog on the kit's sg13g2 cells at vddd, its clock gated off once done |
