@@ -130,5 +130,6 @@ plots: $(PYTHON)
 datasheet: plots
 	$(PYTHON) doc/runs/datasheet_table.py build/signoff/enkir/spec/values.csv "$(RUN)" > doc/datasheet_table.rst
 	$(PYTHON) doc/runs/code_map.py build/signoff/enkir/spec "$(RUN)" > doc/datasheet_codes.rst
+	$(PYTHON) doc/runs/level_table.py build/signoff/enkir/spec "$(RUN)" > doc/datasheet_level.rst
 
 FORCE:

@@ -53,9 +53,10 @@ cpix in 0 0.3p
 cvx vx 0 1p
 cpdl pdl 0 5f
 
-* powered down, most inner nodes have no dc path: 1 tohm from each node to ground gives the
-* operating point one solution, and adds at most 3.6 pA a node to what is measured
-.option rshunt=1e12
+* powered down, most inner nodes have no dc path: 100 gohm from each node to ground gives the
+* operating point one solution (1 tohm still left code 63 at slow to ngspice's transient
+* operating point), and adds at most 36 pA a node to what is measured
+.option rshunt=1e11
 
 xdut in vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd_ip vddd_ip vss enkir
 

@@ -10,6 +10,10 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 vss vss 0 0
 iref vdd iref pwl(0 0 1u 10u)
+* a clamp on the reference source: a pmos from iref to vdd, its well at vdd, that conducts once iref
+* rises a diode above vdd, so that the source cannot drive the pin anywhere while the reference
+* switch of the ip is still open in the first part of the ramp
+xiclamp vdd vdd iref vdd sg13_hv_pmos w=1u l=0.4u ng=1
 vlevel level 0 {vdd}
 rlevel level 0 1meg
 vleveld leveld 0 {vddd}

@@ -496,7 +496,16 @@ are while the trim holds. No device was added at ``in``.
 
 With ``pd`` high most inner nodes have no DC path, and the ``powerdown`` bench's operating
 points failed dynamic gmin stepping, true gmin stepping and source stepping at tt, each
-falling back on ngspice's transient operating point, 2 min 29 s for the bench. The deck now
-sets ``.option rshunt=1e12``, 1 Tohm from every node to ground: each operating point solves
-directly, the bench takes 1 min 33 s, and the shunts add at most 3.6 pA a node to the
-measured currents (``signoff sim signoff/enkir.toml powerdown --corner tt``, 2026-12-25).
+falling back on ngspice's transient operating point, 2 min 29 s for the bench. With
+``.option rshunt=1e12``, 1 Tohm from every node to ground, every operating point at tt solved
+directly and the bench took 1 min 33 s (``signoff sim signoff/enkir.toml powerdown --corner
+tt``, 2026-12-25), but in the whole ``signoff run`` of the same day the wake run's first
+operating point at code 63, slow, still fell back on the transient one. At 100 Gohm
+(``rshunt=1e11``) that operating point solves directly (the run's deck alone, 2026-12-25);
+the shunts add at most 36 pA a node to the measured currents, on the high side.
+
+The vx buffer's Miller branch first had its resistor's end on ``n2`` and the capacitor on
+``vx``. At cold the function bench's DC sweep met a singular matrix at the node between them,
+which ngspice recovered from by gmin stepping and the bench's runner refuses; with the
+capacitor on ``n2`` and the resistor on ``vx``, the same series branch, the sweep ran without
+one (``dc_low`` of the function bench at cold, standalone, 2026-12-25).
