@@ -6,7 +6,9 @@ with ``sg13_hv`` devices on a 3.0 to 3.6 V supply. A 6-bit code sets the impedan
 at one pin from +20 kohm through +-200 kohm to -20 kohm, flat beyond 10 MHz, by a
 variable-gain current amplifier whose gain k comes from a four-transistor balanced
 current-scaling loop in moderate inversion. A start-up trim centres k at code 32 once, after
-power-up, with its logic in the kit's standard cells at 1.2 V.
+power-up, with its logic in the kit's standard cells at 1.2 V. The level about which Zin acts
+is available on ``vx`` for the pixel's own bias, and ``pd`` powers the block down to leakage
+with the pin released and the trim code kept.
 
 Every figure below names the run that made it and says whether it comes from the model, the
 schematic or the extracted layout. "Schematic" here means the input stage, DAC, sense path,
@@ -43,8 +45,10 @@ Block diagram
          │      cinr ── enkir_input ── iir, gr ── enkir_loop ── ior ──► enkir_replica ── out_rep ──┐
          └◄──────────────────────── k Ib ──────────────────────────────────────────────────────────┘
                                                       enkir_level (x10): hold, inject, sample, t0..t6 from vddd to vdd
+                 cinr ──► enkir_vx ──► vx
+                   pd ──► enkir_pd ──► pd_y, pd_yb (bias lines, switches at in, copier, vx), pdl ──► logic
 
-    clk, rst_n ──► enkir_trim (logic at vddd) ──► hold, inject, sample, t0..t6, done
+    clk, rst_n, pdl ──► enkir_trim (logic at vddd) ──► hold, inject, sample, t0..t6, done
 
 Pins
 ----
@@ -59,12 +63,21 @@ Pins
    * - ``in``
      - analog
      - the impedance, to the pixel node
+   * - ``vx``
+     - analog out
+     - V_X, the level about which Zin acts, for a gate load of up to 1 pF and no DC load;
+       parked at vss while ``pd`` is high
    * - ``iref``
      - analog in
-     - 10 uA reference current into the pin
+     - 10 uA reference current into the pin; opened while ``pd`` is high, so its source must
+       have a compliance (a mirror from vdd, or a clamp)
    * - ``d0`` .. ``d5``
      - 3.3 V CMOS in
      - the code, ``d5`` the MSB; ignored while the trim runs (the DAC then holds code 32)
+   * - ``pd``
+     - 3.3 V CMOS in
+     - power-down, active high: every bias off, ``in`` released, ``vx`` parked, the trim code
+       kept by the logic
    * - ``clk``
      - 1.2 V CMOS in
      - trim clock, 2 MHz nominal, 1 to 2.4 MHz
@@ -86,8 +99,8 @@ Pins
      -
 
 The analog cell ``enkir`` carries the logic's lines as ports (``hold inject sample t0 .. t6``
-in, ``cmp`` out), so that it can be simulated with the logic idle: hold 0, inject 0, sample 1,
-trim code 64 of 127.
+in, ``cmp`` and ``pdl``, the power-down at vddd, out), so that it can be simulated with the
+logic idle: hold 0, inject 0, sample 1, trim code 64 of 127.
 
 Operating conditions
 --------------------
@@ -123,12 +136,60 @@ Operating conditions
 
 The benches model the pixel as a 1 kohm source with 0.3 pF at ``in``.
 
+Zin is referred to V_X and holds within 10% of its value there over a window of V(in) about
+V_X. The window reaches at least 141 mV either side of V_X at every code and corner; it is
+narrowest at code 32, on its upper side, and narrowest of all at cold. At slow and cold, at
+codes 32 to 63, Zin changes sign where V(in) rises above about 2.17 to 2.32 V, as the mirror's
+output cascode leaves saturation. The pixel node should therefore stay within 140 mV of V_X
+for the specified Zin, and below 2.1 V at the negative codes. The window table below is
+described in Input window (``make window``).
+
+.. include:: window_table.rst
+
 Stability condition
 -------------------
 
 Enkir is short-circuit stable only. The node that drives ``in`` must present a resistance
 below abs(Zin) at every code that is used. A pixel node of higher resistance than abs(Zin) at a
 negative code makes the loop through the pixel's resistance and the negative impedance unstable.
+
+Level output
+------------
+
+``vx`` is a buffer of the replica branch's ``cinr``, which sits at the main branch's level
+with no current in Z. A pixel whose bias follows ``vx`` through 1 kohm draws almost no DC
+current from Enkir; a pixel at a fixed 1.5 V draws (1.5 V - V_X)(1 - k)/(Z + r), up to tens
+of microamps at cold. The project's rows ``vx_error`` (abs(V(vx) - V(cin)) at most 5 mV) and
+``dc_current`` (at most 1 uA with the source following ``vx``) hold over codes 0, 16, 31, 32,
+48 and 63 at every corner (Rows). Without mismatch:
+
+.. include:: datasheet_level.rst
+
+Mismatch moves both: over 300 fixed-seed samples at tt (Mismatch record), V(vx) - V(cin) has a
+sigma of about 1.6 mV, and the DC pin current with the source at V(vx) a sigma of 0.8 uA at
+code 0 and 4.4 uA at code 63, most of it the residual bias current of the two branches.
+
+Power-down
+----------
+
+With ``pd`` high the DAC opens ``iref`` and turns every bias line off, the three switches at
+``in`` open (Z's lower end, the mirror's and the replica's outputs; no device was added at the
+pin), ``vx`` is parked at vss and the trim logic stops searching. Once the trim is done, the
+logic keeps its code through any power-down and its flops see no clock, so the block draws
+leakage only. The sequence:
+
+1. Power-up with ``pd`` high is allowed: the logic waits, with the DAC held at code 32, and
+   starts its search only once ``pd`` has been low for the whole wait (24 clocks).
+2. ``pd`` rising during the search restarts it from mid-scale after ``pd`` falls again.
+3. ``pd`` after ``done``: the code is kept; on its fall the block is back in its operating
+   state within the ``wake`` row's time, with no new trim.
+
+The project's rows ``pd_supply`` (current into vdd, vddd and ``iref`` with ``pd`` high and the
+clock stopped, plus the logic's leakage from the flow's power report; at most 1 uA at tt and
+5 uA at the other corners), ``pd_leakage`` (pin current with V(in) at 0.5, 1.5 and 2.5 V, at
+most 10 nA) and ``wake`` (at most 5 us) are in the table of rows. The logic's leakage is taken
+from the slow cells (1.08 V, 125 C) at slow and cold, from the fast cells at fast and from the
+typical cells at tt (``flow/leakage.txt``).
 
 Code map
 --------
@@ -189,8 +250,8 @@ While ``hold`` is high the DAC holds code 32, the mirror's output goes to the se
 replica's output to vdd and Z's lower end is open, so ``in`` carries no current from Enkir.
 
 The ``trim`` bench runs the start-up of the whole circuit with the logic in Icarus through
-``d_cosim``, clocked at 2.4 MHz, the fastest allowed: supplies ramp over 1 us, ``rst_n`` rises
-at 3 us and ``done`` at 43.8 us. k(32) is then taken by the coverage bench's method. Figures
+``d_cosim``, clocked at 2.4 MHz, the fastest allowed: supplies ramp over 1 us with ``pd`` high,
+``rst_n`` rises at 3 us, ``pd`` falls at 20 us and ``done`` rises at 60.4 us. k(32) is then taken by the coverage bench's method. Figures
 from the ``signoff run`` made by ``.ci/run`` for commit 247a64c on 2026-12-25, schematic with
 the logic in Icarus:
 
@@ -250,10 +311,11 @@ parameters at each corner. Compile the model and load it before the netlist:
     pre_osdi enkir.osdi
     .endc
     .include model/enkir_model.sp
-    xz in iref d0 d1 d2 d3 d4 d5 hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp vdd vddd vss enkir_model
+    xz in vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss enkir_model
 
-The model holds the DC operating point, the gain per code, Z, r, R and C; it carries no noise,
-no distortion, no start-up and no trim. Its agreement with the transistors is the ``model``
+The model holds the DC operating point, the gain per code, Z, r, R and C, and drives ``vx``
+at its level parameter, V(vx) at code 32 as the model bench reads it at that corner; it
+carries no noise, no distortion, no start-up, no power-down and no trim. Its agreement with the transistors is the ``model``
 row: abs(Yin) at 1 MHz over all 64 codes.
 
 The long records come from the model: ``make records`` solves the model with the parameters

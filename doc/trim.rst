@@ -196,7 +196,9 @@ Benches and rows
 * ``trim`` (command bench, every corner): the whole circuit from power-up in ngspice with
   the logic in Icarus through d_cosim (one input and one output vector), clocked at
   2.4 MHz, the fastest allowed, so that the wait and each phase are their shortest; supplies
-  ramp over 1 us and ``rst_n`` rises at 3 us, so ``done`` comes at 43.8 us. After ``done`` it
+  ramp over 1 us with ``pd`` high, ``rst_n`` rises at 3 us and ``pd`` falls at 20 us, so
+  ``done`` comes at 60.4 us (the logic's ``pd`` comes from the analog side's ``pdl``). After
+  ``done`` it
   measures k(32) in the same run by the coverage bench's method (a 10 mV step of the pixel
   source, then a 1 uA step into ``cin``), and prints abs(k(32) - 1) in percent, k(32), the
   loaded trim code and the time ``done`` rose. Project row ``trim``: abs(k(32) - 1) at most
