@@ -478,8 +478,8 @@ buffer's loop fell from 56 to 47 deg at fast (Tian probe at ``vx`` in the ``stab
 bench, 1 pF at ``vx``). A lone run of the buffer with a diode for ``vbn`` (not kept) swept
 the Miller capacitor and its series resistor: 2 pF over 20 kohm moves the zero into the left
 half plane below the output pole and gives 81 to 93 deg with 1 pF at ``vx`` and 106 to
-115 deg with 10 fF, over tt, slow, fast and cold, where 2 pF over 10 kohm gave 47 deg at fast.
-The ``stability`` bench then reads 80.3 deg for the buffer at fast.
+115 deg with 10 fF, over tt, slow, fast and cold, where 2 pF over 10 kohm gave 47 deg at fast;
+above 30 kohm the margin falls again (17 deg at 60 kohm, fast).
 
 Power-down
 ----------
@@ -504,8 +504,13 @@ operating point at code 63, slow, still fell back on the transient one. At 100 G
 (``rshunt=1e11``) that operating point solves directly (the run's deck alone, 2026-12-25);
 the shunts add at most 36 pA a node to the measured currents, on the high side.
 
-The vx buffer's Miller branch first had its resistor's end on ``n2`` and the capacitor on
-``vx``. At cold the function bench's DC sweep met a singular matrix at the node between them,
-which ngspice recovered from by gmin stepping and the bench's runner refuses; with the
-capacitor on ``n2`` and the resistor on ``vx``, the same series branch, the sweep ran without
-one (``dc_low`` of the function bench at cold, standalone, 2026-12-25).
+The vx buffer's Miller resistor was first an rppd. At cold the function bench's DC sweeps met
+a singular matrix at ``cz``, the node between it and the capacitor, which ngspice recovered
+from by gmin stepping and the bench's runner refuses: in ``dc_low`` with the resistor's end
+on ``n2``, and in ``dc_high`` after the branch was turned round (capacitor on ``n2``). A lone
+rppd with its capacitor solved cleanly over the same levels, so the cause lies in the
+whole circuit's Newton steps and was not found. With an rhigh resistor in its place the
+``dc_high`` part at cold, rerun standalone from the bench's own deck, met no singular matrix.
+rhigh spreads more (13.7 to 22.8 kohm over tt, fast and cold, against 17 to 30 kohm that
+keep 65 deg), so it is 16 kohm at tt; the lone buffer then reads 68 to 100 deg with 10 fF to
+1 pF at ``vx`` over tt, slow, fast and cold (2026-12-25).

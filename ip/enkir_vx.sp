@@ -19,13 +19,12 @@ xld_b n2 n1 vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 xout vx n2 vdd vdd sg13_hv_pmos w=16u l=2u ng=4
 xsink vx vbn vss vss sg13_hv_nmos w=36u l=4.5u ng=8
 
-* miller compensation, 2 pF over 20 kohm: the zero moves into the left half plane below the
-* output pole, 81 deg or more with 10 fF to 1 pF at vx over the corners, where 10 kohm left
-* 47 deg at fast once the input pair was sized for matching
-* the capacitor on n2 and the resistor on vx: with the resistor's end on n2, a dc sweep at
-* cold met a singular matrix at the node between them
+* miller compensation, 2 pF over 16 kohm (13 to 23 kohm over the corners): the zero moves
+* into the left half plane below the output pole, 68 deg or more with 10 fF to 1 pF at vx,
+* where 10 kohm left 47 deg at fast once the input pair was sized for matching. rhigh, since
+* with rppd the dc sweeps of the function bench met a singular matrix at cz at cold
 xcc n2 cz cap_cmim w=36.5u l=36.5u
-xrz cz vx vss rppd w=1u l=77u b=0
+xrz cz vx vss rhigh w=1u l=11u b=0
 
 * power-down: the output stage off and vx parked at vss; the bias goes with vbn
 xpd_n2 n2 pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
