@@ -10,10 +10,6 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 vss vss 0 0
 iref vdd iref pwl(0 0 1u 10u)
-* a clamp on the reference source: a pmos from iref to vdd, its well at vdd, that conducts once iref
-* rises a diode above vdd, so that the source cannot drive the pin anywhere while the reference
-* switch of the ip is still open in the first part of the ramp
-xiclamp vdd vdd iref vdd sg13_hv_pmos w=1u l=0.4u ng=1
 vlevel level 0 {vdd}
 rlevel level 0 1meg
 vleveld leveld 0 {vddd}
@@ -53,7 +49,11 @@ cpdl pdl 0 5f
 
 xdut in vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss enkir
 
-* both loops held off while the operating point is solved, released at 0
+* both loops held off while the operating point is solved, released at 0. held, the nodes
+* under the loops float, and with the vx buffer's miller branch beside them that operating
+* point failed every method at fast and cold: 100 gohm from each node to ground gives it one
+* solution and moves the supply current by nanoamps
+.option rshunt=1e11
 .ic v(xdut.xcore.g)=0 v(xdut.xcore.gr)=0
 
 .control

@@ -47,10 +47,6 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 vss vss 0 0
 iref vdd iref pwl(0 0 1u 10u)
-* a clamp on the reference source: a pmos from iref to vdd, its well at vdd, that conducts once iref
-* rises a diode above vdd, so that the source cannot drive the pin anywhere while the reference
-* switch of the ip is still open in the first part of the ramp
-xiclamp vdd vdd iref vdd sg13_hv_pmos w=1u l=0.4u ng=1
 
 * code pins at 32, held by the dac while the trim runs, on the pins after it
 vhigh high 0 pwl(0 0 1u {vdd})

@@ -514,3 +514,19 @@ whole circuit's Newton steps and was not found. With an rhigh resistor in its pl
 rhigh spreads more (13.7 to 22.8 kohm over tt, fast and cold, against 17 to 30 kohm that
 keep 65 deg), so it is 16 kohm at tt; the lone buffer then reads 68 to 100 deg with 10 fF to
 1 pF at ``vx`` over tt, slow, fast and cold (2026-12-25).
+
+Held start-up with the vx buffer
+--------------------------------
+
+With the vx buffer in, the ``startup`` bench's held runs (supply up, ``.ic`` of ``g`` and
+``gr`` at 0) lost their first operating point at fast and at cold: dynamic and true gmin
+stepping, source stepping and ngspice's transient operating point all failed, "trouble with
+node iref". The runs were made standalone from the bench's deck at fast: without the buffer
+(``vx`` held by a resistor) or without its Miller branch the operating point solved; with an
+ideal resistor in place of the rhigh one it still failed. While the loops are held, the nodes
+under them have no DC path but gmin. A clamp on the reference source and a transmission gate
+in place of the NMOS reference switch (which also keeps the pin on the diode while the supply
+ramps) did not help on their own. With ``.option rshunt=1e12``, 1 Tohm from every node to ground,
+it solved at fast, slow and cold but not at tt; the bench now sets ``rshunt=1e11``, 100 Gohm from
+every node to ground, and the held operating point solves directly at every corner; the shunts
+move the supply current, which the bench reads at about 1 mA, by nanoamps.

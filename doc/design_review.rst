@@ -276,3 +276,106 @@ settling of a sample (25 ns at ss, cold) and of a compared phase; the first deci
 reset; level shifters at vddd = 1.08 V (0.43 V of overdrive at ss, -20 C); headroom at 3.0 V
 with ``sn`` at 0.96 to 1.07 V, which calls for a PMOS input pair in the comparator; the
 pixel node during the trim (about 20 mV).
+
+Review of the signed-off circuit
+--------------------------------
+
+The signed-off circuit, and the plan for the work beyond the specification, were read once
+more: the netlists, benches, records and a whole ``.ci/run`` in a fresh clone, with the
+function bench's DC solutions at all four corners and an AC breakdown of the pin's own
+admittance at slow, code 3. The plan for the level output and the power-down was read by a
+reviewer who had no part in it, without simulation. Figures of a failing case are those of
+the review; figures of a fix come from the ``signoff run`` named in the README unless another
+run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - V_X, the level about which Zin acts, follows code and corner: V(cin) runs 1.489 to
+       1.582 V at tt, 1.655 to 1.738 V at cold and 1.446 to 1.530 V at fast. A pixel biased
+       at 1.5 V through 1 kohm then takes 8.0 uA of DC at tt and 21.7 uA at cold at code 63.
+       The ``residual`` row, taken at V(in) = V(cin), does not see it.
+     - serious
+     - The level is exported on ``vx``, a two-stage buffer of the replica's ``cinr`` (design
+       notes, Level output); project rows ``vx_error`` (at most 5 mV) and ``dc_current`` (at
+       most 1 uA with the pixel source following ``vx``).
+     - ``level`` at every corner; the mismatch record's level figures; the datasheet's level
+       table with the pixel following ``vx`` and at a fixed 1.5 V.
+   * - G2
+     - The pin's own capacitance is larger than the pixel's: Im(Yin)/w of 354 fF at 10 MHz,
+       slow, code 3, of which 146 fF is k's lag and 118 fF the trim's two switches at the pin
+       with their nodes. Flatness's -3 dB is 11.25 MHz, where 0.3 pF alone allows 25.7 MHz.
+     - moderate
+     - Planned with the drawing of the signal path (input stages, Z, DAC): a budget of
+       0.215 pF, the switches off the pin or smaller and k's lag cut, and a stretch row on the
+       flatness bench's -3 dB frequency (at least 15 MHz at slow). Not built yet.
+     - The flatness bench's ``own_cap_ff`` and ``f3db_mhz`` at slow, extracted, once the
+       signal path is drawn.
+   * - G3
+     - Thin margins: stability 49.5 deg at fast; the mirror's input cascode 59 mV from triode
+       at slow, code 0; THD at +20 kohm 0.312 % at fast against 0.262 % before the cascodes.
+     - moderate
+     - MARGINS_FIX
+     - MARGINS_RUN
+   * - P1
+     - A servo of V_X has no cheap knob: V_X = vgs1(Ib + i) + vgs2(I1), both currents set;
+       moving it needs 3 to 80 times the currents, or a series shift inside the local loop,
+       under 0.27 kohm for its pole (code 63, cold, 1.4 V needs -338 mV).
+     - serious
+     - V_X is exported, not servoed (G1); the datasheet gives V_X and the pin current for a
+       pixel at a fixed 1.5 V as well.
+     - ``level``, both source cases.
+   * - P2
+     - With no power-down input to the logic, a search run with the comparator unbiased
+       loads code 64 from a constant ``cmp`` and leaves k(32) at 1.009.
+     - serious
+     - ``pd`` reaches the logic through a level shifter (``pdl``); no search while it is high,
+       a restart on a pulse during the search, the code kept through a power-down after
+       ``done``.
+     - ``logic`` (the three sequences); ``trim`` at every corner with ``pd`` high for the
+       first 20 us; planted fault ``pd_restart_keeps_search``.
+   * - P3
+     - A block that never restarts passes a wake test taken with the pixel at V(vx): the pin
+       current is then the residual, 0.16 uA, and its 1 % is below what the bench resolves.
+     - serious
+     - The ``wake`` row drives the source 100 mV above V(vx) and compares the pin current,
+       the supply current and V(cin) with a run that never powered down (1 % with a floor of
+       20 nA, 1 %, 1 mV); a trace not back in its band reads the whole 8 us window.
+     - ``powerdown`` at every corner; the wake measurement's known-answer test of a block
+       that never wakes.
+   * - P4
+     - ``pd_supply`` counted neither the logic's clock (39 flops at 2 MHz draw about 2.7 uA)
+       nor the 10 uA that ``iref`` still sinks unless cut.
+     - serious
+     - The logic's clock is gated off after ``done`` by the kit's ``sg13g2_lgcp_1``; its
+       leakage from the flow's power report (``flow/leakage.txt``, checked against each flow
+       run) is added; the DAC opens ``iref`` in power-down and the bench feeds it from a kit
+       PMOS mirror, whose current into the pin is counted.
+     - ``powerdown`` (``pd_supply``, ``pd_supply_tt``); ``logic`` counts the gated clock's
+       edges after ``done``; ``flow``.
+   * - P5
+     - Extracting the DAC with one device a unit would bring back the 46-minute CI.
+     - serious
+     - Planned with the drawing of the DAC: the units of a bit share their source and
+       cascode nodes, and a whole run is timed with the DAC extracted first. Not built yet.
+     - A timed ``.ci/run`` with the DAC extracted.
+   * - W
+     - The input window was not stated: Zin holds within 10 % over at least 160 mV either
+       side of V_X, but at slow and cold it changes sign above about 2.16 to 2.32 V at codes
+       32 to 63, where the mirror's output cascode runs out of headroom.
+     - moderate
+     - The window and the level where Zin loses its sign are measured and stated under the
+       operating conditions of the datasheet.
+     - ``make window`` (Input window).
+
+Planted faults with the new parts: ``vx_buffer_inputs_swapped`` (the buffer's inputs
+exchanged, caught by ``vx_error``), ``pd_mirror_switch_closed`` (the mirror's output switch
+left on ``holdb``, closed in power-down, caught by ``pd_leakage``) and
+``pd_restart_keeps_search`` (caught by ``logic_bench``).
