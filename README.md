@@ -152,7 +152,10 @@ configuration in `signoff/`):
 
 `make` builds a Python venv in `build/venv` (numpy, scipy, pytest, klayout, matplotlib),
 generates the DAC netlist, draws the loop, mirror and replica into `build/layout/` and runs
-every bench at the typical corner through `signoff sim`. The project needs ngspice 45 with its
+every bench at the typical corner through `signoff sim`, side by side on `JOBS` (8) workers,
+one ngspice thread each, longest first; a line with the bench's time, exit code and first
+figures is printed as each bench ends, and each bench's output is in `build/typical/`.
+MAKE_TIME The project needs ngspice 45 with its
 `d_cosim` code model and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Icarus
 Verilog 13 (`iverilog`, and `vvp` as ngspice's co-simulator), OpenVAF, OpenROAD with
 OpenROAD-flow-scripts in `$FLOW_HOME` and Yosys, KLayout, GNU make, patch, and `signoff`, the
@@ -165,7 +168,7 @@ Runs kept outside CI, each recorded in `doc/`:
 | command | what it does | record |
 |---|---|---|
 | `make crossings` | the drawn cells' benches and the whole circuit's stability, coverage and function benches at corners beyond the four | `doc/crossings.rst` |
-| `make mismatch` | 300 fixed-seed samples of the matching bench at tt, k(32) and the residual current | `doc/mismatch.rst` |
+| `make mismatch` | 300 fixed-seed samples of the matching bench at tt: k(32), the residual current, and V(vx) - V(cin) and the pin current with the pixel at V(vx) at codes 0, 32 and 63 | `doc/mismatch.rst` |
 | `make headroom`, `make weights` | drain levels of the loops and cascodes; k(32) against each loop device's threshold | `doc/design_notes.rst` |
 | `make pictures` | the cell pictures in `doc/layout/` | `doc/layout.rst` |
 | `make model` | the model bench at tt, then `model/enkir_model.sp` from its parameters | `model/enkir_model.sp` |
@@ -174,7 +177,7 @@ Runs kept outside CI, each recorded in `doc/`:
 | `make trim-dac` | the trim DAC alone at every code: its half step, worst step and main-replica skew | `doc/design_notes.rst` |
 | `make noise` | current noise density at the pin from `.noise` at four codes, tt | `doc/datasheet.rst` |
 | `make window` | the input window: the band of V(in) about V_X in which Zin stays within 10%, and where Zin changes sign, at five codes and every corner | `doc/window.rst` |
-| `make plots`, `make datasheet RUN=...` | the datasheet's plots and its table of rows, from the last `signoff run` | `doc/plots/`, `doc/datasheet_table.rst` |
+| `make plots`, `make datasheet RUN=...` | the datasheet's plots, its table of rows, its code map and its level table, from the last `signoff run` | `doc/plots/`, `doc/datasheet_table.rst`, `doc/datasheet_codes.rst`, `doc/datasheet_level.rst` |
 
 ## Layout of the project
 
