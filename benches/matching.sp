@@ -18,7 +18,10 @@ iref vdd iref 10u
 
 * enkir as its top cell wires it, opened for ammeters at z and out and a test current at cin;
 * as in the coverage bench, real parts answer the source and imaginary parts the test current
-vpix src 0 dc 1.5 ac 1 0
+vpix src0 0 dc 1.5 ac 1 0
+* while vfollow is 1 the source follows v(vx); at 0 it is vpix alone
+vfollow follow 0 0
+bfollow src src0 v = v(follow) * (v(vx) - 1.5)
 rpix src in 1k
 cpix in 0 0.3p
 vzm in zt 0
@@ -67,16 +70,12 @@ let residual = ($ia - $xa * (ib - $ia) / (xb - $xa)) * 1e6
 echo "residual_code32_ua = $&residual"
 destroy all
 
-* the level output of the same sample: v(vx) - v(cin), and the pin current with the source at
-* v(vx); vx follows the replica, which the source does not reach, so one step sets it
+* the level output of the same sample: v(vx) - v(cin), and the pin current with the source
+* following v(vx)
+alter vpix dc = 1.5
+alter vfollow dc = 1
 foreach code 0 32 63
   alter vcode dc = $code
-  alter vpix dc = 1.5
-  op
-  let level = v(vx)
-  set level = "$&level"
-  destroy all
-  alter vpix dc = $level
   op
   let offset = (v(vx) - v(cin)) * 1e3
   let pin = -i(vpix) * 1e6

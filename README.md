@@ -41,6 +41,13 @@ The stability condition is plain: Enkir is short-circuit stable only. The node t
 `in` must present a resistance below abs(Zin) (the benches model the pixel as 1 kohm in
 parallel with 0.3 pF).
 
+Zin acts about V_X, the level of `cin`, which follows code and corner (1.44 to 1.77 V). A
+buffer of the replica's `cinr` puts it on the pin `vx`, for the pixel's bias to follow, so
+that the pixel takes almost no DC current from the pin. The pin `pd` powers the block down:
+every bias off, `in` released by the three switches that the trim already has at the pin,
+`vx` parked at vss, and the trim code kept by the logic, whose clock is gated off once the trim
+is done. The datasheet gives the power-down sequence and the input window about V_X.
+
 ## Ports
 
 | cell | ports | contents |
