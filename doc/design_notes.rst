@@ -512,8 +512,14 @@ rppd with its capacitor solved cleanly over the same levels, so the cause lies i
 whole circuit's Newton steps and was not found. With an rhigh resistor in its place the
 ``dc_high`` part at cold, rerun standalone from the bench's own deck, met no singular matrix.
 rhigh spreads more (13.7 to 22.8 kohm over tt, fast and cold, against 17 to 30 kohm that
-keep 65 deg), so it is 16 kohm at tt; the lone buffer then reads 68 to 100 deg with 10 fF to
-1 pF at ``vx`` over tt, slow, fast and cold (2026-12-25).
+keep 65 deg), so it is 16 kohm at tt; the lone buffer then read 68 to 100 deg with 10 fF to
+1 pF at ``vx`` over tt, slow, fast and cold (2026-12-25). The crossings (``make crossings``,
+2026-12-26) found the buffer's loop at 44.6 deg at slow_bcs and 46.4 deg at hot_low, under
+the specification's 45 deg and the project's 52: at 85 C and bcs the rhigh resistor falls
+well below 16 kohm. With the Miller capacitor at 4 pF the lone buffer reads 60.3 deg at
+slow_bcs (1 pF), 62.5 deg at hot_low, and 73 to 111 deg at tt, slow, fast, cold and
+fast_wcs with 10 fF or 1 pF (2026-12-26); its unity-gain frequency falls to 2.8 to 4.8 MHz
+with 1 pF.
 
 Held start-up with the vx buffer
 --------------------------------

@@ -19,11 +19,11 @@ xld_b n2 n1 vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 xout vx n2 vdd vdd sg13_hv_pmos w=16u l=2u ng=4
 xsink vx vbn vss vss sg13_hv_nmos w=36u l=4.5u ng=8
 
-* miller compensation, 2 pF over 16 kohm (13 to 23 kohm over the corners): the zero moves
-* into the left half plane below the output pole, 68 deg or more with 10 fF to 1 pF at vx,
-* where 10 kohm left 47 deg at fast once the input pair was sized for matching. rhigh, since
-* with rppd the dc sweeps of the function bench met a singular matrix at cz at cold
-xcc n2 cz cap_cmim w=36.5u l=36.5u
+* miller compensation, 4 pF over 16 kohm (13 to 23 kohm over the corners): the zero moves
+* into the left half plane below the output pole, 60 deg or more with 10 fF to 1 pF at vx
+* over the corners and crossings, where 2 pF left 45 deg with the resistor low at 85 c and
+* bcs. rhigh, since with rppd the dc sweeps of the function bench met a singular matrix at cz
+xcc n2 cz cap_cmim w=51.7u l=51.7u
 xrz cz vx vss rhigh w=1u l=11u b=0
 
 * power-down: the output stage off and vx parked at vss; the bias goes with vbn
