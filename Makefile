@@ -61,8 +61,17 @@ build/runs/models.inc: signoff/enkir.toml
 weights: build/runs/models.inc
 	cd build/runs && PDK=ihp-sg13g2 ngspice -b ../../doc/runs/loop_weights.sp | grep '^weight'
 
-headroom: build/runs/models.inc
-	cd build/runs && PDK=ihp-sg13g2 ngspice -b ../../doc/runs/replica_headroom.sp | grep '^code'
+# the four corners of the locked limits, one include file each
+CORNERS := tt slow fast cold
+
+build/runs/corner_%.inc: signoff/enkir.limits.toml doc/runs/corner.py build/runs/models.inc
+	python3 doc/runs/corner.py $* $(PDK_ROOT) > $@
+
+headroom: $(CORNERS:%=build/runs/corner_%.inc)
+	cd build/runs && for corner in $(CORNERS); do \
+		cp corner_$$corner.inc corner.inc; echo "corner $$corner"; \
+		PDK=ihp-sg13g2 ngspice -b ../../doc/runs/replica_headroom.sp | grep '^code\|_mv code' || exit 1; \
+	done
 
 # corners beyond the four, and the mismatch record; both outside ci
 crossings: netlist layout

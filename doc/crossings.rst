@@ -13,9 +13,10 @@ which runs ``doc/runs/crossings.py``. It calls ``signoff sim`` on the configurat
 ``doc/runs/crossings/``, each of which includes a configuration of ``signoff/`` and adds the
 crossing corners, so the benches and rows are those of CI. The drawn cells run their own
 bench; the whole circuit runs its stability, coverage and function benches (cold is a corner
-of ``signoff/enkir.toml`` already) and a deck that prints the drain-source voltage of M1 and
-M4 in both loops over their saturation voltage (PSP's ``vsat``) at codes 0 and 63, on the
-schematic, since extracted devices lose their names.
+of ``signoff/enkir.toml`` already) and a deck that prints the drain-source voltage over the
+saturation voltage (PSP's ``vsat``) of M1 and M4 in both loops and of every cascode above
+them (M1's, the output branches' and the mirror's) at codes 0 and 63, on the schematic, since
+extracted devices lose their names.
 
 Run of 2026-12-25 at commit 4dec0db with the drain-voltage deck's instance given the trim
 ports (``make crossings``, 7 min 4 s on 8 cores beside another run), on the circuit with the
