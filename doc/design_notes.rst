@@ -216,8 +216,10 @@ the change.
 Drain levels after the repair
 -----------------------------
 
-``make headroom`` runs ``doc/runs/replica_headroom.sp``, operating points of the whole circuit
-on the schematic at tt (``vbcn`` 1.165 V, ``vbco`` 1.813 V):
+``make headroom`` ran ``doc/runs/replica_headroom.sp``, operating points of the whole circuit
+on the schematic at tt (``vbcn`` 1.165 V, ``vbco`` 1.813 V), with M1's cascode then at w=100u.
+The deck now runs at all four corners; the present levels and margins are in the notes on the
+mirror's headroom and on distortion at +20 kohm below.
 
 .. list-table::
    :header-rows: 1
@@ -454,3 +456,251 @@ cores, took 12 min 51 s and 76 CPU minutes. Against the run of commit c0f9274 it
 and 1.371 us against 1.307, 1.141 and 1.375 us, a bench that also changed in between (its
 supply levels now read from the sources); and ``trim`` at fast and cold, 0.0616 % against
 0.0606 % and 0.133 % against 0.145 %, with the same trim codes.
+
+Phase margin at code 0
+----------------------
+
+With the loop, mirror and replica extracted, the ``stability`` bench read 52.5 degrees at tt
+and 49.5 degrees at fast, both for the replica stage at code 0 (``signoff sim
+signoff/enkir.toml stability --corner CORNER`` at commit 4576ad3, 2026-12-25). At code 0, I1
+is 26 uA, the least of the range, so M2 drives M1's gate with its least transconductance, and
+the replica's ``cinr`` has no Z beside it; the main stage read 57.1 degrees at fast. A larger
+capacitor at ``cin`` would lower the crossover, but the step from 1 pF to 1.25 pF already cost
+0.14 dB of flatness at slow.
+
+A 290 ohm rppd (w=2u l=2u) now sits in series with the 1.25 pF capacitor in ``enkir_input``
+and puts a zero near 440 MHz, above the crossovers of 64 to 115 MHz. It sits on the vss side
+of the capacitor: placed between ``cin`` and the capacitor, it held 1.45 V at DC against a
+node with no other DC path, and the model bench failed at fast on a singular matrix at the
+resistor's inner node (``signoff sim signoff/enkir.toml model --corner fast``, 2026-12-25);
+on the vss side it carries no voltage at DC, and the same bench reads 0.137 uS. Standalone ngspice runs
+of the bench's deck at fast, code 0, with the same extracted cells read 51.8, 54.0, 56.1 and
+58.0 degrees for the replica with a plain 100, 200, 300 and 400 ohm resistor in that place,
+and the gain margin stayed near 28 dB; the flatness deck at slow read 2.525 dB without the
+resistor and 2.531 dB with 300 ohm. The bench before and after the change, worst of codes 0,
+32 and 63 (``signoff sim signoff/enkir.toml stability --corner CORNER``, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - replica, before
+     - replica, after
+     - main, before
+     - main, after
+   * - tt
+     - 52.5 deg
+     - 59.1 deg
+     - 60.4 deg
+     - 66.4 deg
+   * - slow
+     - 55.5 deg
+     - 62.4 deg
+     - 63.6 deg
+     - 69.9 deg
+   * - fast
+     - 49.5 deg
+     - 55.4 deg
+     - 57.1 deg
+     - 62.7 deg
+   * - cold
+     - 53.9 deg
+     - 62.2 deg
+     - 62.5 deg
+     - 69.7 deg
+
+The ``flatness`` bench at slow read 2.525 dB before and 2.531 dB after, and ``power`` at tt
+4.106 mW both times (same command, benches ``flatness`` and ``power``).
+
+Cascode headroom of the mirror
+------------------------------
+
+``make headroom`` runs ``doc/runs/replica_headroom.sp`` at the four corners of the locked
+limits (``doc/runs/corner.py`` writes each corner's models, temperature and supplies) and
+prints, at codes 0 and 63, V_DS over PSP's saturation voltage ``vdss`` of every cascode and of
+M1, M4 and the mirror's sources. The least margin of each device over the four corners and
+both codes, whole circuit on the schematic (``make headroom``, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - least margin
+     - where
+   * - mirror's input cascode
+     - -57 mV
+     - slow, code 0 (36 mV at tt, 96 mV at fast, 171 mV at cold)
+   * - mirror's output cascode
+     - 675 mV
+     - slow, code 63
+   * - inner cascode, main and replica
+     - 336 mV, 320 mV
+     - slow, code 63
+   * - outer cascode, main and replica
+     - 821 mV, 277 mV
+     - cold and slow, code 63
+   * - M1's cascode, main and replica
+     - 920 mV, 920 mV
+     - slow, code 0
+   * - mirror's sources
+     - 116 mV
+     - fast, code 63
+   * - M1, M4
+     - 226 mV, 120 mV
+     - cold, replica, codes 0 and 63
+
+Every cascode but the mirror's input one keeps 270 mV or more. The mirror's input cascode
+falls short at code 0, where the mirror carries 21 to 24 uA, and at slow it sits below its
+``vdss``. Read as V_DS less (V_GS - V_th), the same device shows about 60 mV there (standalone
+operating point, schematic); at that current it is in weak inversion, where V_GS - V_th says
+little about saturation, so these notes use ``vdss``.
+
+On the mirror's input side the two devices share one V_SG: V_SD of the source plus V_SD of
+the cascode is V_SG of the source. With ``vbcp`` fixed, the node between them rises with the
+current as the cascode's V_SG grows, while the source needs more room for its own
+overdrive. Over the mirror's range, 21 uA at code 0 to 290 uA at code 63, the cascode's
+margin at code 0 and the source's at code 63 add up to 170, 96, 212 and 316 mV at tt, slow,
+fast and cold whatever the gate level, so 100 mV on the cascode at slow leaves the sources
+at their ``vdss`` at code 63.
+
+That was tried. The mirror's cascodes were put on a line of their own, taken at the drain of
+the ``vbcp`` diode with an rppd (w=0.5u) between that drain and ``vbcp``, so that the gates sat
+10 uA x R higher. Standalone runs of the mirror's bandwidth deck, as ``signoff sim
+signoff/enkir_mirror.toml bandwidth`` writes it (mirror extracted), read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rppd length
+     - 10 uA x R at tt
+     - input cascode, slow, code 0
+     - sources, fast, code 63
+     - dout over din, fast, code 63
+     - small-signal gain, fast, code 63
+   * - none
+     - 0
+     - -70 mV
+     - 105 mV
+     - 1.00066
+     - 1.0023
+   * - 10 um
+     - 53 mV
+     - -32 mV
+     - 69 mV
+     - 1.00099
+     - 1.0037
+   * - 20 um
+     - 104 mV
+     - 9 mV
+     - 34 mV
+     - 1.00155
+     - 1.0061
+   * - 30 um
+     - 156 mV
+     - 49 mV
+     - -2 mV
+     - 1.00256
+     - 1.0100
+   * - 44 um
+     - 228 mV
+     - 106 mV
+     - -55 mV
+     - 1.00521
+     - 1.0175
+
+The cascodes cannot hold V_SD alike on both sides (``din`` at 1.9 to 2.6 V at code 63,
+``dout`` at the pin), so once the sources leave saturation the mirror's ratio follows that
+difference. The tap that
+holds the input cascode 100 mV clear at slow puts 0.5 % into the mirror's DC ratio at code 63
+at fast, 1.5 uA of 294 uA, which alone exceeds the 1 uA of the residual row. It was not kept,
+and the mirror's cascodes stay on ``vbcp``; the mirror's bandwidth row reads 75.3 MHz at slow
+with the input cascode where it is. Holding both devices needs a gate that follows the
+mirror's current, 0.45 to 0.62 V under ``din`` by the operating points at slow, or a mirror
+that spans a narrower range; no node of the circuit gives such a level without a current of
+its own.
+
+Distortion at +20 kohm
+----------------------
+
+The ``thd`` bench reads 0.312 % for ``pos_pct`` at fast (code 9, 20.8 kohm), above the
+0.3 % of the ``thd_pos_stretch`` row, and 0.208 % to 0.271 % at the other corners. In the
+bench's transient at fast, code 9, with the loop, mirror and replica extracted, the pin
+current's second harmonic is 7.16 nA against a fundamental of 2.30 uA, and its third
+0.045 nA. The main M4 carries 10.5 nA of second harmonic, which the cascodes and the mirror
+pass unchanged to ``in``; the current in Z carries 3.4 nA in the same phase, from the bend of
+V(cin) against M1's current, and the pin takes the difference. The source is the scaling loop.
+
+The loop's second harmonic follows the way M1's drain moves with the signal. Under its
+cascode, M1's drain ``ii`` falls by 2.0 mV (amplitude) as M1's current rises; with M1 at
+V_DS near 0.4 V, its output conductance asks for a larger gate swing at ``s1`` (2.87 mV
+against 2.79 mV with the drain held under ``cin``), which M2 and M3 pass to M4. The first cut,
+whose M1 drain sat at ``cin``, moved that drain up with the signal. Standalone ngspice runs of
+the THD deck's transient at fast on the schematic, THD taken between the two codes around
+20 kohm and interpolated to 20.0 kohm, or at the code given:
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit at fast
+     - THD at +20 kohm
+     - THD at -52 kohm
+   * - as signed off
+     - 0.306 %
+     - 0.520 %
+   * - first cut's branches: no cascode under M1, one under the replica's M4, main M4 at the mirror
+     - 0.288 % at 20.9 kohm
+     -
+   * - no cascode under M1, output cascodes kept
+     - 0.243 %
+     -
+   * - M1's drain held 1.08 V under ``cin`` by an ideal source in place of its cascode
+     - 0.250 %
+     - 0.85 % at -62 kohm
+   * - ``vbcn`` and ``vbco`` 0.3 V higher (ideal sources), both loop drains up
+     - 0.308 % at 20.5 kohm, against 0.310 %
+     -
+   * - outer cascodes with their bodies at their sources
+     - 0.313 % at code 9, against 0.312 %
+     -
+   * - mirror cascodes 0.23 V higher (the tap of the note above)
+     - 0.312 % at code 9, against 0.312 %
+     -
+
+The drain levels and the bodies of the outer cascodes are not the cause, nor is the mirror's
+headroom. The -52 kohm figures are taken the same way, around the bench's negative code.
+
+Four changes were tried against the row, each with the figure of the ``thd`` bench at fast:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - ``pos_pct`` at fast
+     - why it was not kept
+   * - M1's cascode w=200u, 300u and 400u (standalone, schematic)
+     - 0.302 %, 0.297 %, 0.295 % (code 9)
+     - the -52 kohm end rose to 0.564 % and 0.582 % (w=200u and 300u); with w=300u
+       ``signoff sim`` read ``neg_pct`` 0.554 %, 0.516 %, 0.582 % and 0.595 % at tt, slow, fast
+       and cold, and the ``trim`` bench 0.207 %, 0.277 %, 0.211 % and 0.435 %, against
+       0.182 %, 0.195 %, 0.062 % and 0.133 % with w=100u
+   * - M1's cascode gate 0.1 V and 0.25 V above ``vbcn`` (ideal source, standalone)
+     - 0.296 % and 0.288 % at 20.0 kohm
+     - the -52 kohm end rose to 0.567 % at 0.1 V; it would need a bias line of its own and
+       it moves M1's drain away from M4's at k = 1
+   * - ``vbcn`` and ``vbco`` 0.3 V higher (ideal sources, standalone)
+     - 0.308 % at 20.5 kohm
+     - 0.002 % is all it gives
+   * - Ib 80 uA in place of 100 uA (standalone)
+     - 0.354 % at 20.5 kohm
+     - both ends worse; the -52 kohm end 0.61 % to 0.62 %
+
+Whatever lets M1's drain follow the signal more than the cascode does (a wider cascode, a
+higher gate, a drain held under ``cin``) lowers the +20 kohm figure and raises the -52 kohm
+one and the trim's error, since the trim measures k(32) with a 30 uA step, where the
+same bend of the loop appears. The repair's cascodes (Residual bias current of the first cut)
+moved both ends the other way: in the ``.ci/run`` runs of 2026-12-25 before the repair (all
+schematic) and for commit 0d02229 (loop, mirror and replica extracted), the worst ``thd_neg``
+fell from 0.678 % to 0.551 % while the worst ``thd_pos`` rose from 0.288 % to 0.313 %.
+M1's cascode stays at w=100u, and ``thd_pos_stretch`` stays missed at fast (0.312 %). Wider
+loop devices, a lower inversion level at the same currents, were not tried, since the loop
+is drawn.

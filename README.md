@@ -47,7 +47,7 @@ parallel with 0.3 pF).
 |---|---|---|
 | `enkir` | `in iref d0 .. d5 hold inject sample t0 .. t6 cmp vdd vddd vss` | Z and `enkir_core` with `out` tied to `in` |
 | `enkir_core` | `cin out iref d0 .. d5 hold inject sample t0 .. t6 cmp vdd vddd vss` | main and replica branches, DAC, sense path, copier, trim DAC, level shifters |
-| `enkir_input` | `cin ii g vbp vbcp vbcn vdd vss` | Ib of 100 uA into `cin` (cascoded PMOS), M1's NMOS cascode from `cin` to `ii`, feedback to `g`, 1.25 pF at `cin` |
+| `enkir_input` | `cin ii g vbp vbcp vbcn vdd vss` | Ib of 100 uA into `cin` (cascoded PMOS), M1's NMOS cascode from `cin` to `ii`, feedback to `g`, 1.25 pF with 290 ohm in series at `cin` |
 | `enkir_loop` | `ii g s1 s2 io vdd vss` | M1..M4, each w=200u l=1u |
 | `enkir_mirror` | `din dout vbcp vdd` | low-voltage cascode PMOS mirror, 1:1 |
 | `enkir_replica` | `out io main_out main_io vbcn vbco vss` | two NMOS cascodes under each loop's M4, replica to `out` and main to the mirror, as two matched pairs |
@@ -164,7 +164,7 @@ Runs kept outside CI, each recorded in `doc/`:
 |---|---|---|
 | `make crossings` | the drawn cells' benches and the whole circuit's stability, coverage and function benches at corners beyond the four | `doc/crossings.rst` |
 | `make mismatch` | 300 fixed-seed samples of the matching bench at tt, k(32) and the residual current | `doc/mismatch.rst` |
-| `make headroom`, `make weights` | drain levels of the loops and cascodes; k(32) against each loop device's threshold | `doc/design_notes.rst` |
+| `make headroom`, `make weights` | drain levels of the loops and cascodes and each cascode's V_DS over saturation, at the four corners; k(32) against each loop device's threshold | `doc/design_notes.rst` |
 | `make pictures` | the cell pictures in `doc/layout/` | `doc/layout.rst` |
 | `make model` | the model bench at tt, then `model/enkir_model.sp` from its parameters | `model/enkir_model.sp` |
 | `make records` | abs(Zin) against frequency for every code and Zin against code at each corner, from the model with the parameters of the last `signoff run` | `build/records/` |
