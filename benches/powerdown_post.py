@@ -14,7 +14,8 @@ RELEASE = 1e-6
 
 # powered down: analog supply current and pin current over the logic's two states and three levels
 rows = read_rows(log, "pd_row", 5, count=6)
-leakage = logic_leakage(ROOT / "flow" / "leakage.txt", os.environ.get("SIGNOFF_CORNER", "tt"))
+leakage = logic_leakage(ROOT / "flow" / "leakage.txt", os.environ["SIGNOFF_PROCESS"],
+                        float(os.environ["SIGNOFF_TEMP"]))
 index, analog = worst(rows[:, 2])
 print(f"pd_supply_ua = {(analog + leakage) * 1e6:.4g}")
 print(f"pd_analog_ua = {analog * 1e6:.4g}")

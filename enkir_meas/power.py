@@ -6,9 +6,8 @@ from .common import MeasurementError
 from .step import settle_time
 from .wrdata import load_wrdata
 
-# the flow's liberty corner and its supply for each of the project's corners: cold takes the
-# slow cells at 125 C, an upper bound on their leakage at -20 C
-LIBERTY_CORNER = {"tt": ("typ", 1.2), "slow": ("slow", 1.08), "cold": ("slow", 1.08), "fast": ("fast", 1.32)}
+# the flow's liberty corners and their supplies
+LIBERTY = {"typ": 1.2, "slow": 1.08, "fast": 1.32}
 LEAKAGE_LINE = re.compile(r"^leakage_(\w+)_nw = (\S+)$")
 
 PIN_TOLERANCE = 0.01
@@ -41,12 +40,24 @@ def wake_time(path, release, supply, pin, vcin):
     return worst_seconds, all_settled
 
 
-def logic_leakage(path, corner):
-    """The trim logic's leakage current in A at a project corner, from the flow's record of its
-    power report (lines 'leakage_CORNER_nw = VALUE' of the liberty corners, comments after #)."""
+def liberty_corner(process, temperature):
+    """The liberty corner whose leakage bounds the logic's at a process and temperature: the
+    slow cells (125 C) when hot or at ss, the fast cells (-40 C) at ff, else the typical."""
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise MeasurementError(f"no liberty corner for the process {process!r}")
+    if temperature > 30 or process == "ss":
+        return "slow"
+    if process == "ff":
+        return "fast"
+    return "typ"
+
+
+def logic_leakage(path, process, temperature):
+    """The trim logic's leakage current in A at a process and temperature, from the flow's record
+    of its power report (lines 'leakage_CORNER_nw = VALUE' of the liberty corners, comments
+    after #)."""
     path = Path(path)
-    if corner not in LIBERTY_CORNER:
-        raise MeasurementError(f"no liberty corner for the corner {corner!r}")
+    wanted = liberty_corner(process, temperature)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
     found = {}
@@ -64,7 +75,6 @@ def logic_leakage(path, corner):
         if not (math.isfinite(watts) and watts >= 0):
             raise MeasurementError(f"{path}:{number}: out of range: {line!r}")
         found[match[1]] = watts
-    wanted, volts = LIBERTY_CORNER[corner]
     if wanted not in found:
         raise MeasurementError(f"{path}: no line for the {wanted} cells")
-    return found[wanted] / volts
+    return found[wanted] / LIBERTY[wanted]

@@ -77,26 +77,27 @@ def test_garbled_wake_input_fails(tmp_path):
 def test_leakage_by_corner(tmp_path):
     path = tmp_path / "leakage.txt"
     path.write_text("# generated\nleakage_typ_nw = 12\nleakage_slow_nw = 216  # hot cells\nleakage_fast_nw = 6.6\n")
-    assert logic_leakage(path, "tt") == pytest.approx(10e-9)
-    assert logic_leakage(path, "slow") == pytest.approx(200e-9)
-    assert logic_leakage(path, "cold") == pytest.approx(200e-9)
-    assert logic_leakage(path, "fast") == pytest.approx(5e-9)
+    assert logic_leakage(path, "tt", 27) == pytest.approx(10e-9)
+    assert logic_leakage(path, "ss", 85) == pytest.approx(200e-9)
+    assert logic_leakage(path, "ss", -20) == pytest.approx(200e-9)
+    assert logic_leakage(path, "ff", -20) == pytest.approx(5e-9)
+    assert logic_leakage(path, "ff", 85) == pytest.approx(200e-9)
 
 
-@pytest.mark.parametrize("text, corner", [
-    ("leakage_typ_nw = 12\n", "slow"),
+@pytest.mark.parametrize("text, process", [
+    ("leakage_typ_nw = 12\n", "ss"),
     ("leakage_typ_nw = twelve\n", "tt"),
     ("leakage_typ_nw 12\n", "tt"),
     ("leakage_typ_nw = -3\n", "tt"),
     ("leakage_typ_nw = 12\n", "nokit"),
 ])
-def test_garbled_leakage_fails(tmp_path, text, corner):
+def test_garbled_leakage_fails(tmp_path, text, process):
     path = tmp_path / "leakage.txt"
     path.write_text(text)
     with pytest.raises(MeasurementError):
-        logic_leakage(path, corner)
+        logic_leakage(path, process, 27)
 
 
 def test_missing_leakage_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
-        logic_leakage(tmp_path / "leakage.txt", "tt")
+        logic_leakage(tmp_path / "leakage.txt", "tt", 27)
