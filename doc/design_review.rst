@@ -322,8 +322,16 @@ run is named.
      - Thin margins: stability 49.5 deg at fast; the mirror's input cascode 59 mV from triode
        at slow, code 0; THD at +20 kohm 0.312 % at fast against 0.262 % before the cascodes.
      - moderate
-     - MARGINS_FIX
-     - MARGINS_RUN
+     - A 290 ohm rppd in series with the input stage's 1.25 pF puts a zero near 440 MHz
+       (design notes, Phase margin at code 0); project row ``stability_margin`` (at least
+       52 deg, also over the vx buffer's loop). The mirror's input cascode is not mended: its
+       margin at code 0 and its source device's at code 63 share one room, and a gate of its
+       own cost 0.5 % of the mirror's ratio; it stands in the pending list (design notes,
+       Cascode headroom of the mirror). THD at +20 kohm stays 0.312 % at fast: its cause is
+       M1's drain under its cascode, and four recorded attempts each raised the -50 kohm end
+       or the trim's error (design notes, Distortion at +20 kohm).
+     - ``stability`` at every corner; ``make headroom`` (every cascode's V_DS over vdss at codes
+       0 and 63, four corners) and the crossings' drain deck; ``thd``.
    * - P1
      - A servo of V_X has no cheap knob: V_X = vgs1(Ib + i) + vgs2(I1), both currents set;
        moving it needs 3 to 80 times the currents, or a series shift inside the local loop,
