@@ -18,11 +18,16 @@ saturation voltage (PSP's ``vsat``) of M1 and M4 in both loops and of every casc
 them (M1's, the output branches' and the mirror's) at codes 0 and 63, on the schematic, since
 extracted devices lose their names.
 
-Run of 2026-12-25 at commit 4dec0db with the drain-voltage deck's instance given the trim
-ports (``make crossings``, 7 min 4 s on 8 cores beside another run), on the circuit with the
-trim parts and the trim logic idle. Every row met at every crossing, so no crossing is kept as
-a corner of the project's configuration and none stands in ``signoff/pending``. The smallest
-figures against their rows:
+Run of 2026-12-26 at commit 5e4eefc (``make crossings``, 15 min 7 s on 8 cores beside a
+``.ci/run`` and ``make mismatch``), on the circuit with the vx buffer, the power-down and the
+input stage's series resistor, the trim logic idle. The whole circuit now also runs its
+``level`` and ``powerdown`` benches at the three crossings. Every row met at every crossing,
+so no crossing is kept as a corner of the project's configuration. The run before it, at
+commit 2461f5e, found the powerdown bench's post unable to name a liberty corner for the
+crossings' corners (it then went by corner name, now by process and temperature); the run
+before that, at commit 1dbe885, found the vx buffer's loop at 44.6 deg at slow_bcs and 46.4
+deg at hot_low, which the 4 pF Miller capacitor mended (design notes, Level output). The
+smallest figures against their rows:
 
 .. list-table::
    :header-rows: 1
@@ -43,9 +48,9 @@ figures against their rows:
      - at most 80 fF
      - 47.2 fF
      - cold
-   * - stability
-     - at least 45 degrees
-     - 51.5 degrees (replica, code 0)
+   * - stability, stability_margin
+     - at least 45 and 52 degrees
+     - 57.8 degrees (replica, code 0)
      - hot_low
    * - coverage_low, coverage_high
      - k at most 0.5, at least 1.5
@@ -61,14 +66,31 @@ figures against their rows:
      - fast_wcs
    * - settling
      - at most 100 ns
-     - 9.06 ns
+     - 9.05 ns
      - slow_bcs
+   * - vx_error, dc_current
+     - at most 5 mV, 1 uA
+     - 0.024 mV, 0.213 uA
+     - hot_low, fast_wcs
+   * - pd_supply
+     - at most 5 uA
+     - 0.252 uA
+     - hot_low
+   * - pd_leakage
+     - at most 10 nA
+     - 0.276 nA
+     - hot_low
+   * - wake
+     - at most 5 us
+     - 1.83 us
+     - fast_wcs
 
-The function bench reports no miss at any crossing. V_ds stays above the saturation voltage by
-120 mV or more for every M1 and M4 at codes 0 and 63; the least is the replica's M4 at code 63
-at cold, and the M4 margins at code 0 lie between 300 and 354 mV. At hot_low V(cin) falls to
-1.30 V at code 0, 0.20 V under the 1.5 V that the specification sets at tt; k is taken at the
-circuit's own operating point there as everywhere.
+The function bench reports no miss at any crossing. V_DS stays above the saturation voltage by
+119 mV or more for every M1 and M4 at codes 0 and 63 (the least is the replica's M4 at code 63
+at cold), and by 226 mV or more for M1's cascodes and the output branches' cascodes. The
+mirror's input cascode at code 0 does not: -109 mV at hot_low, the case that stands in
+``signoff/pending`` (design notes, Cascode headroom of the mirror). At hot_low V(cin) falls to
+1.30 V at code 0; k is taken at the circuit's own operating point there as everywhere.
 
 The table below is written by the script; its figures come from the loop, mirror and replica
 extracted, and from the schematic for the drain-voltage deck.
