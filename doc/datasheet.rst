@@ -165,9 +165,10 @@ of microamps at cold. The project's rows ``vx_error`` (abs(V(vx) - V(cin)) at mo
 
 .. include:: datasheet_level.rst
 
-Mismatch moves both: over 300 fixed-seed samples at tt (Mismatch record), V(vx) - V(cin) has a
-sigma of about 1.6 mV, and the DC pin current with the source at V(vx) a sigma of 0.8 uA at
-code 0 and 4.4 uA at code 63, most of it the residual bias current of the two branches.
+Mismatch moves both: over 300 fixed-seed samples at tt (Mismatch record, ``make mismatch``
+of 2026-12-26, schematic), V(vx) - V(cin) has a sigma of 1.70 to 1.81 mV over codes 0, 32 and
+63, and the DC pin current with the source at V(vx) a sigma of 0.65 uA at code 0 and 3.69 uA
+at code 63, most of it the residual bias current of the two branches.
 
 Power-down
 ----------
@@ -252,7 +253,7 @@ replica's output to vdd and Z's lower end is open, so ``in`` carries no current 
 The ``trim`` bench runs the start-up of the whole circuit with the logic in Icarus through
 ``d_cosim``, clocked at 2.4 MHz, the fastest allowed: supplies ramp over 1 us with ``pd`` high,
 ``rst_n`` rises at 3 us, ``pd`` falls at 20 us and ``done`` rises at 60.4 us. k(32) is then taken by the coverage bench's method. Figures
-from the ``signoff run`` made by ``.ci/run`` for commit 247a64c on 2026-12-25, schematic with
+from the ``signoff run`` made by ``.ci/run`` for commit 5e4eefc on 2026-12-26, schematic with
 the logic in Icarus:
 
 .. list-table::
@@ -388,10 +389,9 @@ Residual bias current
 
 Without mismatch, the pin draws at most 0.23 uA from the pixel with no current in Z, over
 all codes at all four corners (the ``residual`` row, worst at fast; schematic, in the
-``signoff run`` named above). Mismatch spreads it: the 30 fixed-seed samples of the
-``matching`` bench in the same run read, at code 32 and tt, a mean of 0.27 uA, a sigma of
-2.28 uA and a worst sample of 7.01 uA. The mismatch record's 300 samples (``make
-mismatch``) read a mean of 0.04 uA, a sigma of 2.00 uA and a worst sample of 7.01 uA.
+``signoff run`` named above). Mismatch spreads it: the mismatch record's 300 samples
+(``make mismatch`` of 2026-12-26, schematic) read, at code 32 and tt, a mean of -0.07 uA, a
+sigma of 1.86 uA and a worst sample of -5.80 uA.
 The start-up trim centres k(32) of the main loop and does not
 null this current; a pixel node at 1.5 V through 1 kohm moves by about 2 mV a sigma.
 
