@@ -62,25 +62,16 @@ module enkir_trim #(
 
   assign reset_n = reset_chain[SYNC_STAGES-1];
 
-  // comparator input
-  logic [SYNC_STAGES-1:0] cmp_chain;
-  logic                   cmp_sync;
+  // comparator and power-down inputs, one synchroniser for both
+  logic [2*SYNC_STAGES-1:0] input_chain;
+  logic                     cmp_sync;
+  logic                     pd_sync;
 
   always_ff @(posedge gated_clk or negedge reset_n)
-    if (!reset_n) cmp_chain <= '0;
-    else          cmp_chain <= {cmp_chain[SYNC_STAGES-2:0], cmp};
+    if (!reset_n) input_chain <= '0;
+    else          input_chain <= {input_chain[2*SYNC_STAGES-3:0], pd, cmp};
 
-  assign cmp_sync = cmp_chain[SYNC_STAGES-1];
-
-  // power-down input
-  logic [SYNC_STAGES-1:0] pd_chain;
-  logic                   pd_sync;
-
-  always_ff @(posedge gated_clk or negedge reset_n)
-    if (!reset_n) pd_chain <= '0;
-    else          pd_chain <= {pd_chain[SYNC_STAGES-2:0], pd};
-
-  assign pd_sync = pd_chain[SYNC_STAGES-1];
+  assign {pd_sync, cmp_sync} = input_chain[2*SYNC_STAGES-1 -: 2];
 
   // search
   phase_t                 phase;
