@@ -2,6 +2,7 @@ enkir_loop bandwidth
 .include ../ip/enkir_input.sp
 .include ../ip/enkir_replica.sp
 .include ../ip/enkir_mirror.sp
+.include ../ip/enkir_mirror_bias.sp
 .include ../ip/enkir_dac_unit.sp
 .include ../build/ip/enkir_dac.sp
 .include code_sweep.inc
@@ -32,7 +33,8 @@ vio main_io io 0
 
 * output branch as in the core, the mirror's and the replica's outputs held at the pixel's 1.5 v
 xrep out ior dm main_io vbcn vbco vss enkir_replica
-xmir dm out vbcp vdd enkir_mirror
+xmir dm out vbm vdd enkir_mirror
+xmb dm vbm vbn vdd vdd vss enkir_mirror_bias
 vout out 0 1.5
 
 * replica branch, so that the dac's replica outputs sit as in the core

@@ -2,6 +2,7 @@ enkir_mirror bandwidth
 .include ../ip/enkir_input.sp
 .include ../ip/enkir_loop.sp
 .include ../ip/enkir_replica.sp
+.include ../ip/enkir_mirror_bias.sp
 .include ../ip/enkir_dac_unit.sp
 .include ../build/ip/enkir_dac.sp
 .include code_sweep.inc
@@ -28,7 +29,8 @@ xin cin ii g vbp vbcp vbcn vdd vss enkir_input
 xloop ii g s1 s2 io vdd vss enkir_loop
 vdin dinm dm 0
 vdout doutm hold 0
-xmir dinm doutm vbcp vdd enkir_mirror
+xmir dinm doutm vbm vdd enkir_mirror
+xmb dinm vbm vbn vdd vdd vss enkir_mirror_bias
 
 * replica branch, its output on the held pin
 xinr cinr iir gr vbp vbcp vbcn vdd vss enkir_input

@@ -2,6 +2,7 @@ enkir replica output capacitance
 .include ../ip/enkir_input.sp
 .include ../ip/enkir_loop.sp
 .include ../ip/enkir_mirror.sp
+.include ../ip/enkir_mirror_bias.sp
 .include ../ip/enkir_dac_unit.sp
 .include ../build/ip/enkir_dac.sp
 .include code_sweep.inc
@@ -24,7 +25,8 @@ vout out 0 dc 1.5 ac 1
 * main branch, the mirror's output on the pixel model
 xin cin ii g vbp vbcp vbcn vdd vss enkir_input
 xloop ii g s1 s2 io vdd vss enkir_loop
-xmir dm pix vbcp vdd enkir_mirror
+xmir dm pix vbm vdd enkir_mirror
+xmb dm vbm vbn vdd vdd vss enkir_mirror_bias
 vpix src 0 1.5
 rpix src pix 1k
 cpix pix 0 0.3p

@@ -25,7 +25,8 @@ xin cx ii gp vbp vbcp vbcn vdd vss enkir_input
 vprobe gp g dc 0 ac 0
 iprobe 0 gp dc 0 ac 0
 xloop ii g s1 s2 io vdd vss enkir_loop
-xmir dm dout vbcp vdd enkir_mirror
+xmir dm dout vbm vdd enkir_mirror
+xmb dm vbm vbn pd_yb vdd vss enkir_mirror_bias
 
 xinr cinr iir gpr vbp vbcp vbcn vdd vss enkir_input
 vprober gpr gr dc 0 ac 0

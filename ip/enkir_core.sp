@@ -2,7 +2,8 @@
 * main branch; the input stage meets z at cx, behind the trim's switch
 xin cx ii g vbp vbcp vbcn vdd vss enkir_input
 xloop ii g s1 s2 io vdd vss enkir_loop
-xmir dm dout vbcp vdd enkir_mirror
+xmir dm dout vbm vdd enkir_mirror
+xmb dm vbm vbn pd_yb vdd vss enkir_mirror_bias
 
 * replica branch, no signal at cinr
 xinr cinr iir gr vbp vbcp vbcn vdd vss enkir_input

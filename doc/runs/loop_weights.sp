@@ -9,6 +9,7 @@ enkir loop weights
 .include ../../ip/enkir_dac_unit.sp
 .include ../../ip/enkir_input.sp
 .include ../../ip/enkir_mirror.sp
+.include ../../ip/enkir_mirror_bias.sp
 .include ../../ip/enkir_replica.sp
 .include ../../ip/enkir_sense.sp
 .include ../../ip/enkir_copier.sp

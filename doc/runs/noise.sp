@@ -5,6 +5,7 @@ enkir noise
 .include ../../ip/enkir_input.sp
 .include ../../ip/enkir_loop.sp
 .include ../../ip/enkir_mirror.sp
+.include ../../ip/enkir_mirror_bias.sp
 .include ../../ip/enkir_replica.sp
 .include ../../ip/enkir_sense.sp
 .include ../../ip/enkir_copier.sp

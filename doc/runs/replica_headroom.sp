@@ -11,6 +11,7 @@ enkir replica headroom
 .include ../../ip/enkir_input.sp
 .include ../../ip/enkir_loop.sp
 .include ../../ip/enkir_mirror.sp
+.include ../../ip/enkir_mirror_bias.sp
 .include ../../ip/enkir_replica.sp
 .include ../../ip/enkir_sense.sp
 .include ../../ip/enkir_copier.sp
@@ -38,7 +39,7 @@ set num_threads=1
 foreach c 0 40 63
   alter vcode dc = $c
   op
-  echo "code $c ii $&v(xdut.xcore.ii) iir $&v(xdut.xcore.iir) io $&v(xdut.xcore.io) ior $&v(xdut.xcore.ior) main_a $&v(xdut.xcore.xrep.main_a) out_a $&v(xdut.xcore.xrep.out_a) vbcn $&v(xdut.xcore.vbcn) vbco $&v(xdut.xcore.vbco) vbcp $&v(xdut.xcore.vbcp) in $&v(in)"
+  echo "code $c ii $&v(xdut.xcore.ii) iir $&v(xdut.xcore.iir) io $&v(xdut.xcore.io) ior $&v(xdut.xcore.ior) main_a $&v(xdut.xcore.xrep.main_a) out_a $&v(xdut.xcore.xrep.out_a) vbcn $&v(xdut.xcore.vbcn) vbco $&v(xdut.xcore.vbco) vbcp $&v(xdut.xcore.vbcp) vbm $&v(xdut.xcore.vbm) in $&v(in)"
   if $c = 40
     continue
   end
