@@ -139,7 +139,7 @@ The benches model the pixel as a 1 kohm source with 0.3 pF at ``in``.
 Zin is referred to V_X and holds within 10% of its value there over a window of V(in) about
 V_X. The window reaches at least 141 mV either side of V_X at every code and corner; it is
 narrowest at code 32, on its upper side, and narrowest of all at cold. At slow and cold, at
-codes 32 to 63, Zin changes sign where V(in) rises above about 2.17 to 2.32 V, as the mirror's
+codes 32 to 63, Zin changes sign where V(in) rises above about 2.16 to 2.34 V, as the mirror's
 output cascode leaves saturation. The pixel node should therefore stay within 140 mV of V_X
 for the specified Zin, and below 2.1 V at the negative codes. The window table below is
 described in Input window (``make window``).

@@ -600,52 +600,90 @@ Cascode headroom of the mirror
 ``make headroom`` runs ``doc/runs/replica_headroom.sp`` at the four corners of the locked
 limits (``doc/runs/corner.py`` writes each corner's models, temperature and supplies) and
 prints, at codes 0 and 63, V_DS over PSP's saturation voltage ``vdss`` of every cascode and of
-M1, M4 and the mirror's sources. The least margin of each device over the four corners and
-both codes, whole circuit on the schematic (``make headroom``, 2026-12-25):
+M1, M4 and the mirror's sources. At slow, code 0, the mirror's input cascode sat below its
+``vdss`` while its gate was ``vbcp``. V_DS less (V_GS - V_th) would read about 60 mV for the
+same device (standalone operating point, schematic); at 21 to 24 uA it is in weak inversion,
+where V_GS - V_th says little about saturation, so these notes use ``vdss``.
+
+The least margin of each device over the four corners and both codes, whole circuit on the
+schematic, with the cascodes' gate on ``vbcp`` (``make headroom``, 2026-12-25) and on the
+tracking line ``vbm`` of ``enkir_mirror_bias`` (``make headroom`` at 3142791):
 
 .. list-table::
    :header-rows: 1
 
    * - device
-     - least margin
-     - where
+     - on ``vbcp``
+     - on ``vbm``
+     - where, on ``vbm``
    * - mirror's input cascode
-     - -57 mV
-     - slow, code 0 (36 mV at tt, 96 mV at fast, 171 mV at cold)
+     - -57 mV, slow, code 0
+     - 163 mV
+     - slow, code 0 (229 mV at tt, 263 mV at fast, 366 mV at cold)
    * - mirror's output cascode
      - 675 mV
+     - 519 mV
      - slow, code 63
    * - inner cascode, main and replica
+     - 336 mV, 320 mV
      - 336 mV, 320 mV
      - slow, code 63
    * - outer cascode, main and replica
      - 821 mV, 277 mV
+     - 821 mV, 277 mV
      - cold and slow, code 63
    * - M1's cascode, main and replica
      - 920 mV, 920 mV
+     - 920 mV, 920 mV
      - slow, code 0
    * - mirror's sources
-     - 116 mV
-     - fast, code 63
+     - 116 mV, fast, code 63
+     - 225 mV
+     - cold, code 0 (271 mV at fast, code 63)
    * - M1, M4
+     - 226 mV, 120 mV
      - 226 mV, 120 mV
      - cold, replica, codes 0 and 63
 
-Every cascode but the mirror's input one keeps 270 mV or more. The mirror's input cascode
-falls short at code 0, where the mirror carries 21 to 24 uA, and at slow it sits below its
-``vdss``. Read as V_DS less (V_GS - V_th), the same device shows about 60 mV there (standalone
-operating point, schematic); at that current it is in weak inversion, where V_GS - V_th says
-little about saturation, so these notes use ``vdss``.
-
 On the mirror's input side the two devices share one V_SG: V_SD of the source plus V_SD of
-the cascode is V_SG of the source. With ``vbcp`` fixed, the node between them rises with the
-current as the cascode's V_SG grows, while the source needs more room for its own
-overdrive. Over the mirror's range, 21 uA at code 0 to 290 uA at code 63, the cascode's
-margin at code 0 and the source's at code 63 add up to 170, 96, 212 and 316 mV at tt, slow,
-fast and cold whatever the gate level, so 100 mV on the cascode at slow leaves the sources
-at their ``vdss`` at code 63.
+the cascode is V_SG of the source. With the gate fixed, the node between them rises with the
+current as the cascode's V_SG grows, while the source needs more room for its own overdrive.
+Over the mirror's range, 21 uA at code 0 to 290 uA at code 63, the cascode's margin at code 0
+and the source's at code 63 add up to 170, 96, 212 and 316 mV at tt, slow, fast and cold
+whatever the fixed level, so 100 mV on the cascode at slow leaves the sources at their
+``vdss`` at code 63.
 
-That was tried. The mirror's cascodes were put on a line of their own, taken at the drain of
+The gate levels that hold both devices 100 mV clear were found with the gate set from vdd by
+an ideal source in a scratch copy of the headroom deck (not kept), swept in 0.1 V steps and
+interpolated between them; in
+volts under vdd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code 0 (24 uA)
+     - code 63 (265 uA)
+   * - tt
+     - 0.99 to 1.34
+     - 1.41 to 1.85
+   * - slow
+     - 1.02 to 1.32
+     - 1.48 to 1.90
+   * - fast
+     - 0.94 to 1.35
+     - 1.33 to 1.78
+   * - cold
+     - 1.04 to 1.60
+     - 1.43 to above 2.0
+
+No level serves both codes at tt, slow or fast; the gate has to fall by about 0.45 V as the
+current rises elevenfold. Three attempts were made.
+
+First, the analysis above, which showed that no fixed level serves.
+
+Second, a fixed level of its own.
+The mirror's cascodes were put on a line of their own, taken at the drain of
 the ``vbcp`` diode with an rppd (w=0.5u) between that drain and ``vbcp``, so that the gates sat
 10 uA x R higher. Standalone runs of the mirror's bandwidth deck, as ``signoff sim
 signoff/enkir_mirror.toml bandwidth`` writes it (mirror extracted), read:
@@ -692,14 +730,36 @@ signoff/enkir_mirror.toml bandwidth`` writes it (mirror extracted), read:
 
 The cascodes cannot hold V_SD alike on both sides (``din`` at 1.9 to 2.6 V at code 63,
 ``dout`` at the pin), so once the sources leave saturation the mirror's ratio follows that
-difference. The tap that
-holds the input cascode 100 mV clear at slow puts 0.5 % into the mirror's DC ratio at code 63
-at fast, 1.5 uA of 294 uA, which alone exceeds the 1 uA of the residual row. It was not kept,
-and the mirror's cascodes stay on ``vbcp``; the mirror's bandwidth row reads 75.3 MHz at slow
-with the input cascode where it is. Holding both devices needs a gate that follows the
-mirror's current, 0.45 to 0.62 V under ``din`` by the operating points at slow, or a mirror
-that spans a narrower range; no node of the circuit gives such a level without a current of
-its own.
+difference. The tap that holds the input cascode 100 mV clear at slow puts 0.5 % into the
+mirror's DC ratio at code 63 at fast, 1.5 uA of 294 uA, which alone exceeds the 1 uA of the
+residual row. It was not kept.
+
+Third, a gate that follows the mirror's current, kept: ``enkir_mirror_bias``. A PMOS diode
+of w/l 0.5 (w=1u l=2u) sets ``vbm``; it carries 1/48 of the mirror's current, from a copy of
+the mirror's sources (w=2.5u l=1u, gate on ``din``) through an NMOS mirror, plus a floor of
+1.5 uA from ``vbn``. Fed by the copy alone, the diode would sit 0.89 V under vdd at code 0,
+below every window, and drop by 0.61 V to code 63 (standalone diode sweep, tt); the floor
+lifts code 0 more than code 63 and brings the drop to the 0.45 V asked. ``vbm`` sits 1.18 V under vdd at code 0 and 1.66 V at code 63 at tt (1.24 and
+1.77 V at slow, 1.13 and 1.57 V at fast, 1.23 and 1.64 V at cold), inside every window of the
+table. The copy's drain sits about 2 V lower than the sources', so it carries 1/45 of the
+mirror's current rather than 1/48 (operating points at tt), which the sizes above include. ``vbcp`` still biases the input stages and the sense path.
+
+The loop formed by the copy is weak: the input cascode's current is forced by M4, so a move of
+``vbm`` shifts the node between the two devices and reaches ``din`` only through the sources'
+output conductance. In power-down ``vbm`` and ``din`` are pulled to vdd: with the cascodes
+off ``din`` has no path of its own, and in a first run it fell and turned the copy on, 83 uA
+in the ``powerdown`` bench at tt against 0.09 uA with ``din`` parked (``signoff sim
+signoff/enkir.toml powerdown --corner tt``, schematic).
+
+The tracking gate adds 13.3 uA to the supply at code 63, 5.8 uA in the copy and 7.5 uA in
+the diode (``power`` row 4.245 mW at tt, from 4.202 mW) and, with the sources deeper in saturation, lowers the residual at tt from
+0.164 uA to 0.102 uA (``function`` bench at tt, schematic). The mirror's bandwidth row reads
+86.3 MHz at slow, from 75.3 MHz (mirror extracted), the stability bench 56.92 deg at fast,
+from 56.87 deg, flatness 2.481 dB at slow, from 2.508 dB, and ``thd`` 0.3117 % at fast for
+``pos_pct``, as before (``signoff sim`` of each bench at that corner on 3142791, schematic
+but for the drawn loop, mirror and replica). The output cascode has 0.2 V less at code 63,
+which lowers the level at which the pin's Zin loses its sign at slow and cold (datasheet,
+input window).
 
 Distortion at +20 kohm
 ----------------------

@@ -65,9 +65,9 @@ the corners and netlists are those of CI.
 Results
 -------
 
-Run of 2026-12-25 at commit 9cef4c2 (``make window``, 1 min 21 s, two corners at once), from
-the schematic with the loop, mirror and replica extracted (capacitance only). The narrowest
-window at each corner is at code 32:
+Run of 2026-12-26 at commit 9888846 (``make window``, 1 min 36 s, two corners at once), from
+the schematic with the loop, mirror and replica extracted (capacitance only), the mirror's
+cascodes on the tracking gate ``vbm``. The narrowest window at each corner is at code 32:
 
 .. list-table::
    :header-rows: 1
@@ -78,27 +78,27 @@ window at each corner is at code 32:
      - narrower side (mV)
      - Zin changes sign at (V), codes 32, 48, 63
    * - tt
-     - 1.531
-     - 1.343 to 1.700
-     - 169 above
+     - 1.528
+     - 1.346 to 1.693
+     - 165 above
      - not in the sweep
    * - slow
-     - 1.558
-     - 1.356 to 1.725
-     - 167 above
-     - 2.166, 2.320, 2.194
+     - 1.557
+     - 1.359 to 1.723
+     - 166 above
+     - 2.157, 2.326, 2.216
    * - fast
-     - 1.466
-     - 1.291 to 1.631
-     - 164 above
+     - 1.463
+     - 1.295 to 1.620
+     - 157 above
      - not in the sweep
    * - cold
-     - 1.718
-     - 1.553 to 1.859
+     - 1.716
+     - 1.555 to 1.857
      - 141 above
-     - 2.291, none, 2.323
+     - 2.285, none, 2.340
 
-At codes 0, 16, 48 and 63 the window reaches at least 202 mV to either side of V_X, and Zin
+At codes 0, 16, 48 and 63 the window reaches at least 191 mV to either side of V_X, and Zin
 keeps its sign over the whole sweep at codes 0 and 16. Code 32 is narrowest because k(32) is
 within 1% of 1, so Zin is above 1 Mohm in magnitude and a change of k by 0.1% moves it by about
 10%. For the same reason V_X at code 32 lies 10 to 30 mV below V(cin), which across more than
