@@ -618,11 +618,11 @@ tracking line ``vbm`` of ``enkir_mirror_bias`` (``make headroom`` at 3142791):
      - where, on ``vbm``
    * - mirror's input cascode
      - -57 mV, slow, code 0
-     - 163 mV
-     - slow, code 0 (229 mV at tt, 263 mV at fast, 366 mV at cold)
+     - 240 mV
+     - slow, code 0 (296 mV at tt, 323 mV at fast, 427 mV at cold)
    * - mirror's output cascode
      - 675 mV
-     - 519 mV
+     - 630 mV
      - slow, code 63
    * - inner cascode, main and replica
      - 336 mV, 320 mV
@@ -638,8 +638,8 @@ tracking line ``vbm`` of ``enkir_mirror_bias`` (``make headroom`` at 3142791):
      - slow, code 0
    * - mirror's sources
      - 116 mV, fast, code 63
-     - 225 mV
-     - cold, code 0 (271 mV at fast, code 63)
+     - 162 mV
+     - cold, code 63 (171 mV at fast, code 0)
    * - M1, M4
      - 226 mV, 120 mV
      - 226 mV, 120 mV
@@ -735,14 +735,24 @@ mirror's DC ratio at code 63 at fast, 1.5 uA of 294 uA, which alone exceeds the 
 residual row. It was not kept.
 
 Third, a gate that follows the mirror's current, kept: ``enkir_mirror_bias``. A PMOS diode
-of w/l 0.5 (w=1u l=2u) sets ``vbm``; it carries 1/48 of the mirror's current, from a copy of
-the mirror's sources (w=2.5u l=1u, gate on ``din``) through an NMOS mirror, plus a floor of
-1.5 uA from ``vbn``. Fed by the copy alone, the diode would sit 0.89 V under vdd at code 0,
-below every window, and drop by 0.61 V to code 63 (standalone diode sweep, tt); the floor
-lifts code 0 more than code 63 and brings the drop to the 0.45 V asked. ``vbm`` sits 1.18 V under vdd at code 0 and 1.66 V at code 63 at tt (1.24 and
-1.77 V at slow, 1.13 and 1.57 V at fast, 1.23 and 1.64 V at cold), inside every window of the
-table. The copy's drain sits about 2 V lower than the sources', so it carries 1/45 of the
-mirror's current rather than 1/48 (operating points at tt), which the sizes above include. ``vbcp`` still biases the input stages and the sense path.
+of w/l 0.65 (w=1.3u l=2u) sets ``vbm``. It carries a copy of the mirror's current, from a
+device of the mirror's sources at 1/48 of their width (w=2.5u l=1u, gate on ``din``) through an
+NMOS mirror, plus a floor of 1.25 uA from ``vbn``. The copy's drain sits about 2 V lower than
+the sources', so it carries 1/45 of the mirror's current rather than 1/48 (operating points
+at tt). Fed by the copy alone, the diode would sit 0.87 V under vdd at code 0, below every
+window, and drop by 0.56 V to code 63 (standalone diode sweep, tt); the floor lifts code 0
+more than code 63 and brings the drop to 0.44 V. ``vbm`` sits 1.09 V under vdd at code 0 and
+1.52 V at code 63 at tt (1.13 and 1.61 V at slow, 1.04 and 1.45 V at fast, 1.14 and 1.52 V at
+cold), inside every window of the table. ``vbcp`` still biases the input stages and the sense
+path.
+
+The first sizes, a diode of w=1u and a floor of 1.5 uA, held the four corners (163 mV on the
+input cascode at slow, code 0, and 225 mV on the sources), but the crossings' ``vds_margin``
+bench read 68 mV on the input cascode at hot_low (ff, 3.0 V, 85 C) at both codes: there the
+diode, in strong inversion, loses mobility with temperature while the wide cascode's V_SG falls
+with its threshold. The wider diode and smaller floor lower ``vbm``'s distance from vdd by
+about 0.1 V; over the four corners and hot_low, the input cascode then keeps at least 144 mV
+and the sources 162 mV (headroom deck with the crossing's models, scratch copy not kept).
 
 The loop formed by the copy is weak: the input cascode's current is forced by M4, so a move of
 ``vbm`` shifts the node between the two devices and reaches ``din`` only through the sources'

@@ -177,11 +177,11 @@ for side in "ab":
     box(metal2, first, low, last, high)
     pin(metal2_pin, metal2_text, drain_net[side], (first + last) / 2, (low + high) / 2, 0.5)
 
-# cascode gates to vbcp along the bottom
+# cascode gates to vbm along the bottom
 centres = [left + 0.59 + cascode_pitch * j for s, left, n in cascodes for j in range(n)]
 gate_bar(centres[0] - 0.25, centres[-1] + 0.25, cascode_bottom, -1, centres)
 box(metal1, centres[0] - 0.3, cascode_bottom - 0.61, centres[-1] + 0.3, cascode_bottom - 0.25)
-pin(metal1_pin, metal1_text, "vbcp", (centres[0] + centres[-1]) / 2, cascode_bottom - 0.43, 0.13)
+pin(metal1_pin, metal1_text, "vbm", (centres[0] + centres[-1]) / 2, cascode_bottom - 0.43, 0.13)
 
 # din riser from the cascode drains to the mirror gate bar
 riser = cascodes[0][1] + 0.15 + cascode_pitch + 0.45
