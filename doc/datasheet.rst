@@ -45,6 +45,7 @@ Block diagram
          │      cinr ── enkir_input ── iir, gr ── enkir_loop ── ior ──► enkir_replica ── out_rep ──┐
          └◄──────────────────────── k Ib ──────────────────────────────────────────────────────────┘
                                                       enkir_level (x10): hold, inject, sample, t0..t6 from vddd to vdd
+                  din ──► enkir_mirror_bias ──► vbm (the mirror's cascode gate)
                  cinr ──► enkir_vx ──► vx
                    pd ──► enkir_pd ──► pd_y, pd_yb (bias lines, switches at in, copier, vx), pdl ──► logic
 
@@ -137,10 +138,10 @@ Operating conditions
 The benches model the pixel as a 1 kohm source with 0.3 pF at ``in``.
 
 Zin is referred to V_X and holds within 10% of its value there over a window of V(in) about
-V_X. The window reaches at least 141 mV either side of V_X at every code and corner; it is
+V_X. The window reaches at least 124 mV either side of V_X at every code and corner; it is
 narrowest at code 32, on its upper side, and narrowest of all at cold. At slow and cold, at
-codes 32 to 63, Zin changes sign where V(in) rises above about 2.16 to 2.34 V, as the mirror's
-output cascode leaves saturation. The pixel node should therefore stay within 140 mV of V_X
+codes 32 to 63, Zin changes sign where V(in) rises above about 2.19 to 2.33 V, as the mirror's
+output cascode leaves saturation. The pixel node should therefore stay within 120 mV of V_X
 for the specified Zin, and below 2.1 V at the negative codes. The window table below is
 described in Input window (``make window``).
 
@@ -345,37 +346,37 @@ Noise
      - 29.0
      - 11.8
      - 8.48
-     - 8.05
-     - 7.16
-     - 77.7 nA
+     - 8.06
+     - 6.80
+     - 76.2 nA
    * - 29 (+186 kohm)
-     - 178.7
-     - 56.7
+     - 178.6
+     - 56.6
      - 21.7
      - 14.4
-     - 13.4
-     - 12.5
-     - 132 nA
+     - 13.5
+     - 11.9
+     - 130 nA
    * - 34 (-196 kohm)
-     - 199.9
+     - 199.7
      - 63.3
      - 24.1
      - 15.8
-     - 14.7
-     - 13.7
-     - 145 nA
+     - 14.8
+     - 13.1
+     - 142 nA
    * - 52 (-20.6 kohm)
-     - 287.3
+     - 287.2
      - 90.7
      - 34.1
      - 22.0
-     - 20.4
-     - 18.4
-     - 199 nA
+     - 20.5
+     - 17.6
+     - 196 nA
 
 Short-circuit current noise density at ``in``, pA/sqrt(Hz), with the pin held at 1.5 V by
 an ideal source: an estimate from ngspice's ``.noise`` (``make noise``, ``doc/runs/noise.sp``)
-at tt on 2026-12-25, every cell from its schematic, the trim logic idle. The codes are those
+at tt on 2026-12-26 at commit d2bc213, every cell from its schematic, the trim logic idle. The codes are those
 nearest +20, +200, -200 and -20 kohm at tt. The kit's models carry the noise of the
 transistors and of the rppd resistors: the same run puts a lone rppd of Z's geometry beside
 the circuit, and its density, 1.288 pA/sqrt(Hz), is the 4kT/R of its 9.998 kohm. At the

@@ -761,15 +761,21 @@ off ``din`` has no path of its own, and in a first run it fell and turned the co
 in the ``powerdown`` bench at tt against 0.09 uA with ``din`` parked (``signoff sim
 signoff/enkir.toml powerdown --corner tt``, schematic).
 
-The tracking gate adds 13.3 uA to the supply at code 63, 5.8 uA in the copy and 7.5 uA in
-the diode (``power`` row 4.245 mW at tt, from 4.202 mW) and, with the sources deeper in saturation, lowers the residual at tt from
-0.164 uA to 0.102 uA (``function`` bench at tt, schematic). The mirror's bandwidth row reads
-86.3 MHz at slow, from 75.3 MHz (mirror extracted), the stability bench 56.92 deg at fast,
-from 56.87 deg, flatness 2.481 dB at slow, from 2.508 dB, and ``thd`` 0.3117 % at fast for
-``pos_pct``, as before (``signoff sim`` of each bench at that corner on 3142791, schematic
-but for the drawn loop, mirror and replica). The output cascode has 0.2 V less at code 63,
-which lowers the level at which the pin's Zin loses its sign at slow and cold (datasheet,
-input window).
+The tracking gate adds 13.1 uA to the supply at code 63, 5.9 uA in the copy and 7.3 uA in
+the diode (``power`` row 4.245 mW at tt, from 4.202 mW), and, with the sources deeper in
+saturation at code 63, lowers the residual at tt from 0.164 uA to 0.123 uA (``function`` bench
+at tt). The mirror's bandwidth row reads 86.0 MHz at slow, from 75.3 MHz (mirror extracted),
+the stability bench 56.92 deg at fast, from 56.87 deg, flatness 2.483 dB at slow, from
+2.508 dB, and ``thd`` 0.3117 % at fast for ``pos_pct``, as before (``signoff sim`` of each
+bench at that corner on the circuit of d2bc213, schematic but for the drawn loop, mirror and
+replica).
+
+The input window at code 32 narrowed, from 141 to 124 mV at cold and from 164 to 152 mV at
+fast (``make window`` at 1dbe885 and at d2bc213): near code 32 ``vbm`` sits 0.10 to 0.17 V
+closer to vdd than ``vbcp`` (code 40 in the headroom deck, four corners), the sources nearer
+their ``vdss`` have more output conductance, and k moves more with V(in); at code 32, where abs(Zin) exceeds 1 Mohm, 0.1 % of k is 10 % of Zin. The
+levels at which Zin changes sign at slow and cold moved by under 40 mV. The datasheet states
+the narrower window.
 
 Distortion at +20 kohm
 ----------------------

@@ -324,9 +324,10 @@ run is named.
      - moderate
      - A 290 ohm rppd in series with the input stage's 1.25 pF puts a zero near 440 MHz
        (design notes, Phase margin at code 0); project row ``stability_margin`` (at least
-       52 deg, also over the vx buffer's loop). The mirror's input cascode is not mended: its
-       margin at code 0 and its source device's at code 63 share one room, and a gate of its
-       own cost 0.5 % of the mirror's ratio; it stands in the pending list (design notes,
+       52 deg, also over the vx buffer's loop). The mirror's cascodes take their gate from
+       ``enkir_mirror_bias``, a diode fed by a copy of the mirror's current plus a floor, so
+       that the gate falls as the current rises: 240 mV or more over vdss on the input cascode
+       and 162 mV on the sources at codes 0 and 63 over the four corners (design notes,
        Cascode headroom of the mirror). THD at +20 kohm stays 0.312 % at fast: its cause is
        M1's drain under its cascode, and four recorded attempts each raised the -50 kohm end
        or the trim's error (design notes, Distortion at +20 kohm).

@@ -65,9 +65,10 @@ the corners and netlists are those of CI.
 Results
 -------
 
-Run of 2026-12-26 at commit 9888846 (``make window``, 1 min 36 s, two corners at once), from
-the schematic with the loop, mirror and replica extracted (capacitance only), the mirror's
-cascodes on the tracking gate ``vbm``. The narrowest window at each corner is at code 32:
+Run of 2026-12-26 at commit d2bc213 (``make window``, 2 min 59 s, two corners at once, beside
+``make crossings`` and ``make mismatch``), from the schematic with the loop, mirror and replica
+extracted (capacitance only), the mirror's cascodes on the tracking gate ``vbm``. The narrowest
+window at each corner is at code 32:
 
 .. list-table::
    :header-rows: 1
@@ -78,27 +79,27 @@ cascodes on the tracking gate ``vbm``. The narrowest window at each corner is at
      - narrower side (mV)
      - Zin changes sign at (V), codes 32, 48, 63
    * - tt
-     - 1.528
-     - 1.346 to 1.693
-     - 165 above
-     - not in the sweep
-   * - slow
-     - 1.557
-     - 1.359 to 1.723
-     - 166 above
-     - 2.157, 2.326, 2.216
-   * - fast
-     - 1.463
-     - 1.295 to 1.620
+     - 1.519
+     - 1.343 to 1.676
      - 157 above
      - not in the sweep
+   * - slow
+     - 1.550
+     - 1.365 to 1.702
+     - 152 above
+     - 2.196, 2.320, 2.206
+   * - fast
+     - 1.454
+     - 1.288 to 1.606
+     - 152 above
+     - not in the sweep
    * - cold
-     - 1.716
-     - 1.555 to 1.857
-     - 141 above
-     - 2.285, none, 2.340
+     - 1.712
+     - 1.564 to 1.836
+     - 124 above
+     - 2.313, none, 2.332
 
-At codes 0, 16, 48 and 63 the window reaches at least 191 mV to either side of V_X, and Zin
+At codes 0, 16, 48 and 63 the window reaches at least 206 mV to either side of V_X, and Zin
 keeps its sign over the whole sweep at codes 0 and 16. Code 32 is narrowest because k(32) is
 within 1% of 1, so Zin is above 1 Mohm in magnitude and a change of k by 0.1% moves it by about
 10%. For the same reason V_X at code 32 lies 10 to 30 mV below V(cin), which across more than

@@ -53,10 +53,11 @@ is done. The datasheet gives the power-down sequence and the input window about 
 | cell | ports | contents |
 |---|---|---|
 | `enkir` | `in vx iref d0 .. d5 pd hold inject sample t0 .. t6 cmp pdl vdd vddd vss` | Z and `enkir_core` with `out` tied to `in` |
-| `enkir_core` | `cin out vx iref d0 .. d5 pd hold inject sample t0 .. t6 cmp pdl vdd vddd vss` | main and replica branches, DAC, sense path, copier, trim DAC, level shifters, vx buffer, power-down buffer |
+| `enkir_core` | `cin out vx iref d0 .. d5 pd hold inject sample t0 .. t6 cmp pdl vdd vddd vss` | main and replica branches, the mirror's cascode bias, DAC, sense path, copier, trim DAC, level shifters, vx buffer, power-down buffer |
 | `enkir_input` | `cin ii g vbp vbcp vbcn vdd vss` | Ib of 100 uA into `cin` (cascoded PMOS), M1's NMOS cascode from `cin` to `ii`, feedback to `g`, 1.25 pF with 290 ohm in series at `cin` |
 | `enkir_loop` | `ii g s1 s2 io vdd vss` | M1..M4, each w=200u l=1u |
-| `enkir_mirror` | `din dout vbcp vdd` | low-voltage cascode PMOS mirror, 1:1 |
+| `enkir_mirror` | `din dout vbm vdd` | low-voltage cascode PMOS mirror, 1:1 |
+| `enkir_mirror_bias` | `din vbm vbn pdb vdd vss` | the mirror's cascode gate `vbm`: a PMOS diode fed by a copy of the mirror's current (1/45) plus 1.25 uA, so that the gate falls as the current rises; `din` and `vbm` to vdd while `pd` |
 | `enkir_replica` | `out io main_out main_io vbcn vbco vss` | two NMOS cascodes under each loop's M4, replica to `out` and main to the mirror, as two matched pairs |
 | `enkir_dac` | `iref d0 .. d5 hold holdb pd pdb i1 i2 i1r i2r vbn vbcn vbco vbp vbcp vdd vss` | 6-bit differential DAC, two matched output pairs, bias lines; holds code 32 while `hold`; opens `iref` and turns every bias line off while `pd` |
 | `enkir_dac_unit` | `o1 o2 d db vbn vbcn vss` | one cascoded 2.35 uA unit and its steering pair; `units` copies that switch together |
