@@ -351,6 +351,11 @@ the project meets it:
 * Icarus 13 read ``$isunknown`` wrongly on a vector; the reset test checks ``^v !== 1'bx``.
 * ``yosys-abc`` hung in the flow with a long ``TMPDIR``; ``flow/run.py`` sets
   ``TMPDIR=/tmp``. ORFS with ``WORK_HOME`` set writes nothing under its own tree.
+* Under ``make`` (eight benches side by side, ``make -j8``) the flow bench failed after 25 s:
+  ORFS's make found ``2_1_floorplan.sdc`` missing, wanted by a later stage. The outer make
+  handed its job server on through ``MAKEFLAGS``, and the stock flow's stages are not written
+  for parallel make. ``flow/run.py`` now calls the flow without ``MAKEFLAGS``, ``MFLAGS`` and
+  ``MAKELEVEL``; ``.ci/run`` runs the flow under a serial make and never met it.
 
 Code gates and operating points
 -------------------------------

@@ -173,8 +173,12 @@ def main():
         f"NUM_CORES={CORES}",
         "finish",
     ]
-    # yosys-abc hangs on a long TMPDIR when TERM is unset, as it can be in ci
-    environment = dict(os.environ, TMPDIR="/tmp")
+    # yosys-abc hangs on a long TMPDIR when TERM is unset, as it can be in ci. the flow's make
+    # runs serially whoever calls it: a caller's make -j hands its job server on in MAKEFLAGS,
+    # and the stock flow's stages then race for files that an earlier stage writes
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    environment["TMPDIR"] = "/tmp"
 
     start = time.monotonic()
     with open(work / "flow.log", "w") as log:
