@@ -174,7 +174,8 @@ code 0 and 4.11 uA at code 63, most of it the residual bias current of the two b
 Power-down
 ----------
 
-With ``pd`` high the DAC opens ``iref`` and turns every bias line off, the three switches at
+With ``pd`` high the DAC opens ``iref`` and turns every bias line off, the mirror's cascode
+gate and input go to vdd, the three switches at
 ``in`` open (Z's lower end, the mirror's and the replica's outputs; no device was added at the
 pin), ``vx`` is parked at vss and the trim logic stops searching. Once the trim is done, the
 logic keeps its code through any power-down and its flops see no clock, so the block draws
@@ -254,7 +255,7 @@ replica's output to vdd and Z's lower end is open, so ``in`` carries no current 
 The ``trim`` bench runs the start-up of the whole circuit with the logic in Icarus through
 ``d_cosim``, clocked at 2.4 MHz, the fastest allowed: supplies ramp over 1 us with ``pd`` high,
 ``rst_n`` rises at 3 us, ``pd`` falls at 20 us and ``done`` rises at 60.4 us. k(32) is then taken by the coverage bench's method. Figures
-from the ``signoff run`` made by ``.ci/run`` for commit 5e4eefc on 2026-12-26, schematic with
+from the ``signoff run`` made by ``.ci/run`` for commit 388db89 on 2026-12-26, schematic with
 the logic in Icarus:
 
 .. list-table::
@@ -267,28 +268,28 @@ the logic in Icarus:
      - k(32) untrimmed (coverage)
    * - tt
      - 57
-     - 1.0018
-     - 0.18 %
-     - 1.0092
+     - 1.0019
+     - 0.19 %
+     - 1.0093
    * - slow
      - 57
      - 1.0020
      - 0.20 %
-     - 1.0094
+     - 1.0095
    * - fast
      - 56
-     - 1.0006
-     - 0.06 %
-     - 1.0088
+     - 1.0007
+     - 0.07 %
+     - 1.0089
    * - cold
      - 57
-     - 1.0013
-     - 0.13 %
-     - 1.0091
+     - 1.0012
+     - 0.12 %
+     - 1.0092
 
-The limit of the project's ``trim`` row is 0.5 %. The trim leaves k(32) between 0.06 % and
+The limit of the project's ``trim`` row is 0.5 %. The trim leaves k(32) between 0.07 % and
 0.20 % high at every corner, one to two of its half steps (at tt, 7 half steps moved k(32)
-from 1.0092 to 1.0018, 0.11 % each); the cause of this remainder has not been traced. Over
+from 1.0093 to 1.0019, 0.11 % each); the cause of this remainder has not been traced. Over
 mismatch, 100 fixed-seed samples at tt (``make trim-mismatch``) read k(32) after trim with a
 mean of 1.00093, a sigma of 0.049 % and a worst of 0.20 %, none over the row's 0.5 % (trim
 codes 33 to 74; Mismatch record, "Trim over mismatch").
@@ -388,7 +389,7 @@ transient benches are silent.
 Residual bias current
 ---------------------
 
-Without mismatch, the pin draws at most 0.23 uA from the pixel with no current in Z, over
+Without mismatch, the pin draws at most 0.15 uA from the pixel with no current in Z, over
 all codes at all four corners (the ``residual`` row, worst at fast; schematic, in the
 ``signoff run`` named above). Mismatch spreads it: the mismatch record's 300 samples
 (``make mismatch`` of 2026-12-26 at commit d2bc213, schematic) read, at code 32 and tt, a

@@ -59,9 +59,9 @@ Cells
      - 1289 um^2
      - 125 fF
      - ``bandwidth``, at least 50 MHz
-     - 98.6 MHz
-     - 75.3 MHz
-     - 115 MHz
+     - 97.6 MHz
+     - 86.0 MHz
+     - 113 MHz
    * - ``enkir_replica``
      - 688 um^2
      - 98 fF
@@ -71,8 +71,9 @@ Cells
      - 46.1 fF
 
 Area and wiring capacitance are signoff's figures (``CELL.area_um2``, ``CELL.wiring_fF``);
-the rows come from the extracted netlists, all from the ``.ci/run`` of 2026-12-25 for commit
-0d02229, in which each of the three configurations ended SIGNOFF PASS. The crossings of the
+the rows come from the extracted netlists, from the ``.ci/run`` of 2026-12-25 for commit
+0d02229 and, for the mirror's row, of 2026-12-26 for commit 388db89, after its cascode gate
+moved to ``enkir_mirror_bias``; in each run the three configurations ended SIGNOFF PASS. The crossings of the
 same rows are in the crossings record.
 
 The loop's ``s1`` and ``s2`` carry 76 and 74 fF of wiring, against the 20 fF a node that the

@@ -78,10 +78,10 @@ scratch decks not kept), while the cascodes' threshold sigma at 60 um2 is under 
 cause of the rise was not traced further.
 
 The sigma of k(32) against the specification's 2% leaves the 30-sample row a wide margin;
-the 30 samples of the ``signoff run`` made by ``.ci/run`` for commit 5e4eefc read 0.948%.
+the 30 samples of the ``signoff run`` made by ``.ci/run`` for commit 388db89 read 0.887%.
 
 The residual current is set by mismatch, not by the circuit's own offset: without mismatch it
-stays within 0.23 uA over all codes at all four corners (the ``residual`` row), while 300
+stays within 0.15 uA over all codes at all four corners (the ``residual`` row), while 300
 samples spread it with 2.08 uA of sigma at code 32. The main and the replica branch each carry
 about 100 uA of k Ib, and the threshold sigma of their loops, their input stages' Ib sources
 and the mirror each move one branch against the other by a fraction of a percent. A pixel node
@@ -119,7 +119,7 @@ of it beside ``make crossings``:
 
 Before trim, the 300 samples above spread k(32) with a sigma of 0.934 % of its mean; after
 it the sigma is 0.049 %, and no sample lies further than 0.20 % from k(32) = 1. The mean stays
-0.09 % high, as k(32) after trim is without mismatch at every corner (0.06 to 0.20 %, Enkir
+0.09 % high, as k(32) after trim is without mismatch at every corner (0.07 to 0.20 %, Enkir
 datasheet). An earlier
 run of 15 samples, with one instance a DAC unit, read a mean of 1.00087, a sigma of 0.043 %
 and a worst of 0.16 %.

@@ -127,7 +127,7 @@ Search time with ``pd`` low: 2 (reset synchroniser) + 24 + 2 x 6 x 6 = 98 cycles
 Power-down
 ----------
 
-``pd`` enters through a two-flop synchroniser, as ``cmp`` does. Before ``done``, each clock
+``pd`` enters beside ``cmp`` through one two-flop synchroniser, two bits wide. Before ``done``, each clock
 cycle in which the synchronised ``pd`` is high puts the search back to its reset state: the
 wait with its count reloaded, hold = 1, inject = 0, sample = 1, trim = 64, the first search
 next and bit 5 first. The outputs therefore stay at their reset levels while ``pd`` is high
@@ -219,7 +219,8 @@ Benches and rows
   record in ``flow/leakage.txt``, which ``python3 flow/run.py --record`` writes.
 
 Leakage of the routed logic, from the kit's Liberty on the flow's final netlist at each
-corner, by ``python3 flow/run.py --record`` on the flow run of commit ae2279f on 2026-12-25:
+corner, by ``python3 flow/run.py --record`` on the flow run of commit 81bcd42 on 2026-12-26, after
+the comparator's and ``pd``'s synchronisers became one:
 
 .. list-table::
    :header-rows: 1
@@ -229,10 +230,10 @@ corner, by ``python3 flow/run.py --record`` on the flow run of commit ae2279f on
      - leakage
    * - typical
      - 1.2 V, 25 C
-     - 78 nW
+     - 82 nW
    * - slow
      - 1.08 V, 125 C
-     - 233 nW
+     - 236 nW
    * - fast
      - 1.32 V, -40 C
-     - 138 nW
+     - 140 nW

@@ -80,7 +80,7 @@ The start-up trim, its plan and budgets are in `doc/trim.rst`; the datasheet is
 ## Results
 
 Figures from `signoff run` on the configurations in `signoff/`, made by `.ci/run` in a fresh
-clone with an empty HOME for commit 5e4eefc on 2026-12-26. The loop, mirror and replica are
+clone with an empty HOME for commit 388db89 on 2026-12-26. The loop, mirror and replica are
 simulated from their extracted layouts (capacitance only); every other cell from its
 schematic, so signoff words every transistor row "on the schematic". Worst is the worst over
 the corners that the row binds: tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C), fast (ff, 3.6 V,
@@ -91,77 +91,78 @@ idle, except `trim`.
 |---|---|---|---|---|---|
 | `function_tt` | 0 misses | 0 | 0 | tt | met |
 | `function` | 0 misses | 0 | 0 | all four | met |
-| `coverage_low` | k at most 0.5 | 0.3445 | 0.3551 | fast | met |
-| `coverage_high` | k at least 1.5 | 1.928 | 1.895 | fast | met |
-| `coverage_reach` | at least 200 kohm | 805 kohm | 727.9 kohm | fast | met |
-| `flatness` | at most 3 dB to 10 MHz | not bound | 2.508 dB | slow | met |
-| `flatness_30m` (stretch) | at most 3 dB to 30 MHz | not bound | 8.816 dB | slow | stretch missed |
-| `thd_pos` | at most 1 % | 0.2619 % | 0.312 % | fast | met |
-| `thd_neg` | at most 1 % | 0.5019 % | 0.5472 % | cold | met |
-| `thd_pos_stretch` (stretch) | at most 0.3 % | 0.2619 % | 0.312 % | fast | stretch missed |
-| `thd_neg_stretch` (stretch) | at most 0.3 % | 0.5019 % | 0.5472 % | cold | stretch missed |
-| `matching` | sigma/mean of k(32) at most 0.02 | 0.00948 (30 samples) | 0.00948 | tt | met |
-| `settling` | at most 100 ns | 8.188 ns | 9.168 ns | slow | met |
-| `power` | at most 4.6 mW | 4.202 mW | 4.202 mW | tt | met |
-| `stability` | at least 45 deg | 60.29 deg | 56.87 deg | fast | met |
-| `startup` | at most 10 us | 1.342 us | 1.406 us | fast | met |
-| `model` | at most 0.5 uS | 0.1418 uS | 0.1761 uS | cold | met |
+| `coverage_low` | k at most 0.5 | 0.3446 | 0.3551 | fast | met |
+| `coverage_high` | k at least 1.5 | 1.926 | 1.893 | fast | met |
+| `coverage_reach` | at least 200 kohm | 804 kohm | 728.3 kohm | fast | met |
+| `flatness` | at most 3 dB to 10 MHz | not bound | 2.483 dB | slow | met |
+| `flatness_30m` (stretch) | at most 3 dB to 30 MHz | not bound | 8.82 dB | slow | stretch missed |
+| `thd_pos` | at most 1 % | 0.2617 % | 0.3117 % | fast | met |
+| `thd_neg` | at most 1 % | 0.5053 % | 0.5503 % | cold | met |
+| `thd_pos_stretch` (stretch) | at most 0.3 % | 0.2617 % | 0.3117 % | fast | stretch missed |
+| `thd_neg_stretch` (stretch) | at most 0.3 % | 0.5053 % | 0.5503 % | cold | stretch missed |
+| `matching` | sigma/mean of k(32) at most 0.02 | 0.00887 (30 samples) | 0.00887 | tt | met |
+| `settling` | at most 100 ns | 8.146 ns | 9.148 ns | slow | met |
+| `power` | at most 4.6 mW | 4.245 mW | 4.245 mW | tt | met |
+| `stability` | at least 45 deg | 60.34 deg | 56.92 deg | fast | met |
+| `startup` | at most 10 us | 1.343 us | 1.407 us | fast | met |
+| `model` | at most 0.5 uS | 0.1104 uS | 0.151 uS | cold | met |
 | `logic_bench` | 0 failures | 0 | 0 | RTL | met |
 | `logic_reset` | 0 unknown outputs | 0 | 0 | RTL | met |
 | `flow_setup` | slack at least 0 ns | 332.1 ns | 332.1 ns | slow cells | met |
-| `flow_hold` | slack at least 0 ns | 0.128 ns | 0.128 ns | fast cells | met |
+| `flow_hold` | slack at least 0 ns | 0.127 ns | 0.127 ns | fast cells | met |
 | `flow_violations` | 0 | 0 | 0 | routed block | met |
-| `residual` (project row) | at most 1 uA | 0.1637 uA | 0.2289 uA | fast | met |
-| `trim` (project row) | abs(k(32) - 1) at most 0.5 % after trim | 0.1833 % | 0.1963 % | slow | met |
+| `residual` (project row) | at most 1 uA | 0.1227 uA | 0.1544 uA | fast | met |
+| `trim` (project row) | abs(k(32) - 1) at most 0.5 % after trim | 0.1901 % | 0.2015 % | slow | met |
 | `k_order` (project row) | 0 code steps where k does not rise | 0 | 0 | all four | met |
-| `stability_margin` (project row) | at least 52 deg | 60.29 deg | 56.87 deg | fast | met |
-| `vx_error` (project row) | at most 5 mV | 0.02125 mV | 0.02631 mV | fast | met |
-| `dc_current` (project row) | at most 1 uA | 0.132 uA | 0.2167 uA | fast | met |
-| `pd_supply` (project row) | at most 5 uA | 0.08725 uA | 0.2364 uA | slow | met |
-| `pd_supply_tt` (project row) | at most 1 uA at tt | 0.08725 uA | 0.08725 uA | tt | met |
+| `stability_margin` (project row) | at least 52 deg | 60.34 deg | 56.92 deg | fast | met |
+| `vx_error` (project row) | at most 5 mV | 0.01736 mV | 0.0195 mV | fast | met |
+| `dc_current` (project row) | at most 1 uA | 0.08757 uA | 0.1345 uA | fast | met |
+| `pd_supply` (project row) | at most 5 uA | 0.09196 uA | 0.2403 uA | slow | met |
+| `pd_supply_tt` (project row) | at most 1 uA at tt | 0.09196 uA | 0.09196 uA | tt | met |
 | `pd_leakage` (project row) | at most 10 nA | 0.1261 nA | 0.1322 nA | slow | met |
-| `wake` (project row) | at most 5 us | 1.851 us | 2.059 us | cold | met |
+| `wake` (project row) | at most 5 us | 1.853 us | 2.06 us | cold | met |
 
 Three stretch rows stand missed, printed by `signoff` and gating nothing: `flatness_30m`,
-`thd_pos_stretch` (0.312 % at fast; its cause and four attempts are in the design notes,
+`thd_pos_stretch` (0.3117 % at fast; its cause and four attempts are in the design notes,
 "Distortion at +20 kohm") and `thd_neg_stretch`.
 
 Figures without a row, from the same run: k(32) is 1.009 at every corner before trim and
-1.0006 to 1.0020 after it (trim codes 56 and 57 of 127, `done` at 60.4 us with `pd` high for
+1.0007 to 1.0020 after it (trim codes 56 and 57 of 127, `done` at 60.4 us with `pd` high for
 the first 20 us); V(cin) lies between 1.489 and 1.582 V over the codes at tt and rises to
-1.738 V at cold, and V(vx) follows it within 26 uV; with the pixel at a fixed 1.5 V the pin
+1.738 V at cold, and V(vx) follows it within 20 uV; with the pixel at a fixed 1.5 V the pin
 takes up to 21.7 uA at cold, code 63 (the datasheet's level table); in power-down the trim
-logic's leakage from the flow's power report is 78 nW at the typical cells and 233 nW at the
-slow ones. The trim logic is 285 cells, 4400 um^2 after the flow, with its clock gate.
+logic's leakage from the flow's power report is 82 nW at the typical cells and 236 nW at the
+slow ones. The trim logic is 286 cells, 4440 um^2 after the flow, with its clock gate.
 
 The drawn cells' own configurations, each signed off in the same run:
 
 | configuration | row | limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | `enkir_loop` | `bandwidth` | at least 60 MHz | 119 MHz | 107 MHz | 131 MHz |
-| `enkir_mirror` | `bandwidth` | at least 50 MHz | 98.6 MHz | 75.3 MHz | 115 MHz |
+| `enkir_mirror` | `bandwidth` | at least 50 MHz | 97.6 MHz | 86.0 MHz | 113 MHz |
 | `enkir_replica` | `out_capacitance_ff` | at most 80 fF | 46.5 fF | 47.2 fF | 46.1 fF |
 
-That run ended `SIGNOFF PASS` for `signoff/enkir.toml` (spec stage 29 of 29 items, 2178 s;
-faults stage 6 of 6, 459 s) and for each drawn cell; the loop, mirror and replica netlists did
-not change. The planted faults were caught: `swapped_control_currents` (circuit) by `k_order`,
+That run ended `SIGNOFF PASS` for `signoff/enkir.toml` (spec stage 29 of 29 items, 1235 s;
+faults stage 6 of 6, 408 s) and for each drawn cell; the mirror was redrawn with its cascode
+gate's pin named `vbm`, and its bandwidth bench takes that gate from `enkir_mirror_bias`. The
+planted faults were caught: `swapped_control_currents` (circuit) by `k_order`,
 `z_length_transposed` (circuit, Z's length typed 71.7 um in the top cell, moving a figure of
 the model) by `model`, `vx_buffer_inputs_swapped` (the vx buffer's inputs exchanged) by
 `vx_error`, `pd_mirror_switch_closed` (the mirror's output switch left on `holdb`, closed in
 power-down) by `pd_leakage`, `trim_average_unhalved` and `pd_restart_keeps_search` (logic) by
 `logic_bench`, and `loop_gate_wrong_row` (layout) by `lvs`. `.ci/run` returned 0 after
-44 min 58 s on 8 cores, run beside `make crossings` and `make mismatch`, which shared the
-cores for most of it; it has not been timed alone since the level output and the power-down
-came. The run of 4576ad3, before them, took 16 min 17 s alone.
+28 min 49 s on 8 cores with nothing else running.
 
-Outside CI, on the circuit as above: the crossings (Crossings, `make crossings` of
-2026-12-26, every row met at every crossing), the input window (Input window, `make window`),
-the mismatch record (Mismatch record: 300 samples of k(32), the residual current and the
-level output), the layout's rule margins (Layout), the current noise at the pin and the
-model's records (Enkir datasheet). One item stands open in `signoff/pending`: the mirror's
-input cascode has less than 100 mV over its saturation voltage at code 0 at tt, slow and fast
-(-57 mV at slow), a project target that no row judges (design notes, "Cascode headroom of the
-mirror"). The table under Use names each record's file.
+Outside CI, on the circuit as above (the mirror's cascodes on the tracking gate): the
+crossings (Crossings, `make crossings` at d2bc213, every row met at every crossing), the input
+window (Input window, `make window` at d2bc213), the mismatch record (Mismatch record: 300
+samples of k(32), the residual current and the level output, at d2bc213), the mirror's and
+the output branches' cascode headroom (design notes, "Cascode headroom of the mirror"), the
+layout's rule margins (Layout), the current noise at the pin and the model's records (Enkir
+datasheet). Every cascode of the mirror and of the output branches keeps at least 100 mV over
+its saturation voltage at codes 0 and 63 at every corner (the mirror's input cascode at least
+240 mV, `make headroom`) and at every crossing (144 mV, hot_low). `signoff/pending` is empty.
+The table under Use names each record's file.
 
 ## Use
 
@@ -179,7 +180,8 @@ generates the DAC netlist, draws the loop, mirror and replica into `build/layout
 every bench at the typical corner through `signoff sim`, side by side on `JOBS` (8) workers,
 one ngspice thread each, longest first; a line with the bench's time, exit code and first
 figures is printed as each bench ends, and each bench's output is in `build/typical/`.
-Its time side by side has not been measured yet. The project needs ngspice 45 with its
+On 8 cores, alone, it took 8 min 9 s for commit 388db89 on 2026-12-26, the `trim` bench the
+longest at 8 min 8 s. The project needs ngspice 45 with its
 `d_cosim` code model and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Icarus
 Verilog 13 (`iverilog`, and `vvp` as ngspice's co-simulator), OpenVAF, OpenROAD with
 OpenROAD-flow-scripts in `$FLOW_HOME` and Yosys, KLayout, GNU make, patch, and `signoff`, the
