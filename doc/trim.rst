@@ -127,10 +127,10 @@ Search time with ``pd`` low: 2 (reset synchroniser) + 24 + 2 x 6 x 6 = 98 cycles
 Power-down
 ----------
 
-``pd`` enters beside ``cmp`` through one two-flop synchroniser, two bits wide. Before ``done``, each clock
-cycle in which the synchronised ``pd`` is high puts the search back to its reset state: the
-wait with its count reloaded, hold = 1, inject = 0, sample = 1, trim = 64, the first search
-next and bit 5 first. The outputs therefore stay at their reset levels while ``pd`` is high
+``pd`` enters beside ``cmp`` through one two-flop synchroniser, two bits wide. Before
+``done``, each clock cycle in which the synchronised ``pd`` is high puts the search back to
+its reset state: the wait with its count reloaded, hold = 1, inject = 0, sample = 1,
+trim = 64, the first search next and bit 5 first. The outputs therefore stay at their reset levels while ``pd`` is high
 through power-up, and a pulse of ``pd`` during a search discards it. The search starts once
 the synchronised ``pd`` has been low for a whole wait of 24 cycles, on the 26th clock edge
 (2 + 24) after ``pd`` falls, and then runs in full.
