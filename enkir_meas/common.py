@@ -26,6 +26,16 @@ def check_same_length(**arrays):
         raise MeasurementError(f"lengths differ: {listed}")
 
 
+def finite_vectors(**named):
+    """Named vectors of one length, all finite, in the order given."""
+    vectors = {name: as_vector(values, name) for name, values in named.items()}
+    check_same_length(**vectors)
+    for name, values in vectors.items():
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{name} holds NaN or inf")
+    return list(vectors.values())
+
+
 def check_increasing(array, name):
     steps = np.diff(array)
     if not np.all(steps > 0):

@@ -1,21 +1,11 @@
 import numpy as np
 
-from .common import MeasurementError, as_vector, check_same_length
-
-
-def _finite_vectors(**named):
-    """Named per-code vectors of one length, all finite, in the order given."""
-    vectors = {name: as_vector(values, name) for name, values in named.items()}
-    check_same_length(**vectors)
-    for name, values in vectors.items():
-        if not np.all(np.isfinite(values)):
-            raise MeasurementError(f"{name} holds NaN or inf")
-    return list(vectors.values())
+from .common import MeasurementError, as_vector, finite_vectors
 
 
 def yin_steps(v_plus, i_plus, v_minus, i_minus):
     """Input admittance per code from two DC solutions, current into the input pin."""
-    v_plus, i_plus, v_minus, i_minus = _finite_vectors(
+    v_plus, i_plus, v_minus, i_minus = finite_vectors(
         v_plus=v_plus, i_plus=i_plus, v_minus=v_minus, i_minus=i_minus)
 
     step = v_plus - v_minus
@@ -56,7 +46,7 @@ def residual_current(x_a, i_a, x_b, i_b):
 
     x is V(in) - V(cin), the voltage across Z, so x = 0 means no current in Z.
     """
-    x_a, i_a, x_b, i_b = _finite_vectors(x_a=x_a, i_a=i_a, x_b=x_b, i_b=i_b)
+    x_a, i_a, x_b, i_b = finite_vectors(x_a=x_a, i_a=i_a, x_b=x_b, i_b=i_b)
 
     span = x_b - x_a
     if np.any(span == 0):
@@ -72,7 +62,7 @@ def core_hybrid_parameters(current_in, voltage_out, current_out, voltage_in):
     current_out = k current_in + g voltage_out; returns (k, g, r, a).
     Each argument holds the two solutions, per code.
     """
-    c1, c2, v1, v2, o1, o2, n1, n2 = _finite_vectors(
+    c1, c2, v1, v2, o1, o2, n1, n2 = finite_vectors(
         current_in_1=current_in[0], current_in_2=current_in[1],
         voltage_out_1=voltage_out[0], voltage_out_2=voltage_out[1],
         current_out_1=current_out[0], current_out_2=current_out[1],

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .common import MeasurementError, as_vector
-from .function import _finite_vectors, core_hybrid_parameters
+from .common import MeasurementError, as_vector, finite_vectors
+from .function import core_hybrid_parameters
 from .rows import read_rows
 
 CODES = 64
@@ -67,7 +67,7 @@ def fit_branch(k, r, g, z):
     (1 - k)/(z + r) + 1/rout, which is linear in 1/(z + r) and 1/rout, so both come
     from a least-squares line over the codes.
     """
-    k, r, g = _finite_vectors(k=k, r=r, g=g)
+    k, r, g = finite_vectors(k=k, r=r, g=g)
     _check_codes(k, "k")
     if not (math.isfinite(z) and z > 0):
         raise MeasurementError(f"z must be positive and finite, got {z!r}")

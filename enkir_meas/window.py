@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .common import MeasurementError, as_vector, check_increasing, check_same_length
+from .common import MeasurementError, check_increasing, finite_vectors
 
 
 @dataclass(frozen=True)
@@ -39,13 +39,7 @@ def input_window(v_in, i_in, v_cin, tolerance=0.1):
     where i_in crosses zero (of several crossings, the one nearest V(cin)). The window is the
     band about V_X in which dV/dI stays within tolerance of its value at V_X.
     """
-    v_in = as_vector(v_in, "v_in")
-    i_in = as_vector(i_in, "i_in")
-    v_cin = as_vector(v_cin, "v_cin")
-    check_same_length(v_in=v_in, i_in=i_in, v_cin=v_cin)
-    for name, values in (("v_in", v_in), ("i_in", i_in), ("v_cin", v_cin)):
-        if not np.all(np.isfinite(values)):
-            raise MeasurementError(f"{name} holds NaN or inf")
+    v_in, i_in, v_cin = finite_vectors(v_in=v_in, i_in=i_in, v_cin=v_cin)
     if v_in.size < 3:
         raise MeasurementError(f"{v_in.size} points, at least 3 are needed")
     check_increasing(v_in, "v_in")
