@@ -386,5 +386,7 @@ run is named.
 
 Planted faults with the new parts: ``vx_buffer_inputs_swapped`` (the buffer's inputs
 exchanged, caught by ``vx_error``), ``pd_mirror_switch_closed`` (the mirror's output switch
-left on ``holdb``, closed in power-down, caught by ``pd_leakage``) and
+left on ``holdb``, closed in power-down, caught by ``pd_leakage``),
+``mirror_input_unparked`` (the mirror's ``din`` left without its park in power-down, so that
+the copy in ``enkir_mirror_bias`` draws 83 uA at tt, caught by ``pd_supply``) and
 ``pd_restart_keeps_search`` (caught by ``logic_bench``).

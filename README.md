@@ -161,7 +161,8 @@ the output branches' cascode headroom (design notes, "Cascode headroom of the mi
 layout's rule margins (Layout), the current noise at the pin and the model's records (Enkir
 datasheet). Every cascode of the mirror and of the output branches keeps at least 100 mV over
 its saturation voltage at codes 0 and 63 at every corner (the mirror's input cascode at least
-240 mV, `make headroom`) and at every crossing (144 mV, hot_low). `signoff/pending` is empty.
+240 mV, `make headroom` on the schematic at d2bc213) and at every crossing (144 mV, hot_low).
+`signoff/pending` holds the three missed stretch rows with their best figures.
 The table under Use names each record's file.
 
 ## Use
