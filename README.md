@@ -151,7 +151,11 @@ the model) by `model`, `vx_buffer_inputs_swapped` (the vx buffer's inputs exchan
 `vx_error`, `pd_mirror_switch_closed` (the mirror's output switch left on `holdb`, closed in
 power-down) by `pd_leakage`, `trim_average_unhalved` and `pd_restart_keeps_search` (logic) by
 `logic_bench`, and `loop_gate_wrong_row` (layout) by `lvs`. `.ci/run` returned 0 after
-28 min 49 s on 8 cores with nothing else running.
+28 min 49 s on 8 cores with nothing else running. The `.ci/run` for commit 8396f33, which adds
+the planted fault `mirror_input_unparked` (the mirror's `din` left without its park in
+power-down) and changes no circuit, returned 0 after 26 min 9 s alone: the same figures in
+every row, `SIGNOFF PASS` on every configuration, faults stage 7 of 7 with
+`mirror_input_unparked` caught by `pd_supply`.
 
 Outside CI, on the circuit as above (the mirror's cascodes on the tracking gate): the
 crossings (Crossings, `make crossings` at d2bc213, every row met at every crossing), the input
