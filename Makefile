@@ -20,7 +20,7 @@ $(PYTHON): requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
 
-build/ip/enkir_dac.sp: ip/gen_dac.py ip/enkir_dac_unit.sp $(PYTHON)
+build/ip/enkir_dac.sp: ip/gen_dac.py $(PYTHON)
 	$(PYTHON) ip/gen_dac.py $@
 
 netlist: build/ip/enkir_dac.sp

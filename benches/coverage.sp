@@ -18,7 +18,7 @@ iref vdd iref 10u
 
 * lone z of the same geometry, 1 v across it
 vz za 0 1
-xzl za 0 vss rppd w=2u l=77.1u b=0
+xzl za 0 vss enkir_z
 
 * enkir as its top cell wires it, opened for ammeters at z and out and a test current at cin;
 * the pixel source drives in phase and the test current in quadrature, so that one small-signal
@@ -27,7 +27,7 @@ vpix src 0 dc 1.5 ac 1 0
 rpix src in 1k
 cpix in 0 0.3p
 vzm in zt 0
-xz zt cin vss rppd w=2u l=77.1u b=0
+xz zt cin vss enkir_z
 itest 0 cin dc 0 ac 1u 90
 xcore cin out vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss enkir_core
 .include logic_idle.inc

@@ -1,9 +1,9 @@
 enkir_loop bandwidth
-.include ../ip/enkir_input.sp
+.include ../ip/enkir_input_pair.sp
+.include ../ip/enkir_z.sp
 .include ../ip/enkir_replica.sp
 .include ../ip/enkir_mirror.sp
 .include ../ip/enkir_mirror_bias.sp
-.include ../ip/enkir_dac_unit.sp
 .include ../build/ip/enkir_dac.sp
 .include code_sweep.inc
 
@@ -23,12 +23,12 @@ iref vdd iref 10u
 vpix src 0 dc 1.5 ac 1
 rpix src in 1k
 cpix in 0 0.3p
-xz in cin vss rppd w=2u l=77.1u b=0
+xz in cin vss enkir_z
 
 * main branch, ammeters at the loop's ii and io pins
-xin cin iin g vbp vbcp vbcn vdd vss enkir_input
+xin cin iin cinr iir vbp vbcp vbcn vdd vss enkir_input_pair
 vii iin ii 0
-xloop ii g s1 s2 io vdd vss enkir_loop
+xloop ii cin s1 s2 io vdd vss enkir_loop
 vio main_io io 0
 
 * output branch as in the core, the mirror's and the replica's outputs held at the pixel's 1.5 v
@@ -38,8 +38,7 @@ xmb dm vbm vbn vdd vdd vss enkir_mirror_bias
 vout out 0 1.5
 
 * replica branch, so that the dac's replica outputs sit as in the core
-xinr cinr iir gr vbp vbcp vbcn vdd vss enkir_input
-xloopr iir gr s1r s2r ior vdd vss enkir_loop
+xloopr iir cinr s1r s2r ior vdd vss enkir_loop
 
 xdac iref d0 d1 d2 d3 d4 d5 vss vdd vss vdd s1 s2 s1r s2r vbn vbcn vbco vbp vbcp vdd vss enkir_dac
 

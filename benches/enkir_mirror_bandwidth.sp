@@ -1,9 +1,9 @@
 enkir_mirror bandwidth
-.include ../ip/enkir_input.sp
+.include ../ip/enkir_input_pair.sp
+.include ../ip/enkir_z.sp
 .include ../ip/enkir_loop.sp
 .include ../ip/enkir_replica.sp
 .include ../ip/enkir_mirror_bias.sp
-.include ../ip/enkir_dac_unit.sp
 .include ../build/ip/enkir_dac.sp
 .include code_sweep.inc
 
@@ -21,20 +21,19 @@ iref vdd iref 10u
 
 * pin and dout both held at the pixel's bias level; the test current enters at cin
 vhold hold 0 1.5
-xz hold cin vss rppd w=2u l=77.1u b=0
+xz hold cin vss enkir_z
 itest 0 cin dc 0 ac 1u
 
 * main branch: m4 through the main cascodes into din
-xin cin ii g vbp vbcp vbcn vdd vss enkir_input
-xloop ii g s1 s2 io vdd vss enkir_loop
+xin cin ii cinr iir vbp vbcp vbcn vdd vss enkir_input_pair
+xloop ii cin s1 s2 io vdd vss enkir_loop
 vdin dinm dm 0
 vdout doutm hold 0
 xmir dinm doutm vbm vdd enkir_mirror
 xmb dinm vbm vbn vdd vdd vss enkir_mirror_bias
 
 * replica branch, its output on the held pin
-xinr cinr iir gr vbp vbcp vbcn vdd vss enkir_input
-xloopr iir gr s1r s2r ior vdd vss enkir_loop
+xloopr iir cinr s1r s2r ior vdd vss enkir_loop
 xrep hold ior dm io vbcn vbco vss enkir_replica
 
 xdac iref d0 d1 d2 d3 d4 d5 vss vdd vss vdd s1 s2 s1r s2r vbn vbcn vbco vbp vbcp vdd vss enkir_dac

@@ -1,9 +1,9 @@
 enkir replica output capacitance
-.include ../ip/enkir_input.sp
+.include ../ip/enkir_input_pair.sp
+.include ../ip/enkir_z.sp
 .include ../ip/enkir_loop.sp
 .include ../ip/enkir_mirror.sp
 .include ../ip/enkir_mirror_bias.sp
-.include ../ip/enkir_dac_unit.sp
 .include ../build/ip/enkir_dac.sp
 .include code_sweep.inc
 
@@ -23,8 +23,8 @@ iref vdd iref 10u
 vout out 0 dc 1.5 ac 1
 
 * main branch, the mirror's output on the pixel model
-xin cin ii g vbp vbcp vbcn vdd vss enkir_input
-xloop ii g s1 s2 io vdd vss enkir_loop
+xin cin ii cinr iir vbp vbcp vbcn vdd vss enkir_input_pair
+xloop ii cin s1 s2 io vdd vss enkir_loop
 xmir dm pix vbm vdd enkir_mirror
 xmb dm vbm vbn vdd vdd vss enkir_mirror_bias
 vpix src 0 1.5
@@ -32,8 +32,7 @@ rpix src pix 1k
 cpix pix 0 0.3p
 
 * replica branch into the cell
-xinr cinr iir gr vbp vbcp vbcn vdd vss enkir_input
-xloopr iir gr s1r s2r ior vdd vss enkir_loop
+xloopr iir cinr s1r s2r ior vdd vss enkir_loop
 xrep out ior dm io vbcn vbco vss enkir_replica
 
 xdac iref d0 d1 d2 d3 d4 d5 vss vdd vss vdd s1 s2 s1r s2r vbn vbcn vbco vbp vbcp vdd vss enkir_dac

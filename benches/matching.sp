@@ -25,7 +25,7 @@ bfollow src src0 v = v(follow) * (v(vx) - 1.5)
 rpix src in 1k
 cpix in 0 0.3p
 vzm in zt 0
-xz zt cin vss rppd w=2u l=77.1u b=0
+xz zt cin vss enkir_z
 itest 0 cin dc 0 ac 1u 90
 xcore cin out vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss enkir_core
 .include logic_idle.inc

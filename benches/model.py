@@ -60,7 +60,10 @@ BLOCKS = Deck("""enkir model, block runs
 * lone z of the geometry as designed, small signal at the pixel level where z works
 vzs zs 0 dc 1.5 ac 1
 vzr zr 0 dc 1.5
-xzl zs zr vss rppd w=2u l=77.1u b=0
+xzl1 zs zl1 vss rppd w=2u l=19.075u b=0
+xzl2 zl1 zl2 vss rppd w=2u l=19.075u b=0
+xzl3 zl2 zl3 vss rppd w=2u l=19.075u b=0
+xzl4 zl3 zr vss rppd w=2u l=19.075u b=0
 
 * enkir as its top cell wires it, opened for ammeters at z and out and a test current at cin;
 * the pixel source drives in phase and the test current in quadrature, as in the coverage bench
@@ -68,7 +71,7 @@ vpix src 0 dc 1.5 ac 1 0
 rpix src in 1k
 cpix in 0 0.3p
 vzm in zt 0
-xz zt cin vss rppd w=2u l=77.1u b=0
+xz zt cin vss enkir_z
 itest 0 cin dc 0 ac 1u 90
 @core
 vout out in 0

@@ -18,19 +18,18 @@ iref vdd iref 10u
 vpix src 0 1.5
 rpix src in 1k
 cpix in 0 0.3p
-xz in cin vss rppd w=2u l=77.1u b=0
+xz in cin vss enkir_z
 
-* the core's blocks, with a tian probe at g and at gr
-xin cx ii gp vbp vbcp vbcn vdd vss enkir_input
-vprobe gp g dc 0 ac 0
-iprobe 0 gp dc 0 ac 0
+* the core's blocks, with a tian probe between each input stage and its loop's follower gates
+xin cx ii cinr iir vbp vbcp vbcn vdd vss enkir_input_pair
+vprobe cx g dc 0 ac 0
+iprobe 0 cx dc 0 ac 0
 xloop ii g s1 s2 io vdd vss enkir_loop
 xmir dm dout vbm vdd enkir_mirror
 xmb dm vbm vbn pd_yb vdd vss enkir_mirror_bias
 
-xinr cinr iir gpr vbp vbcp vbcn vdd vss enkir_input
-vprober gpr gr dc 0 ac 0
-iprober 0 gpr dc 0 ac 0
+vprober cinr gr dc 0 ac 0
+iprober 0 cinr dc 0 ac 0
 xloopr iir gr s1r s2r ior vdd vss enkir_loop
 xrep out_rep ior dm io vbcn vbco vss enkir_replica
 
@@ -73,12 +72,12 @@ foreach code 0 32 63
     if $probe = 1
       set vsource = vprobe
       set isource = iprobe
-      set node = gp
+      set node = cx
     end
     if $probe = 2
       set vsource = vprober
       set isource = iprober
-      set node = gpr
+      set node = cinr
     end
     if $probe = 3
       set vsource = vprobev

@@ -70,7 +70,7 @@ cpix in 0 0.3p
 
 * enkir as its top cell wires it, opened for ammeters at z and out and a test current at cin
 vzm in zt 0
-xz zt cin vss rppd w=2u l=77.1u b=0
+xz zt cin vss enkir_z
 itest 0 cin pwl(0 0 @test_step 0 {@test_step + 2n} 1u)
 xcore cin out vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss enkir_core
 vout out in 0

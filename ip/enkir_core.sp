@@ -1,13 +1,13 @@
 .subckt enkir_core cin out vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss
-* main branch; the input stage meets z at cx, behind the trim's switch
-xin cx ii g vbp vbcp vbcn vdd vss enkir_input
-xloop ii g s1 s2 io vdd vss enkir_loop
+* main branch; the input stage meets z at cx, behind the trim's switch, and cx drives the
+* loop's follower gates
+xin cx ii cinr iir vbp vbcp vbcn vdd vss enkir_input_pair
+xloop ii cx s1 s2 io vdd vss enkir_loop
 xmir dm dout vbm vdd enkir_mirror
 xmb dm vbm vbn pd_yb vdd vss enkir_mirror_bias
 
-* replica branch, no signal at cinr
-xinr cinr iir gr vbp vbcp vbcn vdd vss enkir_input
-xloopr iir gr s1r s2r ior vdd vss enkir_loop
+* replica branch, its input stage in the pair above; no signal at cinr
+xloopr iir cinr s1r s2r ior vdd vss enkir_loop
 xrep out_rep ior dm io vbcn vbco vss enkir_replica
 
 * the level about which zin acts, from the replica's cinr

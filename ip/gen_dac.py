@@ -1,5 +1,4 @@
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -13,10 +12,13 @@ DIODE_VDS = 0.98
 HERE = Path(__file__).resolve().parent
 
 
-def unit_size(name):
-    text = (HERE / "enkir_dac_unit.sp").read_text()
-    match = re.search(rf"^{name} .* w=([\d.]+)u l=([\d.]+)u", text, re.M)
-    return float(match.group(1)), float(match.group(2))
+# one unit, 2.35 uA: the source's 20 um2 hold a unit to about 0.8%, so i1/i2 at code 32 to
+# under 0.3%; w/l 1.5 for its cascode under vbcn leaves 0.28 to 0.35 v on the source, and the
+# unit holds 1% down to 0.35 v at its output; the steering pair is of minimum size, with
+# little charge to kick the outputs, and in triode when on
+UNIT_SOURCE = (4.5, 4.5)
+UNIT_CASCODE = (1.5, 1.0)
+UNIT_SWITCH = (0.5, 0.45)
 
 
 def nmos(name, drain, gate, source, width, length, finger):
@@ -43,8 +45,8 @@ def plain(prefix, out, ratio, source_size):
 
 
 def main():
-    source = unit_size("xsrc")
-    cascode = unit_size("xcas")
+    source = UNIT_SOURCE
+    cascode = UNIT_CASCODE
     ref = IREF / IUNIT
     # the diode's 0.8 v of vds against the units' 0.3 v gives it 2% more current a width
     diode = ref * DIODE_VDS
@@ -123,21 +125,27 @@ def main():
             f"xinv{bit}_n e{bit}b e{bit} vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
         ]
 
+    lines += [
+        "",
+        "* units, 2.35 uA each: a bit's units share their source and cascode nodes and are one",
+        "* device each, their count as m; the kit scales delvto and factuo with m as for units",
+        "* summed, and draws dw and dl (3 nm, 0.07% of the source's 4.5 um) once a bit",
+    ]
+    switch_w, switch_l = UNIT_SWITCH
     for pair, (out1, out2) in (("main", ("i1", "i2")), ("replica", ("i1r", "i2r"))):
-        lines += ["", f"* {pair} units, 2.35 uA each, a bit's units as one instance"]
+        lines += ["", f"* {pair} units"]
         for bit in range(BITS):
-            lines.append(f"x{pair}_b{bit} {out1} {out2} e{bit} e{bit}b "
-                         f"vbn vbcn vss enkir_dac_unit units={2 ** bit}")
-
-    lines += ["", "* wire load: output lines along 63 units, gate lines along the array"]
-    for net in ("i1", "i2", "i1r", "i2r"):
-        lines.append(f"cw{net} {net} vss 150f")
-    for net in ("vbn", "vbcn", "vbco"):
-        lines.append(f"cw{net} {net} vss 200f")
-    for bit in range(BITS):
-        load = 5 + 2 * 2 ** bit
-        lines.append(f"cwe{bit} e{bit} vss {load}f")
-        lines.append(f"cwe{bit}b e{bit}b vss {load}f")
+            s, c, m = f"{pair}{bit}_s", f"{pair}{bit}_c", 2 ** bit
+            lines += [
+                f"x{pair}{bit}_src {s} vbn vss vss sg13_hv_nmos "
+                f"w={source[0]}u l={source[1]}u ng=1 m={m}",
+                f"x{pair}{bit}_cas {c} vbcn {s} vss sg13_hv_nmos "
+                f"w={cascode[0]}u l={cascode[1]}u ng=1 m={m}",
+                f"x{pair}{bit}_on1 {out1} e{bit} {c} vss sg13_hv_nmos "
+                f"w={switch_w}u l={switch_l}u ng=1 m={m}",
+                f"x{pair}{bit}_on2 {out2} e{bit}b {c} vss sg13_hv_nmos "
+                f"w={switch_w}u l={switch_l}u ng=1 m={m}",
+            ]
 
     lines += ["", ".ends enkir_dac"]
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE / "enkir_dac.sp"

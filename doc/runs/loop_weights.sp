@@ -6,8 +6,8 @@ enkir loop weights
 .include ../../ip/enkir.sp
 .include ../../ip/enkir_core.sp
 .include ../../ip/enkir_dac.sp
-.include ../../ip/enkir_dac_unit.sp
-.include ../../ip/enkir_input.sp
+.include ../../ip/enkir_input_pair.sp
+.include ../../ip/enkir_z.sp
 .include ../../ip/enkir_mirror.sp
 .include ../../ip/enkir_mirror_bias.sp
 .include ../../ip/enkir_replica.sp
@@ -47,7 +47,7 @@ rpix src in 1k
 cpix in 0 0.3p
 xdut in vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp pdl vdd vddd vss enkir
 vz za 0 1
-xz za 0 vss rppd w=2u l=77.1u b=0
+xz za 0 vss enkir_z
 vstep step 0 0
 bcin 0 cinc i = (v(in) - v(xdut.cin)) * (-i(vz)) + v(step) * 1u
 bout outa 0 v = v(in)

@@ -2,7 +2,8 @@ enkir noise
 .include ../../ip/enkir.sp
 .include ../../ip/enkir_core.sp
 .include ../../ip/enkir_dac.sp
-.include ../../ip/enkir_input.sp
+.include ../../ip/enkir_input_pair.sp
+.include ../../ip/enkir_z.sp
 .include ../../ip/enkir_loop.sp
 .include ../../ip/enkir_mirror.sp
 .include ../../ip/enkir_mirror_bias.sp
@@ -13,7 +14,6 @@ enkir noise
 .include ../../ip/enkir_level.sp
 .include ../../ip/enkir_vx.sp
 .include ../../ip/enkir_pd.sp
-.include ../../ip/enkir_dac_unit.sp
 .include ../../benches/code_sweep.inc
 .include ../../benches/logic_idle.inc
 .include models.inc
@@ -41,7 +41,7 @@ xdut in vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp
 vzsrc zs 0 dc 0 ac 1
 vzsense zs za 0
 hzsense zc 0 vzsense 1
-xzl za 0 vss rppd w=2u l=77.1u b=0
+xzl za 0 vss enkir_z
 
 .control
 set num_threads=1

@@ -7,8 +7,8 @@ enkir replica headroom
 .include ../../ip/enkir.sp
 .include ../../ip/enkir_core.sp
 .include ../../ip/enkir_dac.sp
-.include ../../ip/enkir_dac_unit.sp
-.include ../../ip/enkir_input.sp
+.include ../../ip/enkir_input_pair.sp
+.include ../../ip/enkir_z.sp
 .include ../../ip/enkir_loop.sp
 .include ../../ip/enkir_mirror.sp
 .include ../../ip/enkir_mirror_bias.sp
