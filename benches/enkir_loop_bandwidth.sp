@@ -32,8 +32,8 @@ xloop ii cin s1 s2 io vdd vss enkir_loop
 vio main_io io 0
 
 * output branch as in the core, the mirror's and the replica's outputs held at the pixel's 1.5 v
-xrep out ior dm main_io vbcn vbco vss enkir_replica
-xmir dm out vbm vdd enkir_mirror
+xrep out ior dm main_io vbco vss vbcn vbco vdd vss enkir_replica
+xmir dm out vss vbm vbm vdd vdd enkir_mirror
 xmb dm vbm vbn vdd vdd vss enkir_mirror_bias
 vout out 0 1.5
 

@@ -29,12 +29,12 @@ xin cin ii cinr iir vbp vbcp vbcn vdd vss enkir_input_pair
 xloop ii cin s1 s2 io vdd vss enkir_loop
 vdin dinm dm 0
 vdout doutm hold 0
-xmir dinm doutm vbm vdd enkir_mirror
+xmir dinm doutm vss vbm vbm vdd vdd enkir_mirror
 xmb dinm vbm vbn vdd vdd vss enkir_mirror_bias
 
 * replica branch, its output on the held pin
 xloopr iir cinr s1r s2r ior vdd vss enkir_loop
-xrep hold ior dm io vbcn vbco vss enkir_replica
+xrep hold ior dm io vbco vss vbcn vbco vdd vss enkir_replica
 
 xdac iref d0 d1 d2 d3 d4 d5 vss vdd vss vdd s1 s2 s1r s2r vbn vbcn vbco vbp vbcp vdd vss enkir_dac
 

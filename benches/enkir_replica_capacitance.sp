@@ -25,7 +25,7 @@ vout out 0 dc 1.5 ac 1
 * main branch, the mirror's output on the pixel model
 xin cin ii cinr iir vbp vbcp vbcn vdd vss enkir_input_pair
 xloop ii cin s1 s2 io vdd vss enkir_loop
-xmir dm pix vbm vdd enkir_mirror
+xmir dm pix vss vbm vbm vdd vdd enkir_mirror
 xmb dm vbm vbn vdd vdd vss enkir_mirror_bias
 vpix src 0 1.5
 rpix src pix 1k
@@ -33,7 +33,7 @@ cpix pix 0 0.3p
 
 * replica branch into the cell
 xloopr iir cinr s1r s2r ior vdd vss enkir_loop
-xrep out ior dm io vbcn vbco vss enkir_replica
+xrep out ior dm io vbco vss vbcn vbco vdd vss enkir_replica
 
 xdac iref d0 d1 d2 d3 d4 d5 vss vdd vss vdd s1 s2 s1r s2r vbn vbcn vbco vbp vbcp vdd vss enkir_dac
 

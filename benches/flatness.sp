@@ -53,11 +53,13 @@ end
 set poscode = "$&poscode"
 destroy all
 
-* zin with the pixel's 0.3 pF counted
+* zin with the pixel's 0.3 pF counted, and the ip's own admittance without it
 alter vcode dc = $poscode
 ac dec 40 1k 100meg
 let zin = 1 / (i(vamm) / v(inp) + j(2 * pi * frequency * 0.3p))
 let zmag = mag(zin)
+let cown = imag(i(vamm) / v(inp)) / (2 * pi * real(frequency))
 wrdata flatness_ac.txt zmag
+wrdata flatness_own.txt cown
 .endc
 .end

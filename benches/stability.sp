@@ -25,20 +25,20 @@ xin cx ii cinr iir vbp vbcp vbcn vdd vss enkir_input_pair
 vprobe cx g dc 0 ac 0
 iprobe 0 cx dc 0 ac 0
 xloop ii g s1 s2 io vdd vss enkir_loop
-xmir dm dout vbm vdd enkir_mirror
+xmir dm in sn vbm gout gsn vdd enkir_mirror
 xmb dm vbm vbn pd_yb vdd vss enkir_mirror_bias
 
 vprober cinr gr dc 0 ac 0
 iprober 0 cinr dc 0 ac 0
 xloopr iir gr s1r s2r ior vdd vss enkir_loop
-xrep out_rep ior dm io vbcn vbco vss enkir_replica
+xrep in ior dm io grin grdd vbcn vbco vdd vss enkir_replica
 
 * the vx buffer, with a tian probe in its feedback
 xvx cinr fbv vx vbn pd_y pd_yb vdd vss enkir_vx
 vprobev vx fbv dc 0 ac 0
 iprobev 0 vx dc 0 ac 0
 
-xsense dout in out_rep sn cin cx vbp vbcp hold_y hold_yb inject_y inject_yb pd_y vdd vss enkir_sense
+xsense sn cin cx vbm gout gsn vbco grin grdd vbp vbcp hold_y hold_yb inject_y inject_yb pd_y vdd vss enkir_sense
 xcopier sn hg cmp sample_y sample_yb vbn pd_y pd_yb vdd vddd vss enkir_copier
 
 xdac iref d0 d1 d2 d3 d4 d5 hold_y hold_yb pd_y pd_yb s1 s2 s1r s2r vbn vbcn vbco vbp vbcp vdd vss enkir_dac

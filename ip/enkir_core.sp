@@ -3,18 +3,18 @@
 * loop's follower gates
 xin cx ii cinr iir vbp vbcp vbcn vdd vss enkir_input_pair
 xloop ii cx s1 s2 io vdd vss enkir_loop
-xmir dm dout vbm vdd enkir_mirror
+xmir dm out sn vbm gout gsn vdd enkir_mirror
 xmb dm vbm vbn pd_yb vdd vss enkir_mirror_bias
 
 * replica branch, its input stage in the pair above; no signal at cinr
 xloopr iir cinr s1r s2r ior vdd vss enkir_loop
-xrep out_rep ior dm io vbcn vbco vss enkir_replica
+xrep out ior dm io grin grdd vbcn vbco vdd vss enkir_replica
 
 * the level about which zin acts, from the replica's cinr
 xvx cinr vx vx vbn pd_y pd_yb vdd vss enkir_vx
 
 * trim: steering, test current and copier
-xsense dout out out_rep sn cin cx vbp vbcp hold_y hold_yb inject_y inject_yb pd_y vdd vss enkir_sense
+xsense sn cin cx vbm gout gsn vbco grin grdd vbp vbcp hold_y hold_yb inject_y inject_yb pd_y vdd vss enkir_sense
 xcopier sn hg cmp sample_y sample_yb vbn pd_y pd_yb vdd vddd vss enkir_copier
 
 * control currents, bias and trim dac

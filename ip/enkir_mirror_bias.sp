@@ -5,7 +5,7 @@
 * sources at code 63 under 100 mv over vdss
 
 * copy of the mirror's sources at 1/48, no cascode: its 2 v more vsd makes it 1/45
-xcopy tc din vdd vdd sg13_hv_pmos w=2.5u l=1u ng=1
+xcopy tc din vdd vdd sg13_hv_pmos w=1.75u l=0.7u ng=1
 xtn tc tc vss vss sg13_hv_nmos w=2u l=2u ng=1
 xsink vbm tc vss vss sg13_hv_nmos w=2u l=2u ng=1
 

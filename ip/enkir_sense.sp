@@ -1,5 +1,5 @@
-.subckt enkir_sense dout in out_rep sn cin cx vbp vbcp hold holdb inject injectb pd vdd vss
-* the three switches at the pin close only while neither hold nor pd: on = nor(hold, pd)
+.subckt enkir_sense sn cin cx vbm gout gsn vbco grin grdd vbp vbcp hold holdb inject injectb pd vdd vss
+* the pin's three paths close only while neither hold nor pd: on = nor(hold, pd)
 xon_pa on_a hold vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1
 xon_pb on pd on_a vdd sg13_hv_pmos w=4u l=0.4u ng=1
 xon_na on hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1
@@ -7,25 +7,21 @@ xon_nb on pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xoff_p off on vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 xoff_n off on vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
-* mirror's output: to in, or to sn while hold. a transmission gate: the nmos carries it with
-* in near 1.5 v, where a pmos with its source 1.5 v under its well loses most of its drive to
-* the body effect; the pmos with in near 1.75 v at cold, where the nmos alone dropped 1.08 v
-* at code 63 and took the mirror out of saturation
-* nmos w/l 27: 0.19 v of drop at code 63 and slow, so the mirror's cascode keeps 0.55 v over
-* its saturation; at w=20u the drop was 0.1 v, but its junctions took 0.15 db more off flatness
-xmo_in dout on in vss sg13_hv_nmos w=12u l=0.45u ng=2
-* pmos w=12u: between the 16u (0.16 v of drop at cold, code 63, in at 1.75 v) and the 8u
-* (0.28 v) that were tried, each junction at in costing flatness
-xmo_inp dout off in vdd sg13_hv_pmos w=12u l=0.4u ng=2
-* up to 130 uA at code 32 with sn lower than in; its drop only moves the mirror's output.
-* in pd it parks dout on sn, which is at vss unless hold
-xmo_sn dout off sn vss sg13_hv_nmos w=6u l=0.45u ng=1
-
-* replica's output: to in, or to vdd while hold or pd
-* up to 200 uA with 1.5 v of gate drive; its drop only lifts the replica's outer drain
-xro_in in on out_rep vss sg13_hv_nmos w=10u l=0.45u ng=2
-* keeps the replica's cascodes saturated while off the pin
-xro_dd vdd off out_rep vss sg13_hv_nmos w=4u l=0.45u ng=1
+* output steering, at the cascode gates: gout (mirror to in) and grin (replica to in) follow
+* their bias while on, gsn (mirror to sn) and grdd (replica to vdd) while off; the idle gate
+* of each pair goes to the rail that turns its cascode off. in pd vbm and vbco are parked too
+xgout_n vbm on gout vss sg13_hv_nmos w=1u l=0.45u ng=1
+xgout_p vbm off gout vdd sg13_hv_pmos w=2u l=0.4u ng=1
+xgout_off gout on vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xgsn_n vbm off gsn vss sg13_hv_nmos w=1u l=0.45u ng=1
+xgsn_p vbm on gsn vdd sg13_hv_pmos w=2u l=0.4u ng=1
+xgsn_off gsn off vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xgrin_n vbco on grin vss sg13_hv_nmos w=1u l=0.45u ng=1
+xgrin_p vbco off grin vdd sg13_hv_pmos w=2u l=0.4u ng=1
+xgrin_off grin off vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xgrdd_n vbco off grdd vss sg13_hv_nmos w=1u l=0.45u ng=1
+xgrdd_p vbco on grdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
+xgrdd_off grdd on vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * z's lower end to the input stage, open while hold or pd: d moves cx by d/gm1, near 23 mV, which
 * with z closed would shift the current in z by 7 % of d between the phases
@@ -53,8 +49,10 @@ xpark_sn sn holdb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xpark_db d_b hold vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 
 * wire load
-cwd dout vss 10f
-cwr out_rep vss 10f
+cwgo gout vss 5f
+cwgs gsn vss 5f
+cwgi grin vss 5f
+cwgd grdd vss 5f
 cwc d_c vss 5f
 cwon on vss 10f
 cwoff off vss 10f

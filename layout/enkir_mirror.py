@@ -1,21 +1,26 @@
 import pya
 
 finger = 10.0
-mirror_pitch = 1.38
+mirror_finger = 7.0
+mirror_length = 0.7
+mirror_pitch = mirror_length + 0.38
 cascode_pitch = 0.88
 pattern = "abbaabbaabba"
 mirror_fingers = 2 * len(pattern) + 4
 cascode_top = -4.6
 cascode_bottom = cascode_top - finger
-cascode_shift = 0.88
+cascode_shift = 2 * mirror_pitch
 
 bus_bottom = {"a": -1.8, "b": -3.6}
-drain_bus = {"a": (-8.1, -6.6), "b": (-12.6, -11.1)}
-drain_net = {"a": "din", "b": "dout"}
-vdd_bus = (5.5, 8.5)
+drain_bus = {"a": (-8.1, -6.6), "b": (-12.6, -11.1), "c": (-10.1, -9.35)}
+drain_net = {"a": "din", "b": "dout", "c": "dsn"}
+gate_net = {"a": "vbm", "b": "gout", "c": "gsn"}
+gate_line = {"a": -15.8, "b": -16.8, "c": -17.8}
+sense_fingers = 12
+vdd_bus = (3.8, 6.5)
 jumper = (-2.6, -2.0)
-top_tap = 11.4
-bottom_tap = -16.8
+top_tap = mirror_finger + 1.4
+bottom_tap = -20.0
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -86,16 +91,16 @@ def mirror_strip(k):
 
 
 def mirror_gate(j):
-    return 0.84 + mirror_pitch * j
+    return 0.34 + mirror_length / 2 + mirror_pitch * j
 
 
 # mirror row: one 28-finger device, a dummy pair at each end; the wiring picks the
 # side that each finger pair serves
-place(pcell("pmosHV", w=f"{mirror_fingers * 10}u", l="1u", ng=str(mirror_fingers)), 0.0, 0.0)
+place(pcell("pmosHV", w=f"{mirror_fingers * mirror_finger:g}u", l=f"{mirror_length:g}u", ng=str(mirror_fingers)), 0.0, 0.0)
 mirror_width = 0.3 + mirror_pitch * mirror_fingers
 
-# cascode row: a group for each run of one side under its mirror units, moved one
-# finger pitch right so that every source riser clears the mirror drain risers by 0.5 um
+# cascode row: a group for each run of one side under its mirror units, moved one unit
+# right so that every source riser clears the mirror drain risers by at least 0.44 um
 groups = []
 for u, side in enumerate(pattern):
     if groups and groups[-1][0] == side:
@@ -112,24 +117,31 @@ for side, units in groups:
     cascodes.append((side, left, fingers))
 
 dummy = pcell("pmosHV", w="20u", l="0.5u", ng="2")
-dummies = [round(mirror_strip(k) + cascode_shift - 1.03, 2) for k in (1, mirror_fingers - 1)]
+dummies = [round(cascodes[0][1] - 0.3 - 2.06, 2),
+           round(cascodes[-1][1] + 0.3 + cascode_pitch * cascodes[-1][2] + 0.3, 2)]
 for left in dummies:
     place(dummy, left, cascode_bottom)
 
+# the sense side's cascode beyond the right dummy; it needs no match
+sense_left = round(dummies[1] + 2.06 + 0.8, 2)
+place(pcell("pmosHV", w=f"{sense_fingers * 10}u", l="0.5u", ng=str(sense_fingers)), sense_left, cascode_bottom)
+cascodes.append(("c", sense_left, sense_fingers))
+source_side = {"a": "a", "b": "b", "c": "b"}
+
 # wells, implant and thick oxide over both rows and the ties
-right = dummies[1] + 2.06
+right = sense_left + 0.3 + cascode_pitch * sense_fingers
 place(pcell("ntap1", w=f"{right:.2f}u", l="1u"), 0.0, top_tap)
 place(pcell("ntap1", w=f"{right:.2f}u", l="1u"), 0.0, bottom_tap)
-box(psd, -0.18, -0.4, mirror_width + 0.18, finger + 0.4)
+box(psd, -0.18, -0.4, mirror_width + 0.18, mirror_finger + 0.4)
 box(psd, dummies[0] - 0.18, cascode_bottom - 0.4, right + 0.18, cascode_top + 0.4)
 box(thick_oxide, -0.6, bottom_tap - 0.6, right + 0.6, top_tap + 1.6)
 box(nwell, -1.0, bottom_tap - 1.0, right + 1.0, top_tap + 2.0)
 
 # mirror gates to din along the top, dummy gates to vdd below their middle strip
 active = range(2, mirror_fingers - 2)
-gate_bar(mirror_gate(2) - 0.5, mirror_gate(mirror_fingers - 3) + 0.5, finger, 1,
+gate_bar(mirror_gate(2) - 0.5, mirror_gate(mirror_fingers - 3) + 0.5, mirror_finger, 1,
          [mirror_gate(j) for j in active])
-box(metal1, mirror_gate(2) - 0.3, finger + 0.25, mirror_gate(mirror_fingers - 3) + 0.3, finger + 0.61)
+box(metal1, mirror_gate(2) - 0.3, mirror_finger + 0.25, mirror_gate(mirror_fingers - 3) + 0.3, mirror_finger + 0.61)
 for j in (0, mirror_fingers - 2):
     gate_bar(mirror_gate(j) - 0.5, mirror_gate(j + 1) + 0.5, 0.0, -1, [mirror_strip(j + 1)])
 
@@ -144,51 +156,71 @@ for k in range(mirror_fingers + 1):
     else:
         strip_to_bus(mirror_strip(k), vdd_bus[0] + 0.1, vdd_bus[1] - 0.1, vdd_bus)
 
-# dummy strips carry vdd to both ties and across the gap
-for k in (0, 1, mirror_fingers - 1, mirror_fingers):
+# dummy strips carry vdd to both ties, and across the gap on the left; on the right the
+# last cascode source riser leaves no room for a jumper
+for k in (0, 1):
     box(metal1, mirror_strip(k) - 0.13, jumper[0], mirror_strip(k) + 0.13, top_tap + 0.5)
+for k in (mirror_fingers - 1, mirror_fingers):
+    box(metal1, mirror_strip(k) - 0.13, -0.7, mirror_strip(k) + 0.13, top_tap + 0.5)
 for left in dummies:
     strips = [left + 0.15 + cascode_pitch * k for k in range(3)]
     for x in strips:
         box(metal1, x - 0.13, bottom_tap + 0.5, x + 0.13, jumper[1])
     gate_bar(left + 0.34, left + 1.72, cascode_top, 1, [strips[1]])
-for first, left in zip((0, mirror_fingers - 1), dummies):
-    xs = [mirror_strip(first), mirror_strip(first + 1), left + 0.15, left + 1.91]
-    box(metal1, min(xs) - 0.13, jumper[0], max(xs) + 0.13, jumper[1])
+xs = [mirror_strip(0), mirror_strip(1), dummies[0] + 0.15, dummies[0] + 1.91]
+box(metal1, min(xs) - 0.13, jumper[0], max(xs) + 0.13, jumper[1])
 
 # sa and sb buses in the gap, cascode sources up to them
 for side in "ab":
     xs = [mirror_strip(k) for k, s in drain_sides.items() if s == side]
-    xs += [left + 0.15 + cascode_pitch * k for s, left, n in cascodes if s == side for k in range(0, n + 1, 2)]
+    xs += [left + 0.15 + cascode_pitch * k for s, left, n in cascodes if source_side[s] == side
+           for k in range(0, n + 1, 2)]
     box(metal2, min(xs) - 0.13, bus_bottom[side], max(xs) + 0.13, bus_bottom[side] + 0.8)
 for side, left, fingers in cascodes:
-    bottom = bus_bottom[side]
+    bottom = bus_bottom[source_side[side]]
     for k in range(0, fingers + 1, 2):
         strip_to_bus(left + 0.15 + cascode_pitch * k, cascode_top, bottom + 0.8, (bottom, bottom + 0.8))
 
-# cascode drains on the din and dout buses
-for side in "ab":
+# cascode drains on the din, dout and dsn buses
+for side in "abc":
     low, high = drain_bus[side]
-    xs = [left + 0.15 + cascode_pitch * k for s, left, n in cascodes if s == side for k in range(1, n, 2)]
-    for x in xs:
-        strip_to_bus(x, low, high, drain_bus[side])
-    first = cascodes[0][1]
-    last = cascodes[-1][1] + 0.3 + cascode_pitch * cascodes[-1][2]
+    groups_of_side = [(left, n) for s, left, n in cascodes if s == side]
+    for left, n in groups_of_side:
+        for k in range(1, n, 2):
+            strip_to_bus(left + 0.15 + cascode_pitch * k, low, high, drain_bus[side])
+    if side == "c":
+        first, last = groups_of_side[0][0], groups_of_side[-1][0] + 0.3 + cascode_pitch * groups_of_side[-1][1]
+    else:
+        first = cascodes[0][1]
+        last = max(left + 0.3 + cascode_pitch * n for s, left, n in cascodes if s != "c")
     box(metal2, first, low, last, high)
-    pin(metal2_pin, metal2_text, drain_net[side], (first + last) / 2, (low + high) / 2, 0.5)
+    pin(metal2_pin, metal2_text, drain_net[side], (first + last) / 2, (low + high) / 2, 0.3)
 
-# cascode gates to vbm along the bottom
-centres = [left + 0.59 + cascode_pitch * j for s, left, n in cascodes for j in range(n)]
-gate_bar(centres[0] - 0.25, centres[-1] + 0.25, cascode_bottom, -1, centres)
-box(metal1, centres[0] - 0.3, cascode_bottom - 0.61, centres[-1] + 0.3, cascode_bottom - 0.25)
-pin(metal1_pin, metal1_text, "vbm", (centres[0] + centres[-1]) / 2, cascode_bottom - 0.43, 0.13)
+# cascode gates along the bottom, a bar for each group and a metal1 riser down to its net's
+# metal2 line: vbm for the input side, gout and gsn for the two outputs
+line_span = {}
+for side, left, n in cascodes:
+    centres = [left + 0.59 + cascode_pitch * j for j in range(n)]
+    gate_bar(centres[0] - 0.25, centres[-1] + 0.25, cascode_bottom, -1, centres)
+    box(metal1, centres[0] - 0.3, cascode_bottom - 0.61, centres[-1] + 0.3, cascode_bottom - 0.25)
+    x = round((centres[0] + centres[-1]) / 2, 3)
+    y = gate_line[side]
+    box(metal1, x - 0.13, y - 0.35, x + 0.13, cascode_bottom - 0.25)
+    for offset in (-0.205, 0.205):
+        square(via1, x, y + offset, 0.19)
+    low, high = line_span.get(side, (x, x))
+    line_span[side] = (min(low, x), max(high, x))
+for side, (low, high) in line_span.items():
+    y = gate_line[side]
+    box(metal2, low - 0.4, y - 0.35, high + 0.4, y + 0.35)
+    pin(metal2_pin, metal2_text, gate_net[side], low, y, 0.3)
 
 # din riser from the cascode drains to the mirror gate bar
 riser = cascodes[0][1] + 0.15 + cascode_pitch + 0.45
-box(metal3, riser - 0.3, drain_bus["a"][0], riser + 0.3, finger + 0.71)
+box(metal3, riser - 0.3, drain_bus["a"][0], riser + 0.3, mirror_finger + 0.71)
 vias(via2, riser + 0.1, drain_bus["a"][0] + 0.1, drain_bus["a"][1] - 0.1)
-box(metal2, riser - 0.45, finger + 0.15, riser + 0.3, finger + 0.71)
-square(via2, riser + 0.1, finger + 0.43, 0.19)
-square(via1, riser - 0.25, finger + 0.43, 0.19)
+box(metal2, riser - 0.45, mirror_finger + 0.15, riser + 0.3, mirror_finger + 0.71)
+square(via2, riser + 0.1, mirror_finger + 0.43, 0.19)
+square(via1, riser - 0.25, mirror_finger + 0.43, 0.19)
 
 layout.write(output)

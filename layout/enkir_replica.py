@@ -8,6 +8,10 @@ gate_centers = (0.59, 1.47)
 pattern = "abbaabbaab"
 columns = len(pattern) + 2
 width = columns * pitch - 0.21
+# outer row: a the replica's outer cascode, b the main one, c the replica's to vdd
+outer_pattern = "abcbacba"
+outer_columns = len(outer_pattern) + 2
+outer_gate = {"a": "grin", "b": "vbco", "c": "grdd"}
 inner_bottom = 0.0
 tap_bottom = 11.0
 outer_bottom = 12.78
@@ -62,9 +66,10 @@ def toward_tap(bottom):
 
 # devices, tap and thick oxide
 unit = pcell("nmosHV", w="20u", l="0.5u", ng="2")
-for bottom in (inner_bottom, outer_bottom):
-    for index in range(columns):
-        place(unit, column(index), bottom)
+for index in range(columns):
+    place(unit, column(index), inner_bottom)
+for index in range(outer_columns):
+    place(unit, column(index), outer_bottom)
 
 place(pcell("ptap1", w=f"{width:.2f}u", l="0.78u"), 0.0, tap_bottom)
 pin(metal1_pin, metal1_text, "vss", width / 2, tap_bottom + 0.39, 0.25)
@@ -83,15 +88,33 @@ def gate_bar(bottom, name):
 
 
 gate_bar(inner_bottom, "vbcn")
-gate_bar(outer_bottom, "vbco")
+
+
+# outer gates, split three ways: a poly bar and contact over each unit on the far side of
+# the tap, a metal1 riser to its net's metal2 line above the row
+outer_top = outer_bottom + finger
+gate_line = {"grin": outer_top + 1.2, "vbco": outer_top + 2.2, "grdd": outer_top + 3.2}
+for index, letter in enumerate(outer_pattern, 1):
+    x = column(index)
+    net = outer_gate[letter]
+    box(poly, x + gate_centers[0] - 0.25, outer_top + 0.13, x + gate_centers[1] + 0.25, outer_top + 0.53)
+    box(contact, x + drain_strip - 0.08, outer_top + 0.30, x + drain_strip + 0.08, outer_top + 0.46)
+    box(metal1, x + drain_strip - 0.13, outer_top + 0.25, x + drain_strip + 0.13, gate_line[net] + 0.35)
+    for offset in (-0.205, 0.205):
+        box(via1, x + drain_strip - 0.095, gate_line[net] + offset - 0.095,
+            x + drain_strip + 0.095, gate_line[net] + offset + 0.095)
+line_left, line_right = column(1), column(outer_columns - 1)
+for net, y in gate_line.items():
+    box(metal2, line_left, y - 0.35, line_right, y + 0.35)
+    pin(metal2_pin, metal2_text, net, line_left + 0.35, y, 0.3)
 
 
 # dummies to the tap
 # the dummy's gates join on a poly bar of their own, contacted under its drain strip, so
 # gate, drain and sources reach the tap through one metal1 plate
-for bottom in (inner_bottom, outer_bottom):
+for bottom, count in ((inner_bottom, columns), (outer_bottom, outer_columns)):
     at = toward_tap(bottom)
-    for index in (0, columns - 1):
+    for index in (0, count - 1):
         x = column(index)
         box(poly, x + gate_centers[0] - 0.25, at(0.13), x + gate_centers[1] + 0.25, at(0.53))
         box(contact, x + drain_strip - 0.08, at(0.30), x + drain_strip + 0.08, at(0.46))
@@ -99,9 +122,9 @@ for bottom in (inner_bottom, outer_bottom):
 
 
 # metal2 buses
-def strips(device, offsets):
+def strips(device, offsets, order=pattern):
     return [column(index + 1) + offset
-            for index, letter in enumerate(pattern) if letter == device
+            for index, letter in enumerate(order) if letter in device
             for offset in offsets]
 
 
@@ -122,18 +145,19 @@ inner_out_a = inner_bottom + 8.75
 inner_main_a = inner_bottom + 6.25
 inner_io = inner_bottom + 3.75
 inner_main_io = inner_bottom + 1.25
-outer_out_a = outer_bottom + 1.25
-outer_main_a = outer_bottom + 3.75
-outer_main_out = outer_bottom + 6.25
-outer_out = outer_bottom + 8.75
+outer_out_a = outer_bottom + 1.0
+outer_main_a = outer_bottom + 3.0
+outer_vdd = outer_bottom + 5.0
+outer_main_out = outer_bottom + 7.0
+outer_out = outer_bottom + 9.0
 
 # out_a and main_a climb between the rows over the dummies
 left_link = column(0) + 0.6
 right_link = column(columns - 1) + 1.35
 bus(inner_out_a, strips("a", drains), reach=left_link)
-bus(outer_out_a, strips("a", source_strips), reach=left_link)
+bus(outer_out_a, strips("ac", source_strips, outer_pattern), reach=left_link)
 bus(inner_main_a, strips("b", drains), reach=right_link)
-bus(outer_main_a, strips("b", source_strips), reach=right_link)
+bus(outer_main_a, strips("b", source_strips, outer_pattern), reach=right_link)
 box(metal2, left_link, inner_out_a, left_link + bus_height, outer_out_a)
 box(metal2, right_link - bus_height, inner_main_a, right_link, outer_main_a)
 
@@ -141,9 +165,11 @@ low, high = bus(inner_io, strips("a", source_strips))
 pin(metal2_pin, metal2_text, "io", low + 0.375, inner_io, 0.375)
 low, high = bus(inner_main_io, strips("b", source_strips))
 pin(metal2_pin, metal2_text, "main_io", high - 0.375, inner_main_io, 0.375)
-low, high = bus(outer_main_out, strips("b", drains))
+low, high = bus(outer_vdd, strips("c", drains, outer_pattern))
+pin(metal2_pin, metal2_text, "vdd", high - 0.375, outer_vdd, 0.375)
+low, high = bus(outer_main_out, strips("b", drains, outer_pattern))
 pin(metal2_pin, metal2_text, "main_out", high - 0.375, outer_main_out, 0.375)
-low, high = bus(outer_out, strips("a", drains))
+low, high = bus(outer_out, strips("a", drains, outer_pattern))
 pin(metal2_pin, metal2_text, "out", low + 0.375, outer_out, 0.375)
 
 layout.write(output)

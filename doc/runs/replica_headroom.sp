@@ -52,7 +52,7 @@ foreach c 0 40 63
   let replica_inner = @n.xdut.xcore.xrep.xinner.nsg13_hv_nmos[vsat] * 1e3
   let replica_outer = @n.xdut.xcore.xrep.xouter.nsg13_hv_nmos[vsat] * 1e3
   let m1_main = @n.xdut.xcore.xin.xcas.nsg13_hv_nmos[vsat] * 1e3
-  let m1_replica = @n.xdut.xcore.xinr.xcas.nsg13_hv_nmos[vsat] * 1e3
+  let m1_replica = @n.xdut.xcore.xin.xcasr.nsg13_hv_nmos[vsat] * 1e3
   echo "cascode_mv code $c mirror_in $&mirror_in mirror_out $&mirror_out main_inner $&main_inner main_outer $&main_outer replica_inner $&replica_inner replica_outer $&replica_outer m1_main $&m1_main m1_replica $&m1_replica"
 
   * the devices under them
