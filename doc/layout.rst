@@ -1,11 +1,12 @@
 Layout
 ======
 
-The scaling loop, the mirror and the output cascodes are drawn from the kit's ``SG13_dev``
-PCells (``nmosHV``, ``pmosHV``, ``ptap1``, ``ntap1``) by one KLayout script a cell in
-``layout/``. ``make layout`` writes ``build/layout/CELL.gds``; the GDS is never committed.
-Every port is labelled on metal in the top cell, and each cell holds its own substrate or
-well ties. The input stage and the DAC stay schematic.
+The scaling loop, the mirror, the output cascodes and the input pair are drawn from the kit's
+``SG13_dev`` PCells (``nmosHV``, ``pmosHV``, ``ptap1``, ``ntap1``, and for the input pair
+``cmim``, ``rppd`` and ``via_stack``) by one KLayout script a cell in ``layout/``. ``make
+layout`` writes ``build/layout/CELL.gds``; the GDS is never committed. Every port is labelled
+on metal in the top cell, and each cell holds its own substrate or well ties. The DAC stays
+schematic.
 
 Each drawn cell is simulated from its extracted netlist (capacitance only, ``parasitics =
 "c"``) in every bench of ``signoff/enkir.toml``, and has a configuration of its own,
@@ -38,6 +39,27 @@ Cells
    ``vbco`` above, a substrate tie strip between the rows and a dummy at every row end.
    ``out`` is the outer row's top bus, away from the gate bars.
 
+``enkir_input_pair``
+   Both input stages in one cell, the main stage on the left and the replica mirrored on the
+   right. The Ib sources are one 22-finger PMOS of l=2u under the top n-well tie, and the Ib
+   cascodes a row of twelve two-finger PMOS units of w=8u l=0.5u below them in the same
+   n-well, over a second tie. M1's cascodes are a row of twelve two-finger NMOS units of w=20u
+   l=0.5u over a substrate tie strip. ``sb`` and ``sbr`` leave the source row on Metal2 and
+   drop to the cascode row at its left and right ends. The Ib cascodes' drains rise to the
+   ``cx`` and ``cinr`` buses between the PMOS rows, M1's cascodes meet the same nets on the
+   NMOS row's upper buses, and a Metal3 spine at each side joins the two. Each spine carries
+   its port label and a via stack up to a TopMetal1 strap from its capacitor's top plate. The
+   two 28.9 um MIM capacitors stand beside the rows, each on its own stage's side, and each
+   rppd of 2u by 2u sits at its capacitor's lower inner corner, one head on a Metal5 strap
+   from the bottom plate and the other on the substrate tie.
+
+   The replica's Ib against the main one's sets the pin's DC current, so every pair is
+   interdigitated ``abbaabbaab``: the Ib sources in finger pairs that share their vdd
+   sources, the cascodes in units. The two centroids of a row then lie 0.2 of a pair pitch
+   apart, the least that five units each allow in one row. A dummy closes each end of every
+   row, a finger on the source row and a unit on the others, with gate, source and drain on
+   the row's own tie, so that main and replica fingers see the same neighbours.
+
 .. list-table::
    :header-rows: 1
 
@@ -69,17 +91,38 @@ Cells
      - 46.5 fF
      - 47.2 fF
      - 46.1 fF
+   * - ``enkir_input_pair``
+     - 3892 um^2
+     - 169 fF
+     - ``pm_deg``, at least 56 deg
+     - 61.80 deg
+     - 65.12 deg
+     - 58.10 deg
 
 Area and wiring capacitance are signoff's figures (``CELL.area_um2``, ``CELL.wiring_fF``);
 the rows come from the extracted netlists, from the ``.ci/run`` of 2026-12-25 for commit
 0d02229 and, for the mirror's row, of 2026-12-26 for commit 388db89, after its cascode gate
-moved to ``enkir_mirror_bias``; in each run the three configurations ended SIGNOFF PASS. The crossings of the
-same rows are in the crossings record.
+moved to ``enkir_mirror_bias``; in each run the three configurations ended SIGNOFF PASS. The
+input pair's row comes from ``signoff run -j 2 signoff/enkir_input_pair.toml`` on 2026-12-26
+for commit c13d868, which ended SIGNOFF PASS. The crossings of the loop, mirror and replica
+rows are in the crossings record; the input pair has none yet.
 
 The loop's ``s1`` and ``s2`` carry 76 and 74 fF of wiring, against the 20 fF a node that the
 schematic estimated, most of it between the Metal1 source and drain columns and the gate
 poly of the 20-finger devices. The mirror's ``din`` carries 63 fF and the replica's ``out``
 10 fF.
+
+The input pair's ``cx`` and ``cinr`` carry 28 and 30 fF of wiring against 1.25 pF each.
+
+The input pair's row is the least phase margin of the main and the replica local loop at
+codes 0, 32 and 63, from a Tian probe between ``cx`` or ``cinr`` and its loop's follower
+gates, with Z and the pixel model at ``cx``, the pixel's level set to V(cx) at each code, both
+loops, the DAC and the output branch attached and the outputs held at 1.5 V. The replica at
+code 0 is the worst case at every corner. The same bench on the schematic
+(``signoff sim signoff/enkir_input_pair.toml margin --corner C --schematic``, 2026-12-26)
+read 62.09, 65.41 and 58.39 deg at tt, slow and fast. The drawing costs 0.3 deg at each
+corner. The limit keeps 2.4 deg under the schematic's worst for wiring, and stays above the
+52 deg that the whole circuit's ``stability_margin`` asks.
 
 The loop's row is the first frequency where the current gain io/ii leaves a 3 dB band about
 its low-frequency value, either way. At code 0 the gain rises before it falls (k tends to 1
@@ -129,10 +172,21 @@ it. From ``make margins`` on 2026-12-25:
      - 0.36 um
      - 1.51 um
      - no line that the rule applies to
+   * - ``enkir_input_pair``
+     - 9.00 um
+     - 0.13 um
+     - 0.11 um
+     - Mn.f 61.66 um; no M1.f or TM2.bR line
 
 The loop's Mn.e margin of 0.02 um is the 0.26 um between the 0.5 um wide ``s1`` and ``s2``
-gate lines in Metal2. The script measures LU.b from every point of an N+ area, where the
-kit's deck flags only an N+ shape that lies wholly out of reach.
+gate lines in Metal2. The input pair's figures come from ``build/venv/bin/python
+layout/rule_margins.py build/layout/enkir_input_pair.gds`` on 2026-12-26. Its M1.e margin of
+0.13 um is the 0.35 um between an end dummy's outer strip, which continues the edge of the
+dummy's tie plate, and the next unit's strip across the 0.21 um gap between units. Its Mn.e
+margin of 0.11 um is the 0.35 um between the ``cx`` and ``cinr`` buses between the PMOS rows,
+and its Mn.f figure is the space between the two capacitors' Metal5 bottom plates. The script
+measures LU.b from every point of an N+ area, where the kit's deck flags only an N+ shape that
+lies wholly out of reach.
 
 Pictures
 --------
@@ -142,3 +196,4 @@ Pictures
 .. image:: layout/enkir_loop.png
 .. image:: layout/enkir_mirror.png
 .. image:: layout/enkir_replica.png
+.. image:: layout/enkir_input_pair.png
