@@ -181,10 +181,11 @@ configuration in `signoff/`):
     make test
 
 `make` builds a Python venv in `build/venv` (numpy, scipy, pytest, klayout, matplotlib),
-generates the DAC netlist, draws the loop, mirror, replica and input pair into `build/layout/` and runs
-every bench at the typical corner through `signoff sim`, side by side on `JOBS` (8) workers,
-one ngspice thread each, longest first; a line with the bench's time, exit code and first
-figures is printed as each bench ends, and each bench's output is in `build/typical/`.
+generates the DAC netlist, draws the loop, mirror, replica and input pair into
+`build/layout/` and runs every bench at the typical corner through `signoff sim`, side by
+side on `JOBS` (8) workers, one ngspice thread each, longest first; a line with the bench's
+time, exit code and first figures is printed as each bench ends, and each bench's output is
+in `build/typical/`.
 On 8 cores, alone, it took 8 min 9 s for commit 388db89 on 2026-12-26, the `trim` bench the
 longest at 8 min 8 s. The project needs ngspice 45 with its
 `d_cosim` code model and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Icarus
