@@ -36,8 +36,9 @@ iprober 0 cinr dc 0 ac 0
 xloopr iir gr s1r s2r ior vdd vss enkir_loop
 
 * output branch as in the core, the mirror's and the replica's outputs held at the pixel's 1.5 v
-xrep out ior dm io vbcn vbco vss enkir_replica
-xmir dm out vbm vdd enkir_mirror
+* the steering gates as the trim leaves them at rest: pin side on its bias, the other off
+xrep out ior dm io vbco vss vbcn vbco vdd vss enkir_replica
+xmir dm out vss vbm vbm vdd vdd enkir_mirror
 xmb dm vbm vbn vdd vdd vss enkir_mirror_bias
 vout out 0 1.5
 

@@ -32,6 +32,7 @@ xloop ii cin s1 s2 io vdd vss enkir_loop
 vio main_io io 0
 
 * output branch as in the core, the mirror's and the replica's outputs held at the pixel's 1.5 v
+* the steering gates as the trim leaves them at rest: pin side on its bias, the other off
 xrep out ior dm main_io vbco vss vbcn vbco vdd vss enkir_replica
 xmir dm out vss vbm vbm vdd vdd enkir_mirror
 xmb dm vbm vbn vdd vdd vss enkir_mirror_bias

@@ -29,6 +29,7 @@ xin cin ii cinr iir vbp vbcp vbcn vdd vss enkir_input_pair
 xloop ii cin s1 s2 io vdd vss enkir_loop
 vdin dinm dm 0
 vdout doutm hold 0
+* the steering gates as the trim leaves them at rest: pin side on its bias, the other off
 xmir dinm doutm vss vbm vbm vdd vdd enkir_mirror
 xmb dinm vbm vbn vdd vdd vss enkir_mirror_bias
 

@@ -25,6 +25,7 @@ vout out 0 dc 1.5 ac 1
 * main branch, the mirror's output on the pixel model
 xin cin ii cinr iir vbp vbcp vbcn vdd vss enkir_input_pair
 xloop ii cin s1 s2 io vdd vss enkir_loop
+* the steering gates as the trim leaves them at rest: pin side on its bias, the other off
 xmir dm pix vss vbm vbm vdd vdd enkir_mirror
 xmb dm vbm vbn vdd vdd vss enkir_mirror_bias
 vpix src 0 1.5
