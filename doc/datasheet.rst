@@ -34,20 +34,19 @@ Block diagram
 
 ::
 
-    in ──┬── Z (rppd 10k) ── cin ──[tg]── cx ── enkir_input ── ii, g ──┐
-         │                                        └── enkir_loop ◄─────┘ ── io ──► enkir_replica ── enkir_mirror ── dout ──┐
-         │                                             ▲ s1 s2                       (main cascodes)                   │
-         │                                             │                                                   enkir_sense ┤
-         ├◄──────────────────────── k (Ib + i) ────────┼───────────────────────────────────────────────────────────────┘
-         │                                             │ i1 i2                                  sn ──► enkir_copier ── cmp ──► logic
+    in ──┬── Z (enkir_z, 10k) ── cin ──[tg]── cx ── enkir_input_pair ── ii ──┐
+         │                                     └── cx ──► enkir_loop ◄──────┘ ── io ──► enkir_replica ── enkir_mirror ──┐
+         │                                             ▲ s1 s2                      (main cascodes)       │ dout   dsn ──► sn
+         ├◄──────────────────────── k (Ib + i) ────────┼──────────────────────────────────────────────────┘
+         │                                             │ i1 i2        enkir_sense: gout, gsn, grin, grdd (steering gates)
          │                          enkir_dac ◄── iref, d0..d5, hold       enkir_trim_dac ◄── t0..t6 (trim code)
-         │                                             │ i1r i2r
-         │      cinr ── enkir_input ── iir, gr ── enkir_loop ── ior ──► enkir_replica ── out_rep ──┐
-         └◄──────────────────────── k Ib ──────────────────────────────────────────────────────────┘
+         │                                             │ i1r i2r                sn ──► enkir_copier ── cmp ──► logic
+         │      cinr ── enkir_input_pair ── iir ── enkir_loop ── ior ──► enkir_replica (outer cascode) ──┐
+         └◄──────────────────────── k Ib ───────────────────────────────────────────────────────────────┘
                                                       enkir_level (x10): hold, inject, sample, t0..t6 from vddd to vdd
                   din ──► enkir_mirror_bias ──► vbm (the mirror's cascode gate)
                  cinr ──► enkir_vx ──► vx
-                   pd ──► enkir_pd ──► pd_y, pd_yb (bias lines, switches at in, copier, vx), pdl ──► logic
+                   pd ──► enkir_pd ──► pd_y, pd_yb (bias lines, the pin's paths, copier, vx), pdl ──► logic
 
     clk, rst_n, pdl ──► enkir_trim (logic at vddd) ──► hold, inject, sample, t0..t6, done
 
@@ -175,8 +174,8 @@ Power-down
 ----------
 
 With ``pd`` high the DAC opens ``iref`` and turns every bias line off, the mirror's cascode
-gate and input go to vdd, the three switches at
-``in`` open (Z's lower end, the mirror's and the replica's outputs; no device was added at the
+gate and input go to vdd, the trim's three paths at ``in`` open (Z's lower end and the
+output cascodes, whose gates go to the rails that turn them off; no device was added at the
 pin), ``vx`` is parked at vss and the trim logic stops searching. Once the trim is done, the
 logic keeps its code through any power-down and its flops see no clock, so the block draws
 leakage only. The sequence:

@@ -336,6 +336,9 @@ makes the pin switch a transmission gate: w=16u dropped 0.16 V there and cost 0.
 flatness at slow in the standalone runs above, w=8u dropped 0.28 V and cost 0.11 dB; it is
 w=12u.
 
+These switches were later taken off the pin altogether, and the outputs are now steered at
+their cascodes (The pin's own capacitance).
+
 Logic and co-simulation
 -----------------------
 
@@ -461,6 +464,11 @@ cores, took 12 min 51 s and 76 CPU minutes. Against the run of commit c0f9274 it
 and 1.371 us against 1.307, 1.141 and 1.375 us, a bench that also changed in between (its
 supply levels now read from the sources); and ``trim`` at fast and cold, 0.0616 % against
 0.0606 % and 0.133 % against 0.145 %, with the same trim codes.
+
+Since the DAC is drawn, ``ip/gen_dac.py`` writes it flat: each bit's units are one source, one
+cascode and one steering pair, each with ``m`` equal to the count of units, on the bit's own
+source and cascode nodes, so that extraction and LVS merge the drawn units into the same
+devices.
 
 Level output
 ------------
@@ -867,3 +875,79 @@ fell from 0.678 % to 0.551 % while the worst ``thd_pos`` rose from 0.288 % to 0.
 M1's cascode stays at w=100u, and ``thd_pos_stretch`` stays missed at fast (0.312 %). Wider
 loop devices, a lower inversion level at the same currents, were not tried, since the loop
 is drawn.
+
+The pin's own capacitance
+-------------------------
+
+At slow, at the first code at or above +20 kohm (code 3, 20.6 kohm), the IP's own
+Im(Yin)/w at 10 MHz read 353 fF with the loop, mirror and replica extracted and the rest
+schematic, and |Zin| with the pixel's 0.3 pF fell 3 dB at 11.45 MHz, where 0.3 pF alone
+allows 25.7 MHz (standalone ngspice of the flatness bench's slow deck at code 3, commit
+2c183ac, 2026-12-26). Two parts made most of it: the trim's switches at the pin (a
+transmission gate w=12u from the mirror's output, an NMOS w=10u from the replica's, each
+with the node behind it, about 118 fF) and the lag of k (about 146 fF), which adds
+k/(w_k (Z + r)) of capacitance. At code 3, k's phase fitted a pole near 35 MHz, about half
+of it from the mirror, whose 240 um^2 of l=1u gates load ``din``.
+
+Each change was run alone on the same deck with the netlist edited, the loop, mirror and
+replica from their schematics (363 fF before any change):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change, on top of the rows above it where marked
+     - own capacitance
+     - -3 dB with 0.3 pF
+   * - none
+     - 363 fF
+     - 11.26 MHz
+   * - outputs steered at their cascodes, no switch at the pin (kept)
+     - 252 fF
+     - 13.35 MHz
+   * - and the mirror's sources w=84u l=0.7u, half the gate area (kept)
+     - 216 fF
+     - 14.57 MHz
+   * - and the outer cascodes w=50u, half the drain at the pin (kept at w=60u)
+     - 193 fF
+     - 15.21 MHz
+   * - the mirror's sources w=60u l=0.5u in place of l=0.7u
+     - 198 fF
+     - 15.22 MHz
+   * - the input stages' 1.25 pF cut to 1.0 pF
+     - 235 fF
+     - 13.89 MHz
+   * - M1's cascodes at half width
+     - 253 fF
+     - 13.21 MHz
+   * - the Z switch at half width
+     - 207 fF (of 212)
+     - 14.55 MHz
+
+The mirror's and the replica's outputs now reach ``in`` through their own output cascodes,
+and the trim steers them at the cascodes' gates. A second cascode in each cell, on the same
+source node, takes the current off the pin while ``hold`` or ``pd``: the mirror's ``xmcs``
+onto the sense node ``sn``, the replica's ``xouter_dd`` onto vdd. ``enkir_sense`` drives the
+four gates, each through a transmission gate from its bias (``vbm`` or ``vbco``) while its
+path is on, and to the rail that turns its cascode off while it is not. The mirror's sources
+at l=0.7u keep 59 um^2 a side (about 0.7 % for the pair, where 120 um^2 gave 0.5 %) and the
+mirror's bandwidth at slow, code 0, rose from 86 to 178 MHz (``signoff sim
+signoff/enkir_mirror.toml bandwidth --corner slow``, extracted). ``make headroom`` on the
+schematic reads the mirror's input cascode at least 228 mV over ``vdss`` (slow, code 0), its
+sources 166 mV and the inner cascodes, under outer ones of w/l 120, 260 mV at code 63 (they had
+324 mV).
+
+The first sense-side cascode was half as wide as the pin's (w=60u). Its larger V_SG lowered
+the mirror's output source while the trim measured, so the trim settled on k(32) 1.3 % high
+(``signoff sim signoff/enkir.toml trim --corner tt --schematic``, 1.28 % against 0.5 %). At
+the pin cascode's width the same run read 0.025 %.
+
+With the change the power-down fault that held the mirror's output switch closed has no
+switch to act on: the pin is released in power-down by the cascodes' gates and by the parked
+bias lines ``vbm`` and ``vbco`` together, and no single device left on opens a path. Its place
+in the planted faults is taken by the replica's steering gates exchanged in the core, which
+puts the replica's current on vdd while Enkir works (caught by ``dc_current``, 305.5 uA at
+tt).
+
+With the loop, mirror, replica and input pair extracted and the rest schematic, the flatness
+bench at slow reads an own capacitance of 186 fF and a -3 dB frequency of 15.38 MHz
+(``signoff sim signoff/enkir.toml flatness --corner slow``, 2026-12-26).

@@ -53,13 +53,15 @@ New blocks, one file each in ``ip/``, analog at vdd unless named; the logic in `
      - ports
      - job
    * - ``enkir_sense``
-     - ``dout in out_rep sn cin cx vbp vbcp hold holdb inject injectb vdd vss``
-     - steering of the mirror's output (``dout`` to ``in`` by a transmission gate, or to
-       ``sn`` while ``hold``) and of the replica's output (``out_rep`` to ``in``, or to vdd
-       while ``hold``), by NMOS switches otherwise; the transmission gate from ``cin`` to ``cx``, open while ``hold``; the
-       test source D (30 uA, cascoded PMOS from vbp and vbcp, enabled only while ``hold``)
-       and its steering to ``cx`` (``inject``) or ``sn``, by PMOS switches; while ``hold``
-       is low, ``sn`` is parked at vss and D's drain at vdd
+     - ``sn cin cx vbm gout gsn vbco grin grdd vbp vbcp hold holdb inject injectb pd vdd vss``
+     - steering of the mirror's output (its pin-side cascode's gate ``gout`` on ``vbm``, or
+       its sense-side cascode's gate ``gsn`` while ``hold``) and of the replica's output (its
+       pin-side outer cascode's gate ``grin`` on ``vbco``, or its vdd-side one's ``grdd`` while
+       ``hold``), each gate through a transmission gate from its bias and otherwise at the rail
+       that turns its cascode off; the transmission gate from ``cin`` to ``cx``, open while
+       ``hold``; the test source D (30 uA, cascoded PMOS from vbp and vbcp, enabled only while
+       ``hold``) and its steering to ``cx`` (``inject``) or ``sn``, by PMOS switches; while
+       ``hold`` is low, ``sn`` is parked at vss and D's drain at vdd
    * - ``enkir_copier``
      - ``sn hg cmp sample sampleb vbn vdd vddd vss``
      - copier NMOS (long, gm near 0.3 mS, against its own sampled noise), sample switch with
@@ -178,11 +180,12 @@ Budgets
 * Settling a decision: the branch's current settles in 17 ns (settle_current_ns), ``sn``
   with 4 pF on hg and about 3 kohm of copier in about 15 ns; a phase of 0.5 us and a
   compared phase of 1 us leave more than thirty time constants.
-* Steering: the output switches carry up to 350 uA. The mirror's pin switch is a
-  transmission gate (NMOS w=12u, PMOS w=12u), so that it conducts with ``in`` anywhere from
-  1.5 V to the 1.75 V that V(cin) reaches at cold; its NMOS alone drops 0.19 V at code 63 and
-  slow, leaving the mirror's cascode 0.55 V above saturation. The replica's, w=20u, drops
-  0.16 V. Their junctions at ``in`` count against the flatness row (design notes).
+* Steering: no switch carries the outputs. Each output has two cascodes on one source node,
+  and the trim turns one on by its gate: the mirror's sense-side cascode is as wide as its
+  pin-side one, so that the mirror's output source sits at the same V_SD while the trim
+  measures as while Enkir works (at half the width the trim settled 1.3 % high, design
+  notes). Only the output cascodes' drains are at ``in``, which counts against the flatness
+  row.
 * During the trim ``in`` sees no current from Enkir (Z's lower end open, both outputs
   steered off), so the pixel node stays at its own bias, and M1 carries Ib + D or Ib
   whatever the pixel does.

@@ -22,17 +22,17 @@ loop of *On the design of current controlled impedances based on a variable gain
 amplifier* (Brînzoi), sections 3.1 and 3.2, with short devices, a fast input stage and a
 light replica.
 
-    in ──┬── Z (rppd 10k) ── cin ──┬── enkir_input ── ii, g ──┐
-         │                         └── enkir_loop ◄───────────┘ ── io ──► enkir_replica ── enkir_mirror ──┐
-         │                              ▲ s1 s2                          (main cascodes)                  │
-         ├◄──────────────────── k (Ib + i) ──────────────────────────────────────────────────────────────┘
-         │                              │ i1 i2
-         │                        enkir_dac ◄── iref, d0..d5
-         │                              │ i1r i2r
-         │      cinr ── enkir_input ── iir, gr ── enkir_loop ── ior ──► enkir_replica ──┐
-         └◄──────────────────── k Ib ─────────────────────────────── (replica cascodes) ┘
+    in ──┬── Z (enkir_z, 10k) ── cin ──┬── enkir_input_pair ── ii ──┐
+         │                               └── enkir_loop ◄─────────────┘ ── io ──► enkir_replica ── enkir_mirror ──┐
+         │                                    ▲ s1 s2                          (main cascodes)                  │
+         ├◄──────────────────── k (Ib + i) ──────────────────────────────────────────────────────────────────────┘
+         │                                    │ i1 i2
+         │                              enkir_dac ◄── iref, d0..d5
+         │                                    │ i1r i2r
+         │      cinr ── enkir_input_pair ── iir ── enkir_loop ── ior ──► enkir_replica ──┐
+         └◄──────────────────── k Ib ──────────────────────────────── (replica cascodes) ┘
 
-M1 and M4 of both loops sit under NMOS cascodes of one size: M1's in `enkir_input`, M4's two
+M1 and M4 of both loops sit under NMOS cascodes of one size: M1's in `enkir_input_pair`, M4's two
 (inner on `vbcn`, outer on `vbco`) in `enkir_replica`. M1 and M4 then share one drain level at
 k = 1, and the main and replica M4 drains sit alike, so that the replica takes out what the
 main branch adds at no current in Z.
@@ -44,7 +44,8 @@ parallel with 0.3 pF).
 Zin acts about V_X, the level of `cin`, which follows code and corner (1.44 to 1.77 V). A
 buffer of the replica's `cinr` puts it on the pin `vx`, for the pixel's bias to follow, so
 that the pixel takes almost no DC current from the pin. The pin `pd` powers the block down:
-every bias off, `in` released by the three switches that the trim already has at the pin,
+every bias off, `in` released by the trim's three paths at the pin (Z's lower end and the
+output cascodes' gates),
 `vx` parked at vss, and the trim code kept by the logic, whose clock is gated off once the trim
 is done. The datasheet gives the power-down sequence and the input window about V_X.
 
@@ -54,14 +55,14 @@ is done. The datasheet gives the power-down sequence and the input window about 
 |---|---|---|
 | `enkir` | `in vx iref d0 .. d5 pd hold inject sample t0 .. t6 cmp pdl vdd vddd vss` | Z and `enkir_core` with `out` tied to `in` |
 | `enkir_core` | `cin out vx iref d0 .. d5 pd hold inject sample t0 .. t6 cmp pdl vdd vddd vss` | main and replica branches, the mirror's cascode bias, DAC, sense path, copier, trim DAC, level shifters, vx buffer, power-down buffer |
-| `enkir_input` | `cin ii g vbp vbcp vbcn vdd vss` | Ib of 100 uA into `cin` (cascoded PMOS), M1's NMOS cascode from `cin` to `ii`, feedback to `g`, 1.25 pF with 290 ohm in series at `cin` |
+| `enkir_z` | `in cin vss` | Z, 10 kohm of rppd in four segments |
+| `enkir_input_pair` | `cx ii cinr iir vbp vbcp vbcn vdd vss` | both input stages, main (`cx`, `ii`) and replica (`cinr`, `iir`), drawn as a matched pair: Ib of 100 uA into each node (cascoded PMOS), M1's NMOS cascode from it to its loop, 1.25 pF with 290 ohm in series; `cx` and `cinr` also drive their loops' follower gates |
 | `enkir_loop` | `ii g s1 s2 io vdd vss` | M1..M4, each w=200u l=1u |
-| `enkir_mirror` | `din dout vbm vdd` | low-voltage cascode PMOS mirror, 1:1 |
+| `enkir_mirror` | `din dout dsn vbm gout gsn vdd` | low-voltage cascode PMOS mirror, 1:1, its output steered at the cascode: to `dout` (the pin) while `gout` is at `vbm`, to `dsn` (the trim's sense node) while `gsn` is |
 | `enkir_mirror_bias` | `din vbm vbn pdb vdd vss` | the mirror's cascode gate `vbm`: a PMOS diode fed by a copy of the mirror's current (1/45) plus 1.25 uA, so that the gate falls as the current rises; `din` and `vbm` to vdd while `pd` |
-| `enkir_replica` | `out io main_out main_io vbcn vbco vss` | two NMOS cascodes under each loop's M4, replica to `out` and main to the mirror, as two matched pairs |
-| `enkir_dac` | `iref d0 .. d5 hold holdb pd pdb i1 i2 i1r i2r vbn vbcn vbco vbp vbcp vdd vss` | 6-bit differential DAC, two matched output pairs, bias lines; holds code 32 while `hold`; opens `iref` and turns every bias line off while `pd` |
-| `enkir_dac_unit` | `o1 o2 d db vbn vbcn vss` | one cascoded 2.35 uA unit and its steering pair; `units` copies that switch together |
-| `enkir_sense` | `dout in out_rep sn cin cx vbp vbcp hold holdb inject injectb pd vdd vss` | the trim's steering: mirror's output to `in` or the sense node, replica's output to `in` or vdd, Z's lower end to the input stage, test current D of 30 uA into `cx` or `sn`; `sn` and D's drain parked while the trim rests; the three switches at `in` open while `hold` or `pd` |
+| `enkir_replica` | `out io main_out main_io grin grdd vbcn vbco vdd vss` | two NMOS cascodes under each loop's M4, main to the mirror, replica to `out` (the pin) while `grin` is at `vbco` or to vdd while `grdd` is |
+| `enkir_dac` | `iref d0 .. d5 hold holdb pd pdb i1 i2 i1r i2r vbn vbcn vbco vbp vbcp vdd vss` | 6-bit differential DAC of cascoded 2.35 uA units, a bit's units one device each, two matched output pairs, bias lines; holds code 32 while `hold`; opens `iref` and turns every bias line off while `pd` |
+| `enkir_sense` | `sn cin cx vbm gout gsn vbco grin grdd vbp vbcp hold holdb inject injectb pd vdd vss` | the trim's steering: the output cascodes' gates (`gout`, `grin` on their bias while the pin is served, `gsn`, `grdd` while `hold`), Z's lower end to the input stage, test current D of 30 uA into `cx` or `sn`; `sn` and D's drain parked while the trim rests; the pin's three paths open while `hold` or `pd` |
 | `enkir_copier` | `sn hg cmp sample sampleb vbn pd pdb vdd vddd vss` | current copier with a 4 pF hold capacitor, comparator, output at vddd |
 | `enkir_vx` | `cinr fb vx vbn pd pdb vdd vss` | two-stage buffer of the replica's `cinr` to `vx`, feedback on `fb`; `vx` parked at vss while `pd` |
 | `enkir_pd` | `pd pd_y pd_yb pdl vdd vddd vss` | the `pd` pin buffered at vdd, and its copy `pdl` at vddd for the logic |
@@ -72,7 +73,7 @@ is done. The datasheet gives the power-down sequence and the input window about 
 
 `iref` takes 10 uA into the pin. Code pins are 3.3 V CMOS, `d5` the MSB. The DAC sets
 I1 = 26 uA + code x 2.35 uA and I2 = 26 uA + (63 - code) x 2.35 uA for both loops.
-`ip/enkir_dac.sp` is generated by `ip/gen_dac.py` from the unit cell; every other netlist in
+`ip/enkir_dac.sp` is generated by `ip/gen_dac.py`; every other netlist in
 `ip/` is hand-written. `model/enkir_model.sp` is written by the model bench (`make model`).
 The start-up trim, its plan and budgets are in `doc/trim.rst`; the datasheet is
 `doc/datasheet.rst`.
