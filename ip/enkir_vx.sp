@@ -29,8 +29,4 @@ xrz cz vx vss rhigh w=1u l=11u b=0
 * power-down: the output stage off and vx parked at vss; the bias goes with vbn
 xpd_n2 n2 pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xpd_vx vx pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-
-* wire load
-cwn2 n2 vss 5f
-cwvx vx vss 20f
 .ends enkir_vx

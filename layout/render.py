@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-CELLS = ["enkir_loop", "enkir_mirror", "enkir_replica", "enkir_z"]
+CELLS = ["enkir_loop", "enkir_mirror", "enkir_replica", "enkir_z", "enkir_vx"]
 
 
 def default_layer_file():
