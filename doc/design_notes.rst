@@ -867,3 +867,21 @@ fell from 0.678 % to 0.551 % while the worst ``thd_pos`` rose from 0.288 % to 0.
 M1's cascode stays at w=100u, and ``thd_pos_stretch`` stays missed at fast (0.312 %). Wider
 loop devices, a lower inversion level at the same currents, were not tried, since the loop
 is drawn.
+
+Substrate ties of Z
+-------------------
+
+The first drawing of Z had one substrate tie below the row and one above it, and each dummy
+tied its lower head to the lower tie and its upper head to the upper one. The two ties met
+only through the substrate, and ``signoff extract signoff/enkir_z.toml enkir_z`` refused the
+layout, since a dummy reached the rest of vss through the substrate alone. The ties now form
+a ring whose sides are joined in Metal1.
+
+Well tie and thin Metal1 joins in the vx buffer
+-----------------------------------------------
+
+The first drawing of the vx buffer failed two rules of the kit's deck. The n-well tie stood
+0.5 um inside the well, where NW.e1 asks 0.62 um of NWell around an N+ tie under
+ThickGateOx, so the tie is now inset by 0.8 um. A dummy's outer strip met its gate strip
+along an edge only 0.13 um long, which the deck read as Metal1 under the 0.16 um of M1.a.
+The strip now runs the whole height of the gate strip and the join covers the strip's width.

@@ -1,11 +1,12 @@
 Layout
 ======
 
-The scaling loop, the mirror and the output cascodes are drawn from the kit's ``SG13_dev``
-PCells (``nmosHV``, ``pmosHV``, ``ptap1``, ``ntap1``) by one KLayout script a cell in
-``layout/``. ``make layout`` writes ``build/layout/CELL.gds``; the GDS is never committed.
-Every port is labelled on metal in the top cell, and each cell holds its own substrate or
-well ties. The input stage and the DAC stay schematic.
+The scaling loop, the mirror, the output cascodes, Z and the vx buffer are drawn from the
+kit's ``SG13_dev`` PCells (``nmosHV``, ``pmosHV``, ``rppd``, ``rhigh``, ``cmim``,
+``via_stack``, ``ptap1``, ``ntap1``) by one KLayout script a cell in ``layout/``. ``make
+layout`` writes ``build/layout/CELL.gds``; the GDS is never committed. Every port is labelled
+on metal in the top cell, and each cell holds its own substrate or well ties. The input stage
+and the DAC stay schematic.
 
 Each drawn cell is simulated from its extracted netlist (capacitance only, ``parasitics =
 "c"``) in every bench of ``signoff/enkir.toml``, and has a configuration of its own,
@@ -38,6 +39,29 @@ Cells
    ``vbco`` above, a substrate tie strip between the rows and a dummy at every row end.
    ``out`` is the outer row's top bus, away from the gate bars.
 
+``enkir_z``
+   The four rppd segments of Z (w=2u l=19.075u) stand side by side at a 3 um pitch in the
+   order of the series string, joined by Metal1 bridges beyond their heads, alternately at the
+   top and the bottom, so that ``in`` and ``cin`` both leave at the bottom. A segment of the
+   same size closes each end of the row with both heads on vss. A substrate tie ring, its four
+   sides joined in Metal1, holds the resistors' bulk on vss. Magic extracts each dummy as a
+   resistor from vss to vss, and netgen drops both as shorted devices before it merges the
+   four segments into one resistor and compares that with the schematic.
+
+``enkir_vx``
+   The NMOS devices stand in three rows over two substrate ties: the output sink (w=36u
+   l=4.5u, eight fingers) with ``vx``'s power-down switch at its end, the tail (four fingers)
+   with its gate bar facing the sink's across one ``vbn`` plate, and the input pair. The pair
+   is four two-finger units of w=20u l=2u in the order xin_fb, xin_rp, xin_rp, xin_fb, a
+   common centroid in one row, with a one-finger dummy on vss at each end. Its sources, ``n1``
+   and ``n2`` run on Metal2 buses over the fingers, ``fb`` and ``cinr`` on Metal2 lines above
+   the gate bars. One n-well above holds the load pair (xld_a and xld_b side by side between
+   two dummies on vdd, sharing one gate bar, with ``n2``'s power-down switch beside them) and,
+   across the well tie, the output PMOS. ``tail``, ``n1``, ``n2`` and ``vx`` climb between
+   the rows on Metal3 in a channel right of them. The Miller resistor (rhigh) stands right of
+   the channel, and the 51.7 um capacitor beside it takes ``n2`` on its top plate and ``cz``
+   on its bottom plate, each through a via stack from Metal2.
+
 .. list-table::
    :header-rows: 1
 
@@ -69,12 +93,42 @@ Cells
      - 46.5 fF
      - 47.2 fF
      - 46.1 fF
+   * - ``enkir_z``
+     - 528 um^2
+     - 34 fF
+     - ``c_sub``, at most 25 fF
+     - 22.9 fF
+     - 22.9 fF
+     - 22.9 fF
+   * - ``enkir_vx``
+     - 5867 um^2
+     - 149 fF
+     - ``level``, at most 15 mV
+     - 8.86 mV
+     - 12.9 mV
+     - 4.50 mV
 
 Area and wiring capacitance are signoff's figures (``CELL.area_um2``, ``CELL.wiring_fF``);
 the rows come from the extracted netlists, from the ``.ci/run`` of 2026-12-25 for commit
 0d02229 and, for the mirror's row, of 2026-12-26 for commit 388db89, after its cascode gate
 moved to ``enkir_mirror_bias``; in each run the three configurations ended SIGNOFF PASS. The crossings of the
-same rows are in the crossings record.
+same rows are in the crossings record. The rows of Z and the vx buffer come from ``signoff run
+signoff/enkir_z.toml`` and ``signoff run signoff/enkir_vx.toml`` on 2026-12-26 for commit
+067d0b2 outside CI, and both ended SIGNOFF PASS.
+
+Z's ``c_sub`` is its capacitance to the substrate, Im(Y)/(2 pi f) at 10 MHz into vss with
+both ends driven together at 1.5 V, each through 10 ohm. The rppd model alone gives 18.74 fF
+on the schematic at all three corners, and the limit of 25 fF leaves a third of that for the
+drawn bridges, port pads and their coupling to the tie ring. The extracted figure is 22.93 fF
+at every corner, 4.19 fF above the schematic, so 2.07 fF of the limit is left.
+
+The vx buffer's ``level`` is abs(V(vx) - V(cin)) at codes 0 and 63, the larger, in the whole
+circuit with the pixel source fixed at 1.5 V. The pin current that the fixed source draws at
+the code ends moves ``cin`` away from the replica's ``cinr``, so the figure is mostly the two
+branches' difference and not the buffer's offset. On the schematic it reads 8.86 mV at tt,
+12.91 mV at slow and 4.50 mV at fast (code 63, except code 0 at fast), and the limit of
+15 mV keeps 2.1 mV over the worst. The extracted netlist gives the same figures, since the
+row is a DC one.
 
 The loop's ``s1`` and ``s2`` carry 76 and 74 fF of wiring, against the 20 fF a node that the
 schematic estimated, most of it between the Metal1 source and drain columns and the gate
@@ -129,9 +183,21 @@ it. From ``make margins`` on 2026-12-25:
      - 0.36 um
      - 1.51 um
      - no line that the rule applies to
+   * - ``enkir_z``
+     - no N+ outside a well
+     - 0.76 um
+     - no line that the rule applies to
+     - no line that the rule applies to
+   * - ``enkir_vx``
+     - 9.00 um
+     - 1.00 um
+     - 0.02 um
+     - no line that the rule applies to
 
 The loop's Mn.e margin of 0.02 um is the 0.26 um between the 0.5 um wide ``s1`` and ``s2``
-gate lines in Metal2. The script measures LU.b from every point of an N+ area, where the
+gate lines in Metal2, and the vx buffer's is the same space between its ``fb`` and ``cinr``
+lines. The margins of Z and the vx buffer are from ``build/venv/bin/python
+layout/rule_margins.py`` on their GDS on 2026-12-26. The script measures LU.b from every point of an N+ area, where the
 kit's deck flags only an N+ shape that lies wholly out of reach.
 
 Pictures
@@ -142,3 +208,5 @@ Pictures
 .. image:: layout/enkir_loop.png
 .. image:: layout/enkir_mirror.png
 .. image:: layout/enkir_replica.png
+.. image:: layout/enkir_z.png
+.. image:: layout/enkir_vx.png
