@@ -385,8 +385,9 @@ run is named.
      - ``make window`` (Input window).
 
 Planted faults with the new parts: ``vx_buffer_inputs_swapped`` (the buffer's inputs
-exchanged, caught by ``vx_error``), ``pd_mirror_switch_closed`` (the mirror's output switch
-left on ``holdb``, closed in power-down, caught by ``pd_leakage``),
-``mirror_input_unparked`` (the mirror's ``din`` left without its park in power-down, so that
+exchanged, caught by ``vx_error``), ``replica_steering_swapped`` (the replica's two outer
+cascode gates exchanged in the core, its current on vdd while Enkir works, caught by
+``dc_current``; it took the place of a power-down fault on the mirror's output switch, which
+no longer exists), ``mirror_input_unparked`` (the mirror's ``din`` left without its park in power-down, so that
 the copy in ``enkir_mirror_bias`` draws 83 uA at tt, caught by ``pd_supply``) and
 ``pd_restart_keeps_search`` (caught by ``logic_bench``).
