@@ -1,19 +1,12 @@
 Layout
 ======
 
-The scaling loop, the mirror, the output cascodes and the input pair are drawn from the kit's
-``SG13_dev`` PCells (``nmosHV``, ``pmosHV``, ``ptap1``, ``ntap1``, and for the input pair
-``cmim``, ``rppd`` and ``via_stack``) by one KLayout script a cell in ``layout/``. ``make
-layout`` writes ``build/layout/CELL.gds``; the GDS is never committed. Every port is labelled
-on metal in the top cell, and each cell holds its own substrate or well ties. The DAC stays
-schematic.
-
-The scaling loop, the mirror, the output cascodes, Z and the vx buffer are drawn from the
-kit's ``SG13_dev`` PCells (``nmosHV``, ``pmosHV``, ``rppd``, ``rhigh``, ``cmim``,
-``via_stack``, ``ptap1``, ``ntap1``) by one KLayout script a cell in ``layout/``. ``make
-layout`` writes ``build/layout/CELL.gds``; the GDS is never committed. Every port is labelled
-on metal in the top cell, and each cell holds its own substrate or well ties. The input stage
-and the DAC stay schematic.
+The scaling loop, the mirror, the output cascodes, the input pair, Z and the vx buffer are
+drawn from the kit's ``SG13_dev`` PCells (``nmosHV``, ``pmosHV``, ``rppd``, ``rhigh``,
+``cmim``, ``via_stack``, ``ptap1``, ``ntap1``) by one KLayout script a cell in ``layout/``.
+``make layout`` writes ``build/layout/CELL.gds``; the GDS is never committed. Every port is
+labelled on metal in the top cell, and each cell holds its own substrate or well ties. The
+trim's cells stay schematic.
 
 Each drawn cell is simulated from its extracted netlist (capacitance only, ``parasitics =
 "c"``) in every bench of ``signoff/enkir.toml``, and has a configuration of its own,
@@ -33,18 +26,25 @@ Cells
    ``s2`` down the right, ``ii``, ``io`` and vdd on Metal3.
 
 ``enkir_mirror``
-   One row of 28 PMOS fingers of l=1u carries both mirror devices interleaved
+   One row of 28 PMOS fingers of w=7u l=0.7u carries both mirror devices interleaved
    ``abbaabbaabba`` in finger pairs, with a dummy pair at each end, and a row of l=0.5u
-   cascodes sits under it in the same order. ``sa`` and ``sb`` join the rows on Metal2,
-   ``din`` and ``dout`` run on Metal2 buses under the cascodes, and a Metal3 riser takes
-   ``din`` to the mirror's gate bar. Both rows share one n-well with tie strips along the top
-   and bottom. The cell has no vss port and no substrate tie.
+   cascodes sits under it in the same order, moved one unit right so that the cascodes'
+   source risers clear the mirror's drain risers. The sense-side cascode (twelve fingers) stands
+   at the right end of that row, beyond a dummy. ``sa`` and ``sb`` join the rows on Metal2,
+   ``din``, ``dout`` and ``dsn`` run on Metal2 buses under the cascodes, and a Metal3 riser
+   takes ``din`` to the mirror's gate bar. Each cascode group has its own gate bar, and a
+   Metal1 riser takes it down to its net's Metal2 line (``vbm``, ``gout``, ``gsn``) below the
+   row. Both rows share one n-well with tie strips along the top and bottom, joined on the
+   left. The cell has no vss port and no substrate tie.
 
 ``enkir_replica``
-   Two rows of ten two-finger units of w=20u l=0.5u, interdigitated ``abbaabbaab`` between
-   the replica and the main branch: the inner cascodes on ``vbcn`` below, the outer cascodes on
-   ``vbco`` above, a substrate tie strip between the rows and a dummy at every row end.
-   ``out`` is the outer row's top bus, away from the gate bars.
+   Two rows of two-finger units of w=20u l=0.5u. The inner cascodes on ``vbcn`` below are ten
+   units interdigitated ``abbaabbaab`` between the replica and the main branch; the outer row
+   above holds eight, ``abcbacba``, the replica's pin-side cascode (a, gate ``grin``), the
+   main one (b, ``vbco``) and the replica's vdd-side one (c, ``grdd``). A substrate tie strip
+   lies between the rows and a dummy at every row end. The outer gates are contacted above the
+   row and rise on Metal1 to three Metal2 lines. ``out`` is the outer row's top bus, away from
+   the inner gate bar.
 
 ``enkir_input_pair``
    Both input stages in one cell, the main stage on the left and the replica mirrored on the
