@@ -54,7 +54,7 @@ xdut in vx iref d0 d1 d2 d3 d4 d5 pd hold inject sample t0 t1 t2 t3 t4 t5 t6 cmp
 * point failed every method at fast and cold: 100 gohm from each node to ground gives it one
 * solution and moves the supply current by nanoamps
 .option rshunt=1e11
-.ic v(xdut.xcore.g)=0 v(xdut.xcore.gr)=0
+.ic v(xdut.xcore.cx)=0 v(xdut.xcore.cinr)=0
 
 .control
 set num_threads=1
