@@ -17,6 +17,9 @@ CASES = (
     [("enkir_loop", "bandwidth", corner, []) for corner in CROSSINGS]
     + [("enkir_mirror", "bandwidth", corner, []) for corner in CROSSINGS]
     + [("enkir_replica", "capacitance", corner, []) for corner in CROSSINGS]
+    + [("enkir_input_pair", "margin", corner, []) for corner in CROSSINGS]
+    + [("enkir_z", "substrate", corner, []) for corner in CROSSINGS]
+    + [("enkir_vx", "level", corner, []) for corner in CROSSINGS]
     + [("enkir", bench, corner, []) for bench in ("stability", "coverage", "function", "level", "powerdown")
        for corner in CROSSINGS[1:]]
     + [("enkir", "vds_margin", corner, ["--schematic"])

@@ -41,7 +41,7 @@ foreach code 0 63
 
   * cascodes: m1's, the output branches' and the mirror's
   let main_m1_cascode = @n.xdut.xcore.xin.xcas.nsg13_hv_nmos[vsat] * 1e3
-  let replica_m1_cascode = @n.xdut.xcore.xinr.xcas.nsg13_hv_nmos[vsat] * 1e3
+  let replica_m1_cascode = @n.xdut.xcore.xin.xcasr.nsg13_hv_nmos[vsat] * 1e3
   let main_inner = @n.xdut.xcore.xrep.xmain_inner.nsg13_hv_nmos[vsat] * 1e3
   let main_outer = @n.xdut.xcore.xrep.xmain_outer.nsg13_hv_nmos[vsat] * 1e3
   let replica_inner = @n.xdut.xcore.xrep.xinner.nsg13_hv_nmos[vsat] * 1e3
