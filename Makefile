@@ -8,7 +8,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BENCHES := function trim model thd startup coverage flatness stability powerdown thd_floor matching power level logic flow
 JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := enkir_loop enkir_mirror enkir_replica
+DRAWN := enkir_loop enkir_mirror enkir_replica enkir_dac
 
 .PHONY: all netlist layout margins pictures typical test pytest signoff weights headroom crossings mismatch clean \
 	model records trim-mismatch trim-dac noise plots datasheet window

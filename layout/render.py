@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-CELLS = ["enkir_loop", "enkir_mirror", "enkir_replica"]
+CELLS = ["enkir_loop", "enkir_mirror", "enkir_replica", "enkir_dac"]
 
 
 def default_layer_file():

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-CELLS = ["enkir_loop", "enkir_mirror", "enkir_replica"]
+CELLS = ["enkir_loop", "enkir_mirror", "enkir_replica", "enkir_dac"]
 LAYER_NAMES = [
     "Activ.drawing", "pSD.drawing", "nSD.block", "NWell.drawing", "PWell.block",
     "Metal1.drawing", "Metal2.drawing", "Metal3.drawing", "Metal4.drawing", "Metal5.drawing",
