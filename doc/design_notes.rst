@@ -867,3 +867,24 @@ fell from 0.678 % to 0.551 % while the worst ``thd_pos`` rose from 0.288 % to 0.
 M1's cascode stays at w=100u, and ``thd_pos_stretch`` stays missed at fast (0.312 %). Wider
 loop devices, a lower inversion level at the same currents, were not tried, since the loop
 is drawn.
+
+Code lines beside the DAC's bias lines
+--------------------------------------
+
+In the first drawing of the DAC, the trunks of ``e0`` and ``e1`` ran beside the trunk of
+``vbn`` over the height of the unit array, and the extraction put 10.5 and 12.5 fF between
+them, against 2.1 fF from ``e0b``. A code change then kicked ``vbn``, which carries the gates
+of every unit, base sink and bias source (about 3700 um^2) and recovers only through the
+reference diode and ``xref_tie``. With the DAC extracted,
+``signoff sim signoff/enkir.toml function --corner tt`` (2026-12-26) read ``settle_ns`` 127 ns
+against 100 ns at code 60, and the pin current settled to 10 nA only after 149.5 ns, with 59
+edges unsettled in their windows. The same bench with the DAC as schematic read 7.975 ns and
+16.95 ns.
+
+The layout script now keeps every code-line trunk at least 8 um from a bias-line trunk, runs
+each code line beside its complement, so that what couples in from the pair cancels, and
+sorts each channel's tracks so that no bias track lies next to a code track. The largest
+code-line coupling to ``vbn`` fell to 2.6 fF (``e0``, with 1.8 fF from ``e0b``), and the same
+bench read ``settle_ns`` 8.15 ns and the current's settling 107.3 ns at code 60, every edge
+settled in its window. The current's settling has no row and stays above the schematic's.
+

@@ -1,11 +1,11 @@
 Layout
 ======
 
-The scaling loop, the mirror and the output cascodes are drawn from the kit's ``SG13_dev``
-PCells (``nmosHV``, ``pmosHV``, ``ptap1``, ``ntap1``) by one KLayout script a cell in
-``layout/``. ``make layout`` writes ``build/layout/CELL.gds``; the GDS is never committed.
+The scaling loop, the mirror, the output cascodes and the DAC are drawn from the kit's
+``SG13_dev`` PCells (``nmosHV``, ``pmosHV``, ``ptap1``, ``ntap1``, ``rppd``) by one KLayout
+script a cell in ``layout/``. ``make layout`` writes ``build/layout/CELL.gds``; the GDS is never committed.
 Every port is labelled on metal in the top cell, and each cell holds its own substrate or
-well ties. The input stage and the DAC stay schematic.
+well ties. The input stage stays schematic.
 
 Each drawn cell is simulated from its extracted netlist (capacitance only, ``parasitics =
 "c"``) in every bench of ``signoff/enkir.toml``, and has a configuration of its own,
@@ -38,6 +38,35 @@ Cells
    ``vbco`` above, a substrate tie strip between the rows and a dummy at every row end.
    ``out`` is the outer row's top bus, away from the gate bars.
 
+``enkir_dac``
+   The unit sources of both output pairs (w=4.5u l=4.5u, one finger each) form one array of
+   16 by 8 places inside a ring of dummy sources whose gate, drain and source are on vss.
+   Counted from the bottom, bit 5 fills rows 0, 2, 5 and 7, bit 4 rows 1 and 6, and bits 3
+   to 0 the middle rows 3 and 4. Main and replica units alternate along every row, and every
+   bit of each pair is placed in pairs of places that are point-symmetric about the array's
+   centre, so that each bit's main and replica units share the centre as centroid. ``main0``
+   and ``replica0``, one unit each, sit diagonally about the centre, and the two places left
+   over are dummies. Substrate tie rows run between rows 1 and 2 and between rows 5 and 6.
+
+   Above the array are the main pair's base sink sources, its cascodes (one device a bit,
+   2^B fingers of w=1.5u l=1u) and one steering row for each output (2^B fingers of w=0.5u
+   l=0.45u), with the base sinks' cascodes at the end of the steering rows. The replica pair's
+   rows mirror them below the array, beyond the bias row. The bias row, next to the array's
+   lower edge, holds the bias chain's ``vbn`` sources, the ``vbcn`` and ``vbco`` diodes, the
+   power-down pulls and the ``iref`` switch, whose PMOS sits in a well of its own tied to
+   ``iref``. The code gates are one NMOS row and one PMOS row at the top, the PMOS row shared
+   with the bias chain's PMOS devices, and ``xref_tie`` lies along the top edge, outside the
+   thick-oxide region.
+
+   Each row's sources and drains drop on Metal1 to Metal2 tracks in the channel on one side
+   of it and its gates to the channel on the other, and Metal3 trunks join a net's tracks
+   across the channels. A bit's units share one track a row for their drain node
+   (``mainB_s``, ``replicaB_s``), which one trunk takes to the bit's cascode, so the extracted
+   netlist has the schematic's nodes. Every finger extracts as a device of its own, 711 in
+   all, which LVS merges. Code-line trunks keep at least 8 um from bias-line trunks and each
+   runs beside its complement, and no bias track lies next to a code track in a channel
+   (design notes, "Code lines beside the DAC's bias lines").
+
 .. list-table::
    :header-rows: 1
 
@@ -69,12 +98,29 @@ Cells
      - 46.5 fF
      - 47.2 fF
      - 46.1 fF
+   * - ``enkir_dac``
+     - 27902 um^2
+     - 2523 fF
+     - ``dnl``, at most 1e-4 steps
+     - 1.158e-05
+     - 2.047e-06
+     - 1.179e-05
 
 Area and wiring capacitance are signoff's figures (``CELL.area_um2``, ``CELL.wiring_fF``);
 the rows come from the extracted netlists, from the ``.ci/run`` of 2026-12-25 for commit
 0d02229 and, for the mirror's row, of 2026-12-26 for commit 388db89, after its cascode gate
 moved to ``enkir_mirror_bias``; in each run the three configurations ended SIGNOFF PASS. The crossings of the
 same rows are in the crossings record.
+
+The DAC's figures come from ``signoff run signoff/enkir_dac.toml`` on 2026-12-26, which ended
+SIGNOFF PASS (LVS: 107 devices and 22 ports match). Its row is the largest error of a code
+step of I1 - I2, in units of the mean step (4.697 uA at tt), the worse of the main and replica
+pairs. On the schematic (``signoff sim signoff/enkir_dac.toml dnl --corner C --schematic``)
+it reads 1.158e-05, 2.057e-06 and 1.179e-05 at tt, slow and fast, always at the step from
+code 0 to 1, and the limit is about eight times the worst of these. Extraction leaves the
+figure unchanged in four digits at tt and fast, lowers it by 0.5 % at slow and raises the
+step by 0.03 %, since ``xref_src`` is drawn 4.69 um a finger against 4.6915 um.
+``vbn`` carries 836 fF of the wiring, and each output about 23 fF.
 
 The loop's ``s1`` and ``s2`` carry 76 and 74 fF of wiring, against the 20 fF a node that the
 schematic estimated, most of it between the Metal1 source and drain columns and the gate
@@ -93,6 +139,11 @@ in the bottom row of the loop's centroid every gate stub lands on the ``s2`` lin
 M1 units of that row take their gates from ``s2``. Its build remakes the GDS in the copy, and
 the configuration's ``lvs`` check catches it (5 devices in the layout against 4 in the
 schematic).
+
+``signoff/enkir_dac.toml`` carries ``tests/faults/dac_unit_wrong_output.patch``: the first
+unit of row 3 has its drain on ``replica3_s`` in place of ``main3_s``, so bit 3 has seven
+main units and nine replica units. ``lvs`` catches it (``xmain3_src`` W=31.5 against 36 in
+the schematic, ``xreplica3_src`` W=40.5).
 
 Rule margins
 ------------
@@ -129,9 +180,16 @@ it. From ``make margins`` on 2026-12-25:
      - 0.36 um
      - 1.51 um
      - no line that the rule applies to
+   * - ``enkir_dac``
+     - 0.90 um
+     - 0.73 um
+     - no line that the rule applies to
+     - no line that the rule applies to
 
 The loop's Mn.e margin of 0.02 um is the 0.26 um between the 0.5 um wide ``s1`` and ``s2``
-gate lines in Metal2. The script measures LU.b from every point of an N+ area, where the
+gate lines in Metal2. The DAC's margins come from ``layout/rule_margins.py build/layout/enkir_dac.gds``
+on 2026-12-26; its Metal2 and Metal3 lines are all 0.3 um wide, and its LU.b margin is the
+thinnest of the four cells. The script measures LU.b from every point of an N+ area, where the
 kit's deck flags only an N+ shape that lies wholly out of reach.
 
 Pictures
@@ -142,3 +200,4 @@ Pictures
 .. image:: layout/enkir_loop.png
 .. image:: layout/enkir_mirror.png
 .. image:: layout/enkir_replica.png
+.. image:: layout/enkir_dac.png

@@ -181,7 +181,7 @@ configuration in `signoff/`):
     make test
 
 `make` builds a Python venv in `build/venv` (numpy, scipy, pytest, klayout, matplotlib),
-generates the DAC netlist, draws the loop, mirror and replica into `build/layout/` and runs
+generates the DAC netlist, draws the loop, mirror, replica and DAC into `build/layout/` and runs
 every bench at the typical corner through `signoff sim`, side by side on `JOBS` (8) workers,
 one ngspice thread each, longest first; a line with the bench's time, exit code and first
 figures is printed as each bench ends, and each bench's output is in `build/typical/`.
