@@ -62,7 +62,7 @@ Cells
    of it and its gates to the channel on the other, and Metal3 trunks join a net's tracks
    across the channels. A bit's units share one track a row for their drain node
    (``mainB_s``, ``replicaB_s``), which one trunk takes to the bit's cascode, so the extracted
-   netlist has the schematic's nodes. Every finger extracts as a device of its own, 711 in
+   netlist has the schematic's nodes. Every finger extracts as a transistor of its own, 710 in
    all, which LVS merges. Code-line trunks keep at least 8 um from bias-line trunks and each
    runs beside its complement, and no bias track lies next to a code track in a channel
    (design notes, "Code lines beside the DAC's bias lines").
