@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-CELLS = ["enkir_loop", "enkir_mirror", "enkir_replica", "enkir_input_pair", "enkir_z", "enkir_vx"]
+CELLS = ["enkir_loop", "enkir_mirror", "enkir_replica", "enkir_input_pair", "enkir_z", "enkir_vx", "enkir_dac"]
 
 
 def default_layer_file():
