@@ -29,7 +29,12 @@ build/layout/%.gds: layout/%.py
 	mkdir -p build/layout
 	klayout -zz -r $< -rd output=$@
 
-layout: $(DRAWN:%=build/layout/%.gds)
+# the DAC's fingers merged into one device a bit and role for simulation (layout/merge_fingers.py)
+build/layout/enkir_dac.spice: build/layout/enkir_dac.gds layout/merge_fingers.py
+	signoff extract signoff/enkir_dac.toml enkir_dac
+	python3 layout/merge_fingers.py build/extracted/enkir_dac.spice $@
+
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/enkir_dac.spice
 
 # the layout notes' figures: margins to LU.b and the wide-line spacings, and the cell pictures
 margins: layout $(PYTHON)
