@@ -3,7 +3,6 @@ import subprocess
 import sys
 import time
 import tomllib
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
