@@ -137,11 +137,11 @@ Operating conditions
 The benches model the pixel as a 1 kohm source with 0.3 pF at ``in``.
 
 Zin is referred to V_X and holds within 10% of its value there over a window of V(in) about
-V_X. The window reaches at least 124 mV either side of V_X at every code and corner; it is
+V_X. The window reaches at least 116 mV either side of V_X at every code and corner; it is
 narrowest at code 32, on its upper side, and narrowest of all at cold. At slow and cold, at
-codes 32 to 63, Zin changes sign where V(in) rises above about 2.19 to 2.33 V, as the mirror's
-output cascode leaves saturation. The pixel node should therefore stay within 120 mV of V_X
-for the specified Zin, and below 2.1 V at the negative codes. The window table below is
+codes 32 to 63, Zin changes sign where V(in) rises above about 2.26 to 2.41 V, as the mirror's
+output cascode leaves saturation. The pixel node should therefore stay within 110 mV of V_X
+for the specified Zin, and below 2.2 V at the negative codes. The window table below is
 described in Input window (``make window``).
 
 .. include:: window_table.rst

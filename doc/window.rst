@@ -65,10 +65,10 @@ the corners and netlists are those of CI.
 Results
 -------
 
-Run of 2026-12-26 at commit d2bc213 (``make window``, 2 min 59 s, two corners at once, beside
-``make crossings`` and ``make mismatch``), from the schematic with the loop, mirror and replica
-extracted (capacitance only), the mirror's cascodes on the tracking gate ``vbm``. The narrowest
-window at each corner is at code 32:
+Run of 2026-12-26 at commit 0848b67 (``make window``, 1 min 36 s, two corners at once, beside
+a two-core layout job), with the loop, mirror, replica, input pair, Z, vx buffer and DAC
+extracted (capacitance only), the outputs steered at their cascodes. The narrowest window at
+each corner is at code 32:
 
 .. list-table::
    :header-rows: 1
@@ -79,27 +79,35 @@ window at each corner is at code 32:
      - narrower side (mV)
      - Zin changes sign at (V), codes 32, 48, 63
    * - tt
-     - 1.519
-     - 1.343 to 1.676
-     - 157 above
+     - 1.501
+     - 1.335 to 1.647
+     - 146 above
      - not in the sweep
    * - slow
-     - 1.550
-     - 1.365 to 1.702
-     - 152 above
-     - 2.196, 2.320, 2.206
+     - 1.535
+     - 1.361 to 1.681
+     - 146 above
+     - 2.260, none, 2.412
    * - fast
-     - 1.454
-     - 1.288 to 1.606
-     - 152 above
+     - 1.432
+     - 1.275 to 1.575
+     - 143 above
      - not in the sweep
    * - cold
-     - 1.712
-     - 1.564 to 1.836
-     - 124 above
-     - 2.313, none, 2.332
+     - 1.700
+     - 1.562 to 1.817
+     - 116 above
+     - 2.351, none, none
 
-At codes 0, 16, 48 and 63 the window reaches at least 206 mV to either side of V_X, and Zin
+The run before, at commit d2bc213 with the outputs switched at the pin and the mirror's
+sources at l=1u, read at code 32 a narrowest window of 157, 152, 152 and 124 mV at tt, slow,
+fast and cold, and sign changes at 2.196 and 2.206 V (slow, codes 32 and 63) and 2.313 and
+2.332 V (cold). Without the pin switch's drop the sign changes moved up by 40 to 200 mV. The
+window at code 32 narrowed by 6 to 11 mV while Zin at V_X stayed within 2 % of its value
+there, and V_X at code 32 moved 18 to 22 mV lower against V(cin); the cause of the narrowing
+was not traced further.
+
+At codes 0, 16, 48 and 63 the window reaches at least 211 mV to either side of V_X, and Zin
 keeps its sign over the whole sweep at codes 0 and 16. Code 32 is narrowest because k(32) is
 within 1% of 1, so Zin is above 1 Mohm in magnitude and a change of k by 0.1% moves it by about
 10%. For the same reason V_X at code 32 lies 10 to 30 mV below V(cin), which across more than
