@@ -104,13 +104,13 @@ sources at l=1u, read at code 32 a narrowest window of 157, 152, 152 and 124 mV 
 fast and cold, and sign changes at 2.196 and 2.206 V (slow, codes 32 and 63) and 2.313 and
 2.332 V (cold). Without the pin switch's drop the sign changes moved up by 40 to 200 mV. The
 window at code 32 narrowed by 6 to 11 mV while Zin at V_X stayed within 2 % of its value
-there, and V_X at code 32 moved 18 to 22 mV lower against V(cin); the cause of the narrowing
+there, and V_X at code 32 moved 11 to 21 mV lower against V(cin); the cause of the narrowing
 was not traced further.
 
 At codes 0, 16, 48 and 63 the window reaches at least 211 mV to either side of V_X, and Zin
 keeps its sign over the whole sweep at codes 0 and 16. Code 32 is narrowest because k(32) is
 within 1% of 1, so Zin is above 1 Mohm in magnitude and a change of k by 0.1% moves it by about
-10%. For the same reason V_X at code 32 lies 10 to 30 mV below V(cin), which across more than
-1 Mohm is a pin current of only 7 to 28 nA at V(in) = V(cin).
+10%. For the same reason V_X at code 32 lies 26 to 62 mV below V(cin), which across more than
+1 Mohm is a pin current of only 17 to 59 nA at V(in) = V(cin).
 
 .. include:: window_table.rst
