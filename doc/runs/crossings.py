@@ -20,6 +20,7 @@ CASES = (
     + [("enkir_input_pair", "margin", corner, []) for corner in CROSSINGS]
     + [("enkir_z", "substrate", corner, []) for corner in CROSSINGS]
     + [("enkir_vx", "level", corner, []) for corner in CROSSINGS]
+    + [("enkir_dac", "dnl", corner, []) for corner in CROSSINGS]
     + [("enkir", bench, corner, []) for bench in ("stability", "coverage", "function", "level", "powerdown")
        for corner in CROSSINGS[1:]]
     + [("enkir", "vds_margin", corner, ["--schematic"])
