@@ -983,10 +983,93 @@ against 100 ns at code 60, and the pin current settled to 10 nA only after 149.5
 edges unsettled in their windows. The same bench with the DAC as schematic read 7.975 ns and
 16.95 ns.
 
-The layout script now keeps every code-line trunk at least 8 um from a bias-line trunk, runs
+The layout script then kept every code-line trunk at least 8 um from a bias-line trunk, ran
 each code line beside its complement, so that what couples in from the pair cancels, and
-sorts each channel's tracks so that no bias track lies next to a code track. The largest
+sorted each channel's tracks so that no bias track lies next to a code track. The largest
 code-line coupling to ``vbn`` fell to 2.6 fF (``e0``, with 1.8 fF from ``e0b``), and the same
 bench read ``settle_ns`` 8.15 ns and the current's settling 107.3 ns at code 60, every edge
-settled in its window. The current's settling has no row and stays above the schematic's.
+settled in its window.
+
+With each bit's fingers merged into one device (``layout/merge_fingers.py``), the same bench
+(2026-12-26, DAC extracted) read ``settle_current_ns`` 113.9 ns at code 60 and ``settle_ns``
+7.108 ns. The code lines still carried 14.8 fF to ``vbn`` and 3.1 fF to ``vbcn`` in all, and a
+line's coupling to ``vbn`` differed from its complement's by up to 0.79 fF (bit 0). Most of it
+came from crossings. The code trunks ran down through the unit array over the ``vbn`` track of
+every channel and over the base sinks' ``vbn`` tracks, and the trunks of ``vbn`` and the other
+bias lines crossed the code tracks of the steering and code-gate channels.
+
+The code lines and ``pdb`` now climb in a lane of their own left of every row. A vss trunk
+runs between each two bit pairs and one between the lane and the rows. Every bias trunk
+stands at least 3 um right of the last code stub. The PMOS row, the code-gate row and the
+four steering rows begin next to the lane, with the PMOS row's code gates at that end and its
+bias chain at the other, so that no code track reaches a bias trunk and no bias track reaches
+a code trunk. With the lane alone, the main cascodes' ``vbcn`` gates still faced the ``e*b``
+steering row 5.5 um away, within the extraction's 8 um sidewall halo, and the extraction put
+0.14 fF between ``e5b`` and ``vbcn`` and nothing on ``e5``. Empty tracks now widen that channel
+to 8.8 um. The couplings from ``signoff extract
+signoff/enkir_dac.toml enkir_dac`` (2026-12-26) before and after, in fF (0 where the
+extraction gives no capacitor):
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - to ``vbn`` before
+     - to ``vbn`` after
+     - to ``vbcn`` before
+     - to ``vbcn`` after
+   * - ``e0``, ``e0b``
+     - 2.567, 1.780
+     - 0.008, 0.002
+     - 0.294, 0.253
+     - 0.022, 0.023
+   * - ``e1``, ``e1b``
+     - 1.402, 0.727
+     - 0.004, 0
+     - 0.224, 0.160
+     - 0, 0
+   * - ``e2``, ``e2b``
+     - 1.127, 1.034
+     - 0, 0
+     - 0.208, 0.153
+     - 0, 0
+   * - ``e3``, ``e3b``
+     - 0.969, 0.969
+     - 0, 0
+     - 0.193, 0.210
+     - 0, 0
+   * - ``e4``, ``e4b``
+     - 0.929, 0.602
+     - 0, 0
+     - 0.287, 0.341
+     - 0, 0
+   * - ``e5``, ``e5b``
+     - 0.975, 1.730
+     - 0, 0
+     - 0.332, 0.427
+     - 0, 0
+   * - all twelve
+     - 14.81
+     - 0.014
+     - 3.08
+     - 0.045
+   * - ``pdb``
+     - 1.120
+     - 0.012
+     - 0.130
+     - 0
+
+The same bench (2026-12-26, DAC extracted) now reads ``settle_current_ns`` 17.27 ns and
+``settle_ns`` 6.971 ns, both at code 63, with every other figure as before (no misses, the
+residual current 0.1673 uA at code 63, Zin 16.72 and -11.93 kohm at the code ends). With the
+DAC alone as schematic (the same command on a copy of ``signoff/enkir.toml`` without the
+DAC's ``[[cell]]`` entry, same day) it reads 17.36 ns and 6.993 ns, and with every cell as
+schematic (``--schematic``) 18.86 ns and 6.931 ns.
+
+The lane costs area and loads the code lines. The cell grew from 113.7 by 245.4 um
+(27902 um^2) to 125.7 by 248.7 um (31259 um^2), and its wiring from 2523 to 2985 fF. Each code
+line now carries 86 to 144 fF where it carried 55 to 91 fF, because its tracks run from the
+lane to its gates. The coupling between lines of different bits rose from 101 to 261 fF in
+all, the largest pair now ``e2`` and ``e3`` with 27 fF where their tracks run side by side in
+the channels (before, ``e1b`` and ``e2`` with 15 fF). The bench's settling shows none of it.
 

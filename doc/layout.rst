@@ -114,16 +114,21 @@ Cells
    power-down pulls and the ``iref`` switch, whose PMOS sits in a well of its own tied to
    ``iref``. The code gates are one NMOS row and one PMOS row at the top, the PMOS row shared
    with the bias chain's PMOS devices, and ``xref_tie`` lies along the top edge, outside the
-   thick-oxide region.
+   thick-oxide region. The code-gate rows and the steering rows start at the left edge of the
+   base sink rows, next to the code lines' lane, and the PMOS row holds its code gates at that
+   end and its bias chain at the other.
 
    Each row's sources and drains drop on Metal1 to Metal2 tracks in the channel on one side
    of it and its gates to the channel on the other, and Metal3 trunks join a net's tracks
    across the channels. A bit's units share one track a row for their drain node
    (``mainB_s``, ``replicaB_s``), which one trunk takes to the bit's cascode, so the extracted
    netlist has the schematic's nodes. Every finger extracts as a transistor of its own, 710 in
-   all, which LVS merges. Code-line trunks keep at least 8 um from bias-line trunks and each
-   runs beside its complement, and no bias track lies next to a code track in a channel
-   (design notes, "Code lines beside the DAC's bias lines").
+   all, which LVS merges. The code lines and ``pdb`` climb in a lane of their own left of the
+   rows, each code line beside its complement, with a vss trunk between each two bit pairs and
+   one between the lane and the rows. Every bias trunk stands at least 3 um right of the last
+   code stub, so that no code track reaches a bias trunk and no bias track reaches a code
+   trunk, and the channel between the main ``e*b`` steering row and the main cascodes is
+   8.8 um high (design notes, "Code lines beside the DAC's bias lines").
 
 .. list-table::
    :header-rows: 1
@@ -180,8 +185,8 @@ Cells
      - 4.50 mV
 
    * - ``enkir_dac``
-     - 27902 um^2
-     - 2523 fF
+     - 31259 um^2
+     - 2985 fF
      - ``dnl``, at most 1e-4 steps
      - 1.158e-05
      - 2.047e-06
@@ -214,15 +219,16 @@ branches' difference and not the buffer's offset. On the schematic it reads 8.86
 15 mV keeps 2.1 mV over the worst. The extracted netlist gives the same figures, since the
 row is a DC one.
 
-The DAC's figures come from ``signoff run signoff/enkir_dac.toml`` on 2026-12-26, which ended
-SIGNOFF PASS (LVS: 107 devices and 22 ports match). Its row is the largest error of a code
-step of I1 - I2, in units of the mean step (4.697 uA at tt), the worse of the main and replica
-pairs. On the schematic (``signoff sim signoff/enkir_dac.toml dnl --corner C --schematic``)
+The DAC's figures come from ``signoff run -j 2 signoff/enkir_dac.toml`` on 2026-12-26, with
+the code lines in their lane, which ended SIGNOFF PASS (LVS: 107 devices and 22 ports match,
+the planted fault caught by ``lvs``). Its row is the largest error of a code step of I1 - I2,
+in units of the mean step (4.697 uA at tt), the worse of the main and replica pairs. On the schematic (``signoff sim signoff/enkir_dac.toml dnl --corner C --schematic``)
 it reads 1.158e-05, 2.057e-06 and 1.179e-05 at tt, slow and fast, always at the step from
 code 0 to 1, and the limit is about eight times the worst of these. Extraction leaves the
 figure unchanged in four digits at tt and fast, lowers it by 0.5 % at slow and raises the
 step by 0.03 %, since ``xref_src`` is drawn 4.69 um a finger against 4.6915 um.
-``vbn`` carries 836 fF of the wiring, and each output about 23 fF.
+``vbn`` carries 834 fF of the wiring, and each output about 20 fF (the sum of the extracted
+capacitances on the net).
 
 The loop's ``s1`` and ``s2`` carry 76 and 74 fF of wiring, against the 20 fF a node that the
 schematic estimated, most of it between the Metal1 source and drain columns and the gate
@@ -333,9 +339,10 @@ layout/rule_margins.py`` on their GDS on 2026-12-26. The script measures LU.b fr
      - no line that the rule applies to
 
 The loop's Mn.e margin of 0.02 um is the 0.26 um between the 0.5 um wide ``s1`` and ``s2``
-gate lines in Metal2. The DAC's margins come from ``layout/rule_margins.py build/layout/enkir_dac.gds``
-on 2026-12-26; its Metal2 and Metal3 lines are all 0.3 um wide, and its LU.b margin is the
-thinnest of the four cells. The script measures LU.b from every point of an N+ area, where the
+gate lines in Metal2. The DAC's margins come from ``build/venv/bin/python layout/rule_margins.py
+build/layout/enkir_dac.gds`` on 2026-12-26, with the code lines in their lane, and are those of
+the earlier drawing. Its Metal2 and Metal3 lines are all 0.3 um wide, and its LU.b margin is
+the thinnest of the four cells. The script measures LU.b from every point of an N+ area, where the
 kit's deck flags only an N+ shape that lies wholly out of reach.
 
 Pictures

@@ -203,16 +203,16 @@ def block(pair, outs):
             cascodes(pair), bases(outs)]
 
 
-# bias chain and code gates
-pmos_row = centred(row(
-    [mos("pmos", "pref_a", "vbp", "vdd", 4, 2), mos("pmos", "vbp", "vbcp", "pref_a", 4, 0.5),
-     mos("pmos", "vbcp", "vbcp", "vdd", 1, 1),
-     mos("pmos", "bcn_a", "vbp", "vdd", 4, 2), mos("pmos", "vbcn", "vbcp", "bcn_a", 4, 0.5),
-     mos("pmos", "bco_a", "vbp", "vdd", 4, 2), mos("pmos", "vbco", "vbcp", "bco_a", 4, 0.5),
-     mos("pmos", "vbp", "pdb", "vdd", 2, 0.4), mos("pmos", "vbcp", "pdb", "vdd", 1, 0.4),
-     mos("pmos", "e5", "holdb", "vdd", 2, 0.4)]
+# code gates at the lane's end of the row, then the bias chain
+pmos_row = row(
+    [mos("pmos", "e5", "holdb", "vdd", 2, 0.4)]
     + [mos("pmos", f"d{bit}", "hold", f"e{bit}", 4, 0.4) for bit in range(6)]
-    + [mos("pmos", f"e{bit}b", f"e{bit}", "vdd", 2, 0.4) for bit in range(6)]))
+    + [mos("pmos", f"e{bit}b", f"e{bit}", "vdd", 2, 0.4) for bit in range(6)]
+    + [mos("pmos", "vbcp", "pdb", "vdd", 1, 0.4), mos("pmos", "vbp", "pdb", "vdd", 2, 0.4),
+       mos("pmos", "pref_a", "vbp", "vdd", 4, 2), mos("pmos", "vbp", "vbcp", "pref_a", 4, 0.5),
+       mos("pmos", "vbcp", "vbcp", "vdd", 1, 1),
+       mos("pmos", "bcn_a", "vbp", "vdd", 4, 2), mos("pmos", "vbcn", "vbcp", "bcn_a", 4, 0.5),
+       mos("pmos", "bco_a", "vbp", "vdd", 4, 2), mos("pmos", "vbco", "vbcp", "bco_a", 4, 0.5)])
 
 code_devices = []
 for bit in range(6):
@@ -220,7 +220,7 @@ for bit in range(6):
     if bit < 5:
         code_devices.append(mos("nmos", f"e{bit}", "hold", "vss", 1, 0.45))
     code_devices.append(mos("nmos", f"e{bit}b", f"e{bit}", "vss", 1, 0.45))
-code_row = centred(row(code_devices))
+code_row = row(code_devices)
 
 # the power-down pulls sit with the bias devices, away from the code lines
 bias_row = row(
@@ -243,18 +243,31 @@ resistor_row = centred(row([resistor("iref_d", "vbn", 2, 15.4)]))
 # the stack, top to bottom
 rows = [resistor_row, tie("ntap", "vdd", ways=(-1,)), pmos_row, tie("ntap", "vdd", ways=(1,)),
         code_row, tie()]
-rows += block("main", ("i1", "i2"))
+main_block = block("main", ("i1", "i2"))
+rows += main_block
 rows += [tie(), array_row(" ".join(["--"] * 16))]
 for number in range(7, -1, -1):
     rows.append(array_row(ARRAY_ROWS[number]))
     if number in (6, 2):
         rows.append(tie())
 rows += [array_row(" ".join(["--"] * 16)), tie(), bias_row, tie()]
-rows += list(reversed(block("replica", ("i1r", "i2r"))))
+replica_block = block("replica", ("i1r", "i2r"))
+rows += list(reversed(replica_block))
 rows += [tie()]
 
+# the code lines and pdb climb in a lane of their own left of every row
+LANE = {f"e{bit}{suffix}" for bit in range(6) for suffix in ("", "b")} | {"pdb"}
+LANE_WIDTH = 12.0
+
 spread = [placed for placed in rows if placed["devices"][0][1]["kind"] not in ("ptap", "ntap")]
-left_limit = snap(min(min(x for x, _ in placed["devices"]) for placed in spread) - 2.0, 0.01)
+row_left = min(min(x for x, _ in placed["devices"]) for placed in spread)
+lane_right = snap(row_left - 2.0, 0.05)
+
+# the rows with code gates start next to the lane, which keeps the code tracks short
+for placed in (pmos_row, code_row) + tuple(main_block[:2]) + tuple(replica_block[:2]):
+    shift = row_left - min(x for x, _ in placed["devices"])
+    placed["devices"] = [(x + shift, device) for x, device in placed["devices"]]
+left_limit = snap(lane_right - LANE_WIDTH, 0.01)
 right_limit = snap(max(right_edge(placed) for placed in spread) + 2.0, 0.01)
 for placed in rows:
     x, device = placed["devices"][0]
@@ -279,6 +292,8 @@ def kind_of(net):
     return 0 if net in BIAS else 2 if net in SWITCHING else 1
 
 
+HALO_TRACKS = 15
+
 # channels: nets reached from the row above first, shared ones next, then those from below;
 # within each group bias lines come before code lines, each code line beside its complement,
 # and a bias track never lies next to a code track
@@ -292,6 +307,10 @@ for upper, lower in zip(rows, rows[1:]):
               [net for net in below if net not in above]]
     order = []
     for group in groups:
+        if group is groups[2] and lower is main_block[2]:
+            # the main cascodes' vbcn gates face the e*b steering row: empty tracks keep the two
+            # beyond the extraction's 8 um sidewall halo without lengthening the outputs' stubs
+            order += [None] * (HALO_TRACKS - len(order) - len(group))
         for net in sorted(group, key=lambda net: (kind_of(net), complement(net), net)):
             if order and {kind_of(order[-1]), kind_of(net)} == {0, 2}:
                 order.append(None)
@@ -343,16 +362,27 @@ EXTRA = {"vss": 4, "vdd": 2}
 trunks = []
 
 
-# a code line beside a bias trunk over the array's height put 10 fF on vbn, whose 12 pF of
-# gates recover through the reference diode in about 60 ns: keep the two kinds apart, and
-# run each code line beside its complement so that what is left of their kicks cancels
+# a code line that crosses or runs beside a bias line kicks vbn, whose 12 pF of gates recover
+# through the reference diode over tens of ns. Code trunks stay in the lane and bias trunks
+# 3 um right of the last code stub (pd reaches only the bias row), so that no track of either
+# kind reaches a trunk of the other
+bias_left = max(x for placed in rows for net, x, *_ in stubs(placed) if net in SWITCHING - {"pd"}) + 3.0
+
+
 def spacing(net, other):
     return 8.0 if {net, other} & BIAS and {net, other} & SWITCHING else TRUNK_PITCH
 
 
+def allowed(net, x):
+    if net in LANE:
+        return x <= lane_right + 1e-6
+    return x >= bias_left - 1e-6 if net in BIAS else True
+
+
 def free(net, x, low, high):
-    return all(abs(x - other) >= spacing(net, other_net) - 1e-6 or high < other_low - 0.5 or low > other_high + 0.5
-               for other_net, other, other_low, other_high in trunks)
+    return allowed(net, x) and all(
+        abs(x - other) >= spacing(net, other_net) - 1e-6 or high < other_low - 0.5 or low > other_high + 0.5
+        for other_net, other, other_low, other_high in trunks)
 
 
 nets = {}
@@ -368,8 +398,13 @@ for net, found in sorted(nets.items(), key=lambda item: (-len(nets[complement(it
     xs = sorted(x for _, group in found for x in group)
     count = EXTRA.get(net, 1)
     partner = [x for other, x, *_ in trunks if other != net and other == complement(net)]
-    wanted = partner if partner else [xs[len(xs) // 2]] if count == 1 else [
+    wanted = partner if partner else [lane_right] if net in LANE else [xs[len(xs) // 2]] if count == 1 else [
         left_limit + (right_limit - left_limit) * (k + 0.5) / count for k in range(count)]
+    if net in BIAS:
+        wanted = [max(target, bias_left) for target in wanted]
+    if net == "vss":
+        # in the lane, one vss trunk toward the rows and one between each two code pairs
+        wanted = [lane_right + 1.0] + [lane_right - (3 * k + 2) * TRUNK_PITCH for k in range(5)] + wanted
     for target in wanted:
         target = round(target / 0.05) * 0.05
         for step in range(400):
