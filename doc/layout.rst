@@ -1,18 +1,12 @@
 Layout
 ======
 
-The scaling loop, the mirror, the output cascodes, the input pair, Z and the vx buffer are
-drawn from the kit's ``SG13_dev`` PCells (``nmosHV``, ``pmosHV``, ``rppd``, ``rhigh``,
-``cmim``, ``via_stack``, ``ptap1``, ``ntap1``) by one KLayout script a cell in ``layout/``.
-``make layout`` writes ``build/layout/CELL.gds``; the GDS is never committed. Every port is
-labelled on metal in the top cell, and each cell holds its own substrate or well ties. The
-trim's cells stay schematic.
-
-The scaling loop, the mirror, the output cascodes and the DAC are drawn from the kit's
-``SG13_dev`` PCells (``nmosHV``, ``pmosHV``, ``ptap1``, ``ntap1``, ``rppd``) by one KLayout
-script a cell in ``layout/``. ``make layout`` writes ``build/layout/CELL.gds``; the GDS is never committed.
-Every port is labelled on metal in the top cell, and each cell holds its own substrate or
-well ties. The input stage stays schematic.
+The scaling loop, the mirror, the output cascodes, the input pair, Z, the vx buffer and the
+DAC are drawn from the kit's ``SG13_dev`` PCells (``nmosHV``, ``pmosHV``, ``rppd``,
+``rhigh``, ``cmim``, ``via_stack``, ``ptap1``, ``ntap1``) by one KLayout script a cell in
+``layout/``. ``make layout`` writes ``build/layout/CELL.gds``; the GDS is never committed.
+Every port is labelled on metal in the top cell, and each cell holds its own substrate or well
+ties. The trim's cells stay schematic.
 
 Each drawn cell is simulated from its extracted netlist (capacitance only, ``parasitics =
 "c"``) in every bench of ``signoff/enkir.toml``, and has a configuration of its own,
