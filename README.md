@@ -187,8 +187,11 @@ into `build/layout/` and runs every bench at the typical corner through `signoff
 side on `JOBS` (8) workers, one ngspice thread each, longest first; a line with the bench's
 time, exit code and first figures is printed as each bench ends, and each bench's output is
 in `build/typical/`.
-On 8 cores, alone, it took 8 min 9 s for commit 388db89 on 2026-12-26, the `trim` bench the
-longest at 8 min 8 s. The project needs ngspice 45 with its
+On 8 cores, alone, it took 6 min 56 s for commit 7eb2028 on 2026-12-26, the `trim` bench the
+longest at 416 s. The DAC is simulated from its extraction with each bit's parallel
+fingers merged into one device (`layout/merge_fingers.py`, run by `make layout` after
+`signoff extract`), as its schematic writes them; the other drawn cells from signoff's own
+extraction. The project needs ngspice 45 with its
 `d_cosim` code model and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Icarus
 Verilog 13 (`iverilog`, and `vvp` as ngspice's co-simulator), OpenVAF, OpenROAD with
 OpenROAD-flow-scripts in `$FLOW_HOME` and Yosys, KLayout, GNU make, patch, and `signoff`, the
@@ -220,7 +223,7 @@ Runs kept outside CI, each recorded in `doc/`:
 | `rtl/` | the trim logic and its co-simulation wrapper |
 | `model/` | the Verilog-A model and the model subcircuit written from it |
 | `flow/` | the OpenROAD flow's configuration, constraints and runner |
-| `layout/` | one KLayout script a drawn cell, the rule-margin script and the picture writer |
+| `layout/` | one KLayout script a drawn cell, the DAC's finger merger, the rule-margin script and the picture writer |
 | `benches/` | ngspice decks and their Python posts |
 | `enkir_meas/` | measurement package: THD, settling, flatness, sweeps, row readers |
 | `tests/` | known-answer tests of `enkir_meas`; the logic's benches in `tests/logic/`; planted faults in `tests/faults/` |
