@@ -176,8 +176,9 @@ Set-up and the typical characterisation, on a fresh machine with the tools below
 
     make
 
-The tests (measurement tests, the layout's rule margins, then `signoff run` on each
-configuration in `signoff/`):
+The tests (measurement tests, the layout's rule margins, then `signoff run` on every
+configuration in `signoff/`, side by side, each one's output printed in turn once all have
+ended):
 
     make test
 
