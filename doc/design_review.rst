@@ -313,11 +313,13 @@ run is named.
        slow, code 3, of which 146 fF is k's lag and 118 fF the trim's two switches at the pin
        with their nodes. Flatness's -3 dB is 11.25 MHz, where 0.3 pF alone allows 25.7 MHz.
      - moderate
-     - Planned with the drawing of the signal path (input stages, Z, DAC): a budget of
-       0.215 pF, the switches off the pin or smaller and k's lag cut, and a stretch row on the
-       flatness bench's -3 dB frequency (at least 15 MHz at slow). Not built yet.
-     - The flatness bench's ``own_cap_ff`` and ``f3db_mhz`` at slow, extracted, once the
-       signal path is drawn.
+     - The outputs are steered at their cascodes' gates, with no switch at the pin, the
+       mirror's sources have half the gate area (k's lag halved) and the outer cascodes are
+       narrower (design notes, The pin's own capacitance); the input stages, Z, the DAC and the
+       vx buffer are drawn. Project row ``own_cap`` (at most 215 fF at slow) and stretch row
+       ``flatness_f3db`` (at least 15 MHz at slow).
+     - The flatness bench's ``own_cap_ff`` and ``f3db_mhz`` at slow, every signal-path cell
+       extracted: 188 fF and 15.32 MHz (``.ci/run`` of df48a0f).
    * - G3
      - Thin margins: stability 49.5 deg at fast; the mirror's input cascode 59 mV from triode
        at slow, code 0; THD at +20 kohm 0.312 % at fast against 0.262 % before the cascodes.
@@ -372,9 +374,11 @@ run is named.
    * - P5
      - Extracting the DAC with one device a unit would bring back the 46-minute CI.
      - serious
-     - Planned with the drawing of the DAC: the units of a bit share their source and
-       cascode nodes, and a whole run is timed with the DAC extracted first. Not built yet.
-     - A timed ``.ci/run`` with the DAC extracted.
+     - The units of a bit share their source and cascode nodes, in the netlist written by
+       ``ip/gen_dac.py`` and in the layout, and the DAC is simulated from its extraction with
+       a bit's fingers merged into one device each (``layout/merge_fingers.py``): 108 devices
+       where Magic extracts 711.
+     - A timed ``.ci/run`` with the DAC extracted: CITIME_REVIEW
    * - W
      - The input window was not stated: Zin holds within 10 % over at least 160 mV either
        side of V_X, but at slow and cold it changes sign above about 2.16 to 2.32 V at codes

@@ -117,7 +117,11 @@ Cells
    across the channels. A bit's units share one track a row for their drain node
    (``mainB_s``, ``replicaB_s``), which one trunk takes to the bit's cascode, so the extracted
    netlist has the schematic's nodes. Every finger extracts as a transistor of its own, 710 in
-   all, which LVS merges. The code lines and ``pdb`` climb in a lane of their own left of the
+   all, which LVS merges. For simulation ``make layout`` merges them the same way
+   (``layout/merge_fingers.py``: parallel fingers of one size become one device with ``m``,
+   their junctions averaged), 108 devices, and ``signoff/enkir.toml`` simulates that netlist
+   (its ``extracted`` key), which signoff matches against the schematic and Magic's
+   capacitance; the function bench at tt took 4 min 41 s with it, on five cores. The code lines and ``pdb`` climb in a lane of their own left of the
    rows, each code line beside its complement, with a vss trunk between each two bit pairs and
    one between the lane and the rows. Every bias trunk stands at least 3 um right of the last
    code stub, so that no code track reaches a bias trunk and no bias track reaches a code
@@ -187,17 +191,14 @@ Cells
      - 1.179e-05
 
 Area and wiring capacitance are signoff's figures (``CELL.area_um2``, ``CELL.wiring_fF``);
-the rows come from the extracted netlists, from the ``.ci/run`` of 2026-12-25 for commit
-0d02229 and, for the mirror's row, of 2026-12-26 for commit 388db89, after its cascode gate
-moved to ``enkir_mirror_bias``; in each run the three configurations ended SIGNOFF PASS. The
-input pair's row comes from ``signoff run -j 2 signoff/enkir_input_pair.toml`` on 2026-12-26
-for commit c13d868, which ended SIGNOFF PASS. The crossings of the loop, mirror and replica
-rows are in the crossings record; the input pair has none yet.
+the rows come from the extracted netlists in the ``signoff run`` of each configuration made
+by ``.ci/run`` for commit CICOMMIT, in which every configuration ended SIGNOFF PASS. The crossings
+of every row are in the crossings record.
 
-moved to ``enkir_mirror_bias``; in each run the three configurations ended SIGNOFF PASS. The crossings of the
-same rows are in the crossings record. The rows of Z and the vx buffer come from ``signoff run
-signoff/enkir_z.toml`` and ``signoff run signoff/enkir_vx.toml`` on 2026-12-26 for commit
-067d0b2 outside CI, and both ended SIGNOFF PASS.
+The mirror's row rose from 86.0 to 178 MHz at slow when its sources went from w=120u l=1u to
+w=84u l=0.7u, half the gate area on ``din``; the replica's ``out`` carries half the outer
+cascode's drain of before, 31 fF against 47 fF. Both were redrawn with a second output
+cascode on each source node and the output cascodes' gates apart, for the steering.
 
 Z's ``c_sub`` is its capacitance to the substrate, Im(Y)/(2 pi f) at 10 MHz into vss with
 both ends driven together at 1.5 V, each through 10 ohm. The rppd model alone gives 18.74 fF
@@ -206,12 +207,12 @@ drawn bridges, port pads and their coupling to the tie ring. The extracted figur
 at every corner, 4.19 fF above the schematic, so 2.07 fF of the limit is left.
 
 The vx buffer's ``level`` is abs(V(vx) - V(cin)) at codes 0 and 63, the larger, in the whole
-circuit with the pixel source fixed at 1.5 V. The pin current that the fixed source draws at
-the code ends moves ``cin`` away from the replica's ``cinr``, so the figure is mostly the two
-branches' difference and not the buffer's offset. On the schematic it reads 8.86 mV at tt,
-12.91 mV at slow and 4.50 mV at fast (code 63, except code 0 at fast), and the limit of
-15 mV keeps 2.1 mV over the worst. The extracted netlist gives the same figures, since the
-row is a DC one.
+circuit with the pixel source following V(vx) through 1 kohm, so that no DC current flows in Z
+and the figure is the buffer's own. On the schematic it reads 0.0216, 0.0196 and 0.0247 mV at
+tt, slow and fast (code 63), and the limit of 0.1 mV keeps four times the worst; the
+extracted netlist gives the same figures, since the row is a DC one. A first version of the
+bench held the pixel at a fixed 1.5 V, where the pin current at the code ends moves ``cin``
+away from ``cinr`` by up to 13 mV and the figure no longer measures the buffer.
 
 The DAC's figures come from ``signoff run -j 2 signoff/enkir_dac.toml`` on 2026-12-26, with
 the code lines in their lane, which ended SIGNOFF PASS (LVS: 107 devices and 22 ports match,
@@ -245,14 +246,20 @@ The loop's row is the first frequency where the current gain io/ii leaves a 3 dB
 its low-frequency value, either way. At code 0 the gain rises before it falls (k tends to 1
 once the follower gates drive M1 and M4 alike), and that rise, not a fall, ends the band.
 
-Planted fault
--------------
+Planted faults
+--------------
 
 ``signoff/enkir_loop.toml`` carries one layout fault, ``tests/faults/loop_gate_wrong_row.patch``:
 in the bottom row of the loop's centroid every gate stub lands on the ``s2`` line, so the two
 M1 units of that row take their gates from ``s2``. Its build remakes the GDS in the copy, and
 the configuration's ``lvs`` check catches it (5 devices in the layout against 4 in the
 schematic).
+
+``signoff/enkir_vx.toml`` carries ``tests/faults/vx_buffer_inputs_swapped.patch``: the
+buffer's two input lines are labelled the wrong way round, so that ``cinr`` reaches the
+pair's diode side. ``lvs`` catches it; with that layout the level bench reads ``vx_error``
+1662 mV at tt (``signoff sim signoff/enkir.toml level --corner tt`` in a patched copy,
+2026-12-26).
 
 ``signoff/enkir_dac.toml`` carries ``tests/faults/dac_unit_wrong_output.patch``: the first
 unit of row 3 has its drain on ``replica3_s`` in place of ``main3_s``, so bit 3 has seven

@@ -81,94 +81,91 @@ The start-up trim, its plan and budgets are in `doc/trim.rst`; the datasheet is
 ## Results
 
 Figures from `signoff run` on the configurations in `signoff/`, made by `.ci/run` in a fresh
-clone with an empty HOME for commit 388db89 on 2026-12-26. The loop, mirror and replica are
-simulated from their extracted layouts (capacitance only); every other cell from its
-schematic, so signoff words every transistor row "on the schematic". Worst is the worst over
-the corners that the row binds: tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C), fast (ff, 3.6 V,
--20 C) and cold (ss, 3.0 V, -20 C). The benches hold the trim DAC at mid-scale with the logic
-idle, except `trim`.
+clone with an empty HOME for commit COMMIT on 2026-12-26. The loop, mirror, replica, input
+pair, Z, vx buffer and DAC are simulated from their extracted layouts (capacitance only);
+the trim's cells (`enkir_sense`, `enkir_copier`, `enkir_trim_dac`, `enkir_level`),
+`enkir_mirror_bias` and `enkir_pd` from their schematics, so signoff words every transistor row
+"on the schematic". Worst is the worst over the corners that the row binds: tt (3.3 V, 27 C),
+slow (ss, 3.0 V, 85 C), fast (ff, 3.6 V, -20 C) and cold (ss, 3.0 V, -20 C). The benches hold
+the trim DAC at mid-scale with the logic idle, except `trim`.
 
 | row | limit | tt | worst | corner of worst | state |
 |---|---|---|---|---|---|
 | `function_tt` | 0 misses | 0 | 0 | tt | met |
 | `function` | 0 misses | 0 | 0 | all four | met |
-| `coverage_low` | k at most 0.5 | 0.3446 | 0.3551 | fast | met |
+| `coverage_low` | k at most 0.5 | 0.3446 | 0.3552 | fast | met |
 | `coverage_high` | k at least 1.5 | 1.926 | 1.893 | fast | met |
-| `coverage_reach` | at least 200 kohm | 804 kohm | 728.3 kohm | fast | met |
-| `flatness` | at most 3 dB to 10 MHz | not bound | 2.483 dB | slow | met |
-| `flatness_30m` (stretch) | at most 3 dB to 30 MHz | not bound | 8.82 dB | slow | stretch missed |
-| `thd_pos` | at most 1 % | 0.2617 % | 0.3117 % | fast | met |
-| `thd_neg` | at most 1 % | 0.5053 % | 0.5503 % | cold | met |
-| `thd_pos_stretch` (stretch) | at most 0.3 % | 0.2617 % | 0.3117 % | fast | stretch missed |
-| `thd_neg_stretch` (stretch) | at most 0.3 % | 0.5053 % | 0.5503 % | cold | stretch missed |
-| `matching` | sigma/mean of k(32) at most 0.02 | 0.00887 (30 samples) | 0.00887 | tt | met |
-| `settling` | at most 100 ns | 8.146 ns | 9.148 ns | slow | met |
-| `power` | at most 4.6 mW | 4.245 mW | 4.245 mW | tt | met |
-| `stability` | at least 45 deg | 60.34 deg | 56.92 deg | fast | met |
-| `startup` | at most 10 us | 1.343 us | 1.407 us | fast | met |
-| `model` | at most 0.5 uS | 0.1104 uS | 0.151 uS | cold | met |
+| `coverage_reach` | at least 200 kohm | 797.9 kohm | 726.2 kohm | fast | met |
+| `flatness` | at most 3 dB to 10 MHz | not bound | 1.515 dB | slow | met |
+| `flatness_30m` (stretch) | at most 3 dB to 30 MHz | not bound | 6.785 dB | slow | stretch missed |
+| `thd_pos` | at most 1 % | 0.2609 % | 0.3039 % | fast | met |
+| `thd_neg` | at most 1 % | 0.5097 % | 0.5526 % | cold | met |
+| `thd_pos_stretch` (stretch) | at most 0.3 % | 0.2609 % | 0.3039 % | fast | stretch missed |
+| `thd_neg_stretch` (stretch) | at most 0.3 % | 0.5097 % | 0.5526 % | cold | stretch missed |
+| `matching` | sigma/mean of k(32) at most 0.02 | 0.01115 (30 samples) | 0.01115 | tt | met |
+| `settling` | at most 100 ns | 6.971 ns | 7.854 ns | slow | met |
+| `power` | at most 4.6 mW | 4.246 mW | 4.246 mW | tt | met |
+| `stability` | at least 45 deg | 63.53 deg | 59.97 deg | fast | met |
+| `startup` | at most 10 us | 1.376 us | 1.434 us | fast | met |
+| `model` | at most 0.5 uS | 0.1207 uS | 0.1658 uS | cold | met |
 | `logic_bench` | 0 failures | 0 | 0 | RTL | met |
 | `logic_reset` | 0 unknown outputs | 0 | 0 | RTL | met |
 | `flow_setup` | slack at least 0 ns | 332.1 ns | 332.1 ns | slow cells | met |
 | `flow_hold` | slack at least 0 ns | 0.127 ns | 0.127 ns | fast cells | met |
 | `flow_violations` | 0 | 0 | 0 | routed block | met |
-| `residual` (project row) | at most 1 uA | 0.1227 uA | 0.1544 uA | fast | met |
-| `trim` (project row) | abs(k(32) - 1) at most 0.5 % after trim | 0.1901 % | 0.2015 % | slow | met |
+| `residual` (project row) | at most 1 uA | 0.1673 uA | 0.2121 uA | fast | met |
+| `trim` (project row) | abs(k(32) - 1) at most 0.5 % after trim | 0.02513 % | 0.1244 % | cold | met |
 | `k_order` (project row) | 0 code steps where k does not rise | 0 | 0 | all four | met |
-| `stability_margin` (project row) | at least 52 deg | 60.34 deg | 56.92 deg | fast | met |
-| `vx_error` (project row) | at most 5 mV | 0.01736 mV | 0.0195 mV | fast | met |
-| `dc_current` (project row) | at most 1 uA | 0.08757 uA | 0.1345 uA | fast | met |
-| `pd_supply` (project row) | at most 5 uA | 0.09196 uA | 0.2403 uA | slow | met |
-| `pd_supply_tt` (project row) | at most 1 uA at tt | 0.09196 uA | 0.09196 uA | tt | met |
-| `pd_leakage` (project row) | at most 10 nA | 0.1261 nA | 0.1322 nA | slow | met |
-| `wake` (project row) | at most 5 us | 1.853 us | 2.06 us | cold | met |
+| `stability_margin` (project row) | at least 52 deg | 63.53 deg | 59.97 deg | fast | met |
+| `vx_error` (project row) | at most 5 mV | 0.02161 mV | 0.02475 mV | fast | met |
+| `dc_current` (project row) | at most 1 uA | 0.1361 uA | 0.1981 uA | fast | met |
+| `own_cap` (project row) | at most 215 fF at slow | not bound | 188 fF | slow | met |
+| `flatness_f3db` (project stretch row) | at least 15 MHz at slow | not bound | 15.32 MHz | slow | stretch met |
+| `pd_supply` (project row) | at most 5 uA | 0.1025 uA | 0.2499 uA | slow | met |
+| `pd_supply_tt` (project row) | at most 1 uA at tt | 0.1025 uA | 0.1025 uA | tt | met |
+| `pd_leakage` (project row) | at most 10 nA | 0.3509 nA | 0.3509 nA | tt | met |
+| `wake` (project row) | at most 5 us | 1.899 us | 2.115 us | cold | met |
 
-Three stretch rows stand missed, printed by `signoff` and gating nothing: `flatness_30m`,
-`thd_pos_stretch` (0.3117 % at fast; its cause and four attempts are in the design notes,
-"Distortion at +20 kohm") and `thd_neg_stretch`.
+The pin's own capacitance (Im(Yin)/w at 10 MHz, slow, code 3, without the pixel's 0.3 pF) was
+353 fF before the signal path was drawn, with the trim's switches at the pin and the mirror's
+sources at l=1u (standalone run of the flatness deck at commit 2c183ac, loop, mirror and
+replica extracted), and |Zin| with the pixel fell 3 dB at 11.4 MHz. Now the outputs are
+steered at their cascodes, the mirror is twice as fast and the outer cascodes are narrower
+(design notes, "The pin's own capacitance"): 188 fF and 15.32 MHz, so the stretch row
+`flatness_f3db` is met. Three stretch rows stand missed, printed by `signoff` and gating
+nothing: `flatness_30m`, `thd_pos_stretch` (0.3039 % at fast; its cause and four attempts are
+in the design notes, "Distortion at +20 kohm") and `thd_neg_stretch`.
 
 Figures without a row, from the same run: k(32) is 1.009 at every corner before trim and
-1.0007 to 1.0020 after it (trim codes 56 and 57 of 127, `done` at 60.4 us with `pd` high for
-the first 20 us); V(cin) lies between 1.489 and 1.582 V over the codes at tt and rises to
-1.738 V at cold, and V(vx) follows it within 20 uV; with the pixel at a fixed 1.5 V the pin
-takes up to 21.7 uA at cold, code 63 (the datasheet's level table); in power-down the trim
-logic's leakage from the flow's power report is 82 nW at the typical cells and 236 nW at the
-slow ones. The trim logic is 286 cells, 4440 um^2 after the flow, with its clock gate.
+within 0.13 % of 1 after it; V(cin) lies between 1.489 and 1.582 V over the codes at tt and
+rises to 1.738 V at cold, and V(vx) follows it within 25 uV; in power-down the trim logic's
+leakage from the flow's power report is 82 nW at the typical cells and 236 nW at the slow
+ones. The trim logic is 286 cells, 4440 um^2 after the flow, with its clock gate.
 
-The drawn cells' own configurations, each signed off in the same run:
+The drawn cells' own configurations, each signed off in the same run (extracted):
 
 | configuration | row | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| `enkir_loop` | `bandwidth` | at least 60 MHz | 119 MHz | 107 MHz | 131 MHz |
-| `enkir_mirror` | `bandwidth` | at least 50 MHz | 97.6 MHz | 86.0 MHz | 113 MHz |
-| `enkir_replica` | `out_capacitance_ff` | at most 80 fF | 46.5 fF | 47.2 fF | 46.1 fF |
+CELLROWS
 
-That run ended `SIGNOFF PASS` for `signoff/enkir.toml` (spec stage 29 of 29 items, 1235 s;
-faults stage 6 of 6, 408 s) and for each drawn cell; the mirror was redrawn with its cascode
-gate's pin named `vbm`, and its bandwidth bench takes that gate from `enkir_mirror_bias`. The
-planted faults were caught: `swapped_control_currents` (circuit) by `k_order`,
-`z_length_transposed` (circuit, Z's length typed 71.7 um in the top cell, moving a figure of
-the model) by `model`, `vx_buffer_inputs_swapped` (the vx buffer's inputs exchanged) by
-`vx_error`, `pd_mirror_switch_closed` (the mirror's output switch left on `holdb`, closed in
-power-down) by `pd_leakage`, `trim_average_unhalved` and `pd_restart_keeps_search` (logic) by
-`logic_bench`, and `loop_gate_wrong_row` (layout) by `lvs`. `.ci/run` returned 0 after
-28 min 49 s on 8 cores with nothing else running. The `.ci/run` for commit 8396f33, which adds
-the planted fault `mirror_input_unparked` (the mirror's `din` left without its park in
-power-down) and changes no circuit, returned 0 after 26 min 9 s alone: the same figures in
-every row, `SIGNOFF PASS` on every configuration, faults stage 7 of 7 with
-`mirror_input_unparked` caught by `pd_supply`.
+That run ended `SIGNOFF PASS` for `signoff/enkir.toml` (spec stage 30 of 30 items; faults
+stage 6 of 6) and for each drawn cell. The planted faults were caught: `swapped_control_currents`
+(circuit) by `k_order`, `z_length_transposed` (Z's segment length typed 17.095 um in its
+layout script) by `model`, `replica_steering_swapped` (the replica's steering gates exchanged
+in the core) by `dc_current`, `mirror_input_unparked` (the mirror's `din` left without its
+park in power-down) by `pd_supply`, `trim_average_unhalved` and `pd_restart_keeps_search`
+(logic) by `logic_bench`, and in the drawn cells' configurations `loop_gate_wrong_row`,
+`vx_buffer_inputs_swapped` (the buffer's input lines labelled the wrong way round) and
+`dac_unit_wrong_output` (a main unit of bit 3 wired to the replica's node) by `lvs`.
+CITIME
 
-Outside CI, on the circuit as above (the mirror's cascodes on the tracking gate): the
-crossings (Crossings, `make crossings` at d2bc213, every row met at every crossing), the input
-window (Input window, `make window` at d2bc213), the mismatch record (Mismatch record: 300
-samples of k(32), the residual current and the level output, at d2bc213), the mirror's and
-the output branches' cascode headroom (design notes, "Cascode headroom of the mirror"), the
-layout's rule margins (Layout), the current noise at the pin and the model's records (Enkir
-datasheet). Every cascode of the mirror and of the output branches keeps at least 100 mV over
-its saturation voltage at codes 0 and 63 at every corner (the mirror's input cascode at least
-240 mV, `make headroom` on the schematic at d2bc213) and at every crossing (144 mV, hot_low).
-`signoff/pending` holds the three missed stretch rows with their best figures.
-The table under Use names each record's file.
+Outside CI, on the circuit as above: the mismatch record (Mismatch record: 300 samples of
+k(32), the residual current and the level output, at a0ba103), the input window (Input
+window, `make window` at 0848b67), the crossings (Crossings, CROSSINGS), the mirror's and the
+output branches' cascode headroom (design notes, "Cascode headroom of the mirror" and "The
+pin's own capacitance"), the layout's rule margins (Layout), the current noise at the pin and
+the model's records (Enkir datasheet). `signoff/pending` holds the three missed stretch rows
+with their best figures. The table under Use names each record's file.
 
 ## Use
 
