@@ -11,9 +11,10 @@ is available on ``vx`` for the pixel's own bias, and ``pd`` powers the block dow
 with the pin released and the trim code kept.
 
 Every figure below names the run that made it and says whether it comes from the model, the
-schematic or the extracted layout. "Schematic" here means the input stage, DAC, sense path,
-copier, trim DAC and level shifters from their schematics and the loop, mirror and replica
-from their extracted layouts (capacitance only), as ``signoff`` simulates them.
+schematic or the extracted layout. "Schematic" here means the sense path, copier, trim DAC,
+level shifters, the mirror's bias and the power-down buffer from their schematics and the
+loop, mirror, replica, input pair, Z, vx buffer and DAC from their extracted layouts
+(capacitance only), as ``signoff`` simulates them.
 
 Principle
 ---------
@@ -166,9 +167,9 @@ of microamps at cold. The project's rows ``vx_error`` (abs(V(vx) - V(cin)) at mo
 .. include:: datasheet_level.rst
 
 Mismatch moves both: over 300 fixed-seed samples at tt (Mismatch record, ``make mismatch``
-of 2026-12-26 at commit d2bc213, schematic), V(vx) - V(cin) has a sigma of 1.64 to 1.78 mV
-over codes 0, 32 and 63, and the DC pin current with the source at V(vx) a sigma of 0.74 uA at
-code 0 and 4.11 uA at code 63, most of it the residual bias current of the two branches.
+of 2026-12-26 at commit a0ba103, schematic), V(vx) - V(cin) has a sigma of 1.69 to 1.87 mV
+over codes 0, 32 and 63, and the DC pin current with the source at V(vx) a sigma of 0.80 uA at
+code 0 and 4.55 uA at code 63, most of it the residual bias current of the two branches.
 
 Power-down
 ----------
@@ -388,11 +389,11 @@ transient benches are silent.
 Residual bias current
 ---------------------
 
-Without mismatch, the pin draws at most 0.15 uA from the pixel with no current in Z, over
+Without mismatch, the pin draws at most 0.22 uA from the pixel with no current in Z, over
 all codes at all four corners (the ``residual`` row, worst at fast; schematic, in the
 ``signoff run`` named above). Mismatch spreads it: the mismatch record's 300 samples
-(``make mismatch`` of 2026-12-26 at commit d2bc213, schematic) read, at code 32 and tt, a
-mean of -0.22 uA, a sigma of 2.08 uA and a worst sample of -7.51 uA.
+(``make mismatch`` of 2026-12-26 at commit a0ba103, schematic) read, at code 32 and tt, a
+mean of -0.27 uA, a sigma of 2.25 uA and a worst sample of 7.42 uA.
 The start-up trim centres k(32) of the main loop and does not
 null this current; a pixel node at 1.5 V through 1 kohm moves by about 2 mV a sigma.
 

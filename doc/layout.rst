@@ -142,46 +142,44 @@ Cells
      - 2219 um^2
      - 242 fF
      - ``bandwidth``, at least 60 MHz
-     - 119 MHz
-     - 107 MHz
-     - 131 MHz
+     - 134.6 MHz
+     - 121.5 MHz
+     - 146.6 MHz
    * - ``enkir_mirror``
-     - 1289 um^2
-     - 125 fF
+     - 1456 um^2
+     - 132 fF
      - ``bandwidth``, at least 50 MHz
-     - 97.6 MHz
-     - 86.0 MHz
-     - 113 MHz
+     - 202.0 MHz
+     - 178.3 MHz
+     - 232.8 MHz
    * - ``enkir_replica``
-     - 688 um^2
-     - 98 fF
+     - 766 um^2
+     - 99 fF
      - ``out_capacitance_ff``, at most 80 fF
-     - 46.5 fF
-     - 47.2 fF
-     - 46.1 fF
+     - 30.4 fF
+     - 31.0 fF
+     - 30.0 fF
    * - ``enkir_input_pair``
      - 3892 um^2
      - 169 fF
      - ``pm_deg``, at least 56 deg
-     - 61.80 deg
-     - 65.12 deg
-     - 58.10 deg
-
+     - 61.79 deg
+     - 65.11 deg
+     - 58.09 deg
    * - ``enkir_z``
      - 528 um^2
      - 34 fF
      - ``c_sub``, at most 25 fF
-     - 22.9 fF
-     - 22.9 fF
-     - 22.9 fF
+     - 22.93 fF
+     - 22.93 fF
+     - 22.93 fF
    * - ``enkir_vx``
      - 5867 um^2
      - 149 fF
-     - ``level``, at most 15 mV
-     - 8.86 mV
-     - 12.9 mV
-     - 4.50 mV
-
+     - ``level``, at most 0.1 mV
+     - 0.0216 mV
+     - 0.0196 mV
+     - 0.0247 mV
    * - ``enkir_dac``
      - 31259 um^2
      - 2985 fF
@@ -227,8 +225,8 @@ capacitances on the net).
 
 The loop's ``s1`` and ``s2`` carry 76 and 74 fF of wiring, against the 20 fF a node that the
 schematic estimated, most of it between the Metal1 source and drain columns and the gate
-poly of the 20-finger devices. The mirror's ``din`` carries 63 fF and the replica's ``out``
-10 fF.
+poly of the 20-finger devices. The mirror's ``din`` carries 43 fF, its pin output ``dout``
+14 fF, and the replica's ``out`` 7 fF (the sums of the extracted capacitances on each net).
 
 The input pair's ``cx`` and ``cinr`` carry 28 and 30 fF of wiring against 1.25 pF each.
 

@@ -146,7 +146,13 @@ The drawn cells' own configurations, each signed off in the same run (extracted)
 
 | configuration | row | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-CELLROWS
+| `enkir_loop` | `bandwidth` | at least 60 MHz | 134.6 MHz | 121.5 MHz | 146.6 MHz |
+| `enkir_mirror` | `bandwidth` | at least 50 MHz | 202.0 MHz | 178.3 MHz | 232.8 MHz |
+| `enkir_replica` | `out_capacitance_ff` | at most 80 fF | 30.4 fF | 31.0 fF | 30.0 fF |
+| `enkir_input_pair` | `pm_deg` | at least 56 deg | 61.79 deg | 65.11 deg | 58.09 deg |
+| `enkir_z` | `c_sub` | at most 25 fF | 22.93 fF | 22.93 fF | 22.93 fF |
+| `enkir_vx` | `level` | at most 0.1 mV | 0.0216 mV | 0.0196 mV | 0.0247 mV |
+| `enkir_dac` | `dnl` | at most 1e-4 steps | 1.158e-05 | 2.047e-06 | 1.179e-05 |
 
 That run ended `SIGNOFF PASS` for `signoff/enkir.toml` (spec stage 30 of 30 items; faults
 stage 6 of 6) and for each drawn cell. The planted faults were caught: `swapped_control_currents`
