@@ -61,12 +61,14 @@ pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # every configuration side by side, each one's output in build/logs/signoff-NAME.log, printed
-# in turn once all have ended; the drawn cells' small runs then cost CI no time of their own
+# in turn once all have ended: the whole circuit's on every core, the drawn cells' small runs
+# on two each beside it
 signoff: netlist layout
 	mkdir -p build/logs
 	@status=0; pids=; \
 	for config in $(CONFIGS); do \
-		signoff run $$config > build/logs/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		cores=$$([ $$config = signoff/enkir.toml ] || echo "-j 2"); \
+		signoff run $$cores $$config > build/logs/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/logs/signoff-$$(basename $$config .toml).log; echo; done; \
