@@ -1073,3 +1073,33 @@ lane to its gates. The coupling between lines of different bits rose from 101 to
 all, the largest pair now ``e2`` and ``e3`` with 27 fF where their tracks run side by side in
 the channels (before, ``e1b`` and ``e2`` with 15 fF). The bench's settling shows none of it.
 
+
+Planted faults on drawn cells
+-----------------------------
+
+Once a cell is drawn, every bench simulates its extracted layout and no longer its schematic,
+so a fault that patches the schematic moves no figure. The first ``.ci/run`` with the signal
+path drawn (commit 7eb2028, 2026-12-26) failed on ``vx_buffer_inputs_swapped``, which
+exchanged the vx buffer's inputs in ``ip/enkir_vx.sp``: no item of ``vx_error`` went from
+pass to fail. The fault now labels the buffer's two input lines the wrong way round in
+``layout/enkir_vx.py``, rebuilds the GDS in its copy and is caught by the ``lvs`` of
+``signoff/enkir_vx.toml``; with that layout the level bench reads ``vx_error`` 1662 mV at tt.
+Z's length fault moved the same way, to ``layout/enkir_z.py``, where LVS does not compare
+resistor bodies and the ``model`` row catches it (8.53 uS at tt). The power-down fault on the
+mirror's output switch lost its device when the outputs came to be steered at their cascodes
+(The pin's own capacitance).
+
+CI time with the signal path drawn
+----------------------------------
+
+With every signal-path cell extracted, the first ``.ci/run`` (commit 7eb2028) spent 1101 s in
+the whole circuit's spec stage and 419 s in its faults stage, 26 min 3 s in all when it stopped
+at the failed fault above; the seven drawn cells' configurations, run one after another, add
+about seven minutes. The DAC's 711 extracted fingers are merged for simulation
+(``layout/merge_fingers.py``, 108 devices), and ``make test`` now runs every configuration
+side by side, the drawn cells' on two cores each. The second run (commit df48a0f), with the
+configurations side by side on all cores each, returned 0 after 42 min 22 s: its spec stage
+took 1862 s and its faults stage 631 s, although the cells' runs had ended after 4 min and
+nothing else ran on the machine. The faults stage, alone on the machine, was 1.5 times slower
+than in the run before, so the machine itself ran slower in that half hour; the cause was not
+traced.
