@@ -324,7 +324,9 @@ row: abs(Yin) at 1 MHz over all 64 codes.
 The long records come from the model: ``make records`` solves the model with the parameters
 of each corner of the last ``signoff run`` and writes abs(Zin) against frequency, 1 kHz to
 100 MHz, for every code (``build/records/model_zin_frequency_CORNER.csv``, the pixel's
-0.3 pF not counted there) and Zin against code; the table below is the latter.
+0.3 pF not counted there) and Zin against code. Below, first the model's parameters at each
+corner as the model bench measured them in that run (C is the IP's own capacitance at ``in``,
+r the resistance at ``cin``, R the resistance at ``in`` at code 32), then Zin against code.
 
 .. include:: datasheet_records.rst
 
