@@ -325,8 +325,9 @@ The long records come from the model: ``make records`` solves the model with the
 of each corner of the last ``signoff run`` and writes abs(Zin) against frequency, 1 kHz to
 100 MHz, for every code (``build/records/model_zin_frequency_CORNER.csv``, the pixel's
 0.3 pF not counted there) and Zin against code. Below, first the model's parameters at each
-corner as the model bench measured them in that run (C is the IP's own capacitance at ``in``,
-r the resistance at ``cin``, R the resistance at ``in`` at code 32), then Zin against code.
+corner as the model bench measured them in that run (r, the resistance at ``cin``, and R, the
+shunt resistance at ``in``, fitted over the 64 codes; C, the capacitance at ``in``, from Yin at
+1 MHz at code 32), then Zin against code.
 
 .. include:: datasheet_records.rst
 
