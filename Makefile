@@ -31,7 +31,7 @@ build/layout/%.gds: layout/%.py
 
 # the DAC's fingers merged into one device a bit and role for simulation (layout/merge_fingers.py)
 build/layout/enkir_dac.spice: build/layout/enkir_dac.gds layout/merge_fingers.py
-	signoff extract signoff/enkir_dac.toml enkir_dac
+	signoff extract layout/extract.toml enkir_dac
 	python3 layout/merge_fingers.py build/extracted/enkir_dac.spice $@
 
 layout: $(DRAWN:%=build/layout/%.gds) build/layout/enkir_dac.spice
