@@ -255,8 +255,8 @@ replica's output to vdd and Z's lower end is open, so ``in`` carries no current 
 The ``trim`` bench runs the start-up of the whole circuit with the logic in Icarus through
 ``d_cosim``, clocked at 2.4 MHz, the fastest allowed: supplies ramp over 1 us with ``pd`` high,
 ``rst_n`` rises at 3 us, ``pd`` falls at 20 us and ``done`` rises at 60.4 us. k(32) is then taken by the coverage bench's method. Figures
-from the ``signoff run`` made by ``.ci/run`` for commit 388db89 on 2026-12-26, schematic with
-the logic in Icarus:
+from the ``signoff run`` made by ``.ci/run`` for commit e000572 on 2026-12-26, schematic with
+the signal path's cells extracted and the logic in Icarus:
 
 .. list-table::
    :header-rows: 1
@@ -267,30 +267,30 @@ the logic in Icarus:
      - abs(k(32) - 1)
      - k(32) untrimmed (coverage)
    * - tt
-     - 57
-     - 1.0019
-     - 0.19 %
-     - 1.0093
-   * - slow
-     - 57
-     - 1.0020
-     - 0.20 %
+     - 55
+     - 0.99975
+     - 0.03 %
      - 1.0095
+   * - slow
+     - 56
+     - 1.0009
+     - 0.09 %
+     - 1.0096
    * - fast
      - 56
-     - 1.0007
-     - 0.07 %
-     - 1.0089
+     - 1.0008
+     - 0.08 %
+     - 1.0091
    * - cold
      - 57
      - 1.0012
      - 0.12 %
-     - 1.0092
+     - 1.0093
 
-The limit of the project's ``trim`` row is 0.5 %. The trim leaves k(32) between 0.07 % and
-0.20 % high at every corner, one to two of its half steps (at tt, 7 half steps moved k(32)
-from 1.0093 to 1.0019, 0.11 % each); the cause of this remainder has not been traced. Over
-mismatch, 100 fixed-seed samples at tt (``make trim-mismatch``) read k(32) after trim with a
+The limit of the project's ``trim`` row is 0.5 %. The trim leaves k(32) within 0.13 % of 1
+at every corner, about one of its half steps (0.11 % each). Over
+mismatch, 100 fixed-seed samples at tt (``make trim-mismatch`` at commit 317597d, before the
+signal path was drawn and its outputs steered) read k(32) after trim with a
 mean of 1.00093, a sigma of 0.049 % and a worst of 0.20 %, none over the row's 0.5 % (trim
 codes 33 to 74; Mismatch record, "Trim over mismatch").
 
@@ -346,41 +346,41 @@ Noise
      - 100 MHz
      - rms, 1 kHz to 100 MHz
    * - 6 (+20.4 kohm)
-     - 90.4
-     - 29.0
-     - 11.8
-     - 8.48
-     - 8.06
-     - 6.80
-     - 76.2 nA
+     - 95.1
+     - 30.0
+     - 12.0
+     - 8.51
+     - 8.09
+     - 7.48
+     - 79.2 nA
    * - 29 (+186 kohm)
-     - 178.6
-     - 56.6
-     - 21.7
+     - 188.7
+     - 58.9
+     - 22.1
      - 14.4
      - 13.5
-     - 11.9
-     - 130 nA
+     - 12.5
+     - 132 nA
    * - 34 (-196 kohm)
-     - 199.7
-     - 63.3
-     - 24.1
-     - 15.8
+     - 211.3
+     - 65.9
+     - 24.6
+     - 15.9
      - 14.8
-     - 13.1
-     - 142 nA
+     - 13.7
+     - 145 nA
    * - 52 (-20.6 kohm)
-     - 287.2
-     - 90.7
-     - 34.1
-     - 22.0
+     - 305.5
+     - 94.8
+     - 34.9
+     - 22.1
      - 20.5
-     - 17.6
-     - 196 nA
+     - 18.3
+     - 198 nA
 
 Short-circuit current noise density at ``in``, pA/sqrt(Hz), with the pin held at 1.5 V by
 an ideal source: an estimate from ngspice's ``.noise`` (``make noise``, ``doc/runs/noise.sp``)
-at tt on 2026-12-26 at commit d2bc213, every cell from its schematic, the trim logic idle. The codes are those
+at tt on 2026-12-26 at commit e000572, every cell from its schematic, the trim logic idle. The codes are those
 nearest +20, +200, -200 and -20 kohm at tt. The kit's models carry the noise of the
 transistors and of the rppd resistors: the same run puts a lone rppd of Z's geometry beside
 the circuit, and its density, 1.288 pA/sqrt(Hz), is the 4kT/R of its 9.998 kohm. At the
@@ -410,4 +410,8 @@ Made by ``make plots`` (``doc/runs/plots.py``) from the ``signoff run`` named ab
 * ``doc/plots/zin_code.png``: DC Zin against code at the four corners, schematic;
 * ``doc/plots/k_code.png``: k against code at the four corners, schematic;
 * ``doc/plots/thd_spectra.png``: the pin current's harmonics at the two THD codes, tt;
-* ``doc/layout/enkir_loop.png``, ``enkir_mirror.png``, ``enkir_replica.png``: the drawn cells.
+* ``doc/plots/flatness.png``: abs(Zin) against frequency at the first code at or above
+  +20 kohm, slow, 0.3 pF counted, from the flatness bench (schematic with the signal path's
+  cells extracted), beside the pixel's 0.3 pF alone;
+* ``doc/layout/CELL.png``: the drawn cells (loop, mirror, replica, input pair, Z, vx buffer,
+  DAC).

@@ -1103,3 +1103,10 @@ took 1862 s and its faults stage 631 s, although the cells' runs had ended after
 nothing else ran on the machine. The faults stage, alone on the machine, was 1.5 times slower
 than in the run before, so the machine itself ran slower in that half hour; the cause was not
 traced.
+
+The third run (commit 3b54a66) stopped in ``make layout``: the DAC's configuration had come to
+name the merged netlist as its own, so ``signoff extract`` on it looked for the file it was to
+make. The extraction for the merger now reads ``layout/extract.toml``, a configuration of the
+DAC's layout alone. The fourth run (commit e000572), with the drawn cells' configurations on
+two cores each beside the whole circuit's, returned 0 after 29 min 21 s on 8 cores with
+nothing else running: spec stage 1258 s, faults stage 453 s, every configuration SIGNOFF PASS.

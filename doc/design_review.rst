@@ -378,7 +378,9 @@ run is named.
        ``ip/gen_dac.py`` and in the layout, and the DAC is simulated from its extraction with
        a bit's fingers merged into one device each (``layout/merge_fingers.py``): 108 devices
        where Magic extracts 711.
-     - A timed ``.ci/run`` with the DAC extracted: CITIME_REVIEW
+     - A timed ``.ci/run`` with the DAC extracted: 29 min 21 s for commit e000572 on 8 cores
+       alone, every configuration signed off (design notes, CI time with the signal path
+       drawn).
    * - W
      - The input window was not stated: Zin holds within 10 % over at least 160 mV either
        side of V_X, but at slow and cold it changes sign above about 2.16 to 2.32 V at codes

@@ -190,7 +190,7 @@ Cells
 
 Area and wiring capacitance are signoff's figures (``CELL.area_um2``, ``CELL.wiring_fF``);
 the rows come from the extracted netlists in the ``signoff run`` of each configuration made
-by ``.ci/run`` for commit CICOMMIT, in which every configuration ended SIGNOFF PASS. The crossings
+by ``.ci/run`` for commit e000572, in which every configuration ended SIGNOFF PASS. The crossings
 of every row are in the crossings record.
 
 The mirror's row rose from 86.0 to 178 MHz at slow when its sources went from w=120u l=1u to

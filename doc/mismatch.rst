@@ -88,7 +88,7 @@ scratch decks not kept), while the cascodes' threshold sigma at 60 um2 is under 
 cause of the rise was not traced further.
 
 The sigma of k(32) against the specification's 2% leaves the 30-sample row a wide margin;
-the 30 samples of the ``signoff run`` made by ``.ci/run`` for commit 388db89 read 0.887%.
+the 30 samples of the ``signoff run`` made by ``.ci/run`` for commit e000572 read 1.11%.
 
 The residual current is set by mismatch, not by the circuit's own offset: without mismatch it
 stays within 0.17 uA over all codes at all four corners (the ``residual`` row), while 300

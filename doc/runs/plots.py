@@ -113,12 +113,31 @@ def zin_against_frequency():
     save(fig, "zin_frequency.png", "Verilog-A model's equation with the tt parameters of the model bench, signoff run")
 
 
+def flatness():
+    folder = SPEC / "flatness" / "slow"
+    ((code, z_dc),) = read_rows(folder / "run.log", "flatness_code", 2, count=1)
+    frequency, (zin,) = load_wrdata(folder / "flatness_ac.txt", 1)
+    frequency = np.real(frequency)
+    fig, axis = figure()
+    axis.semilogx(frequency, 20 * np.log10(np.abs(zin) / z_dc), linewidth=0.9,
+                  label=f"code {int(code)}, {z_dc / 1e3:.1f} kohm, with 0.3 pF")
+    pixel = 20 * np.log10(np.abs(1 / (1 / z_dc + 2j * np.pi * frequency * PIXEL_C)) / z_dc)
+    axis.semilogx(frequency, pixel, linewidth=0.8, linestyle="--", label="the pixel's 0.3 pF alone")
+    axis.axhline(-3, color="grey", linewidth=0.6)
+    axis.set_xlim(1e5, frequency[-1])
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("|Zin| / Zin(DC) (dB)")
+    axis.legend(fontsize=6)
+    save(fig, "flatness.png", "flatness bench at slow, transistors, drawn cells extracted, signoff run")
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     zin_against_code()
     k_against_code()
     thd_spectra()
     zin_against_frequency()
+    flatness()
 
 
 if __name__ == "__main__":

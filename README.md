@@ -81,7 +81,7 @@ The start-up trim, its plan and budgets are in `doc/trim.rst`; the datasheet is
 ## Results
 
 Figures from `signoff run` on the configurations in `signoff/`, made by `.ci/run` in a fresh
-clone with an empty HOME for commit COMMIT on 2026-12-26. The loop, mirror, replica, input
+clone with an empty HOME for commit e000572 on 2026-12-26. The loop, mirror, replica, input
 pair, Z, vx buffer and DAC are simulated from their extracted layouts (capacitance only);
 the trim's cells (`enkir_sense`, `enkir_copier`, `enkir_trim_dac`, `enkir_level`),
 `enkir_mirror_bias` and `enkir_pd` from their schematics, so signoff words every transistor row
@@ -137,8 +137,8 @@ nothing: `flatness_30m`, `thd_pos_stretch` (0.3039 % at fast; its cause and four
 in the design notes, "Distortion at +20 kohm") and `thd_neg_stretch`.
 
 Figures without a row, from the same run: k(32) is 1.009 at every corner before trim and
-within 0.13 % of 1 after it; V(cin) lies between 1.489 and 1.582 V over the codes at tt and
-rises to 1.738 V at cold, and V(vx) follows it within 25 uV; in power-down the trim logic's
+within 0.13 % of 1 after it; with the pixel following `vx`, V(cin) lies between 1.488 and
+1.591 V over the codes at tt and rises to 1.764 V at cold, and V(vx) follows it within 25 uV; in power-down the trim logic's
 leakage from the flow's power report is 82 nW at the typical cells and 236 nW at the slow
 ones. The trim logic is 286 cells, 4440 um^2 after the flow, with its clock gate.
 
@@ -163,7 +163,10 @@ park in power-down) by `pd_supply`, `trim_average_unhalved` and `pd_restart_keep
 (logic) by `logic_bench`, and in the drawn cells' configurations `loop_gate_wrong_row`,
 `vx_buffer_inputs_swapped` (the buffer's input lines labelled the wrong way round) and
 `dac_unit_wrong_output` (a main unit of bit 3 wired to the replica's node) by `lvs`.
-CITIME
+`.ci/run` returned 0 after 29 min 21 s on 8 cores with nothing else running; `make test` runs
+the configurations side by side, and the whole circuit's took 1258 s in its spec stage and
+453 s in its faults stage. The two runs before it, the first with every signal-path cell
+extracted, are in the design notes ("CI time with the signal path drawn").
 
 Outside CI, on the circuit as above: the mismatch record (Mismatch record: 300 samples of
 k(32), the residual current and the level output, at a0ba103), the input window (Input
