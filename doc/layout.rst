@@ -212,14 +212,13 @@ extracted netlist gives the same figures, since the row is a DC one. A first ver
 bench held the pixel at a fixed 1.5 V, where the pin current at the code ends moves ``cin``
 away from ``cinr`` by up to 13 mV and the figure no longer measures the buffer.
 
-The DAC's figures come from ``signoff run -j 2 signoff/enkir_dac.toml`` on 2026-12-26, with
-the code lines in their lane, which ended SIGNOFF PASS (LVS: 107 devices and 22 ports match,
-the planted fault caught by ``lvs``). Its row is the largest error of a code step of I1 - I2,
+The DAC's LVS matches 107 devices and 22 ports. Its row is the largest error of a code step of I1 - I2,
 in units of the mean step (4.697 uA at tt), the worse of the main and replica pairs. On the schematic (``signoff sim signoff/enkir_dac.toml dnl --corner C --schematic``)
 it reads 1.158e-05, 2.057e-06 and 1.179e-05 at tt, slow and fast, always at the step from
 code 0 to 1, and the limit is about eight times the worst of these. Extraction leaves the
 figure unchanged in four digits at tt and fast, lowers it by 0.5 % at slow and raises the
-step by 0.03 %, since ``xref_src`` is drawn 4.69 um a finger against 4.6915 um.
+step by 0.03 %, since ``xref_src`` is drawn 4.69 um a finger against 4.6915 um. The row is
+simulated on the merged extraction (Cells, ``enkir_dac``), as in the whole circuit.
 ``vbn`` carries 834 fF of the wiring, and each output about 20 fF (the sum of the extracted
 capacitances on the net).
 
@@ -242,7 +241,10 @@ corner. The limit keeps 2.4 deg under the schematic's worst for wiring, and stay
 
 The loop's row is the first frequency where the current gain io/ii leaves a 3 dB band about
 its low-frequency value, either way. At code 0 the gain rises before it falls (k tends to 1
-once the follower gates drive M1 and M4 alike), and that rise, not a fall, ends the band.
+once the follower gates drive M1 and M4 alike), and that rise, not a fall, ends the band. At
+code 32, with the follower gates on ``cx`` itself, the balanced loop holds k within 0.4 dB of
+its low-frequency value to the sweep's end at 100 GHz; that code cannot set the worst, and
+the bench prints it as beyond the sweep.
 
 Planted faults
 --------------
@@ -273,8 +275,10 @@ kit's deck checks only as pass or fail: LU.b (every part of an N+ area outside a
 than 0.3 um; Mn.e 0.24 um beside Metal2 to Metal5 wider than 0.39 um, for runs above 1 um;
 M1.f and Mn.f 0.6 um where width and run pass 10 um; TM2.bR 5 um beside TopMetal2 wider than
 5 um over 50 um). A margin is the limit's distance to the worst case, positive when met; the
-layer numbers come from the kit's layer properties. ``make margins`` prints them and CI runs
-it. From ``make margins`` on 2026-12-25:
+layer numbers come from the kit's layer properties. The script measures LU.b from every point
+of an N+ area, where the kit's deck flags only an N+ shape that lies wholly out of reach.
+``make margins`` prints them and CI runs it. From the ``make margins`` of the ``.ci/run`` for
+commit e000572:
 
 .. list-table::
    :header-rows: 1
@@ -291,30 +295,19 @@ it. From ``make margins`` on 2026-12-25:
      - no line that the rule applies to
    * - ``enkir_mirror``
      - no N+ outside a well
-     - 0.40 um
-     - 0.76 um
+     - 0.12 um
+     - 0.06 um
      - no line that the rule applies to
    * - ``enkir_replica``
      - 9.00 um
      - 0.36 um
-     - 1.51 um
+     - 0.06 um
      - no line that the rule applies to
    * - ``enkir_input_pair``
      - 9.00 um
      - 0.13 um
      - 0.11 um
      - Mn.f 61.66 um; no M1.f or TM2.bR line
-
-The loop's Mn.e margin of 0.02 um is the 0.26 um between the 0.5 um wide ``s1`` and ``s2``
-gate lines in Metal2. The input pair's figures come from ``build/venv/bin/python
-layout/rule_margins.py build/layout/enkir_input_pair.gds`` on 2026-12-26. Its M1.e margin of
-0.13 um is the 0.35 um between an end dummy's outer strip, which continues the edge of the
-dummy's tie plate, and the next unit's strip across the 0.21 um gap between units. Its Mn.e
-margin of 0.11 um is the 0.35 um between the ``cx`` and ``cinr`` buses between the PMOS rows,
-and its Mn.f figure is the space between the two capacitors' Metal5 bottom plates. The script
-measures LU.b from every point of an N+ area, where the kit's deck flags only an N+ shape that
-lies wholly out of reach.
-
    * - ``enkir_z``
      - no N+ outside a well
      - 0.76 um
@@ -325,24 +318,21 @@ lies wholly out of reach.
      - 1.00 um
      - 0.02 um
      - no line that the rule applies to
-
-The loop's Mn.e margin of 0.02 um is the 0.26 um between the 0.5 um wide ``s1`` and ``s2``
-gate lines in Metal2, and the vx buffer's is the same space between its ``fb`` and ``cinr``
-lines. The margins of Z and the vx buffer are from ``build/venv/bin/python
-layout/rule_margins.py`` on their GDS on 2026-12-26. The script measures LU.b from every point of an N+ area, where the
-
    * - ``enkir_dac``
      - 0.90 um
      - 0.73 um
      - no line that the rule applies to
      - no line that the rule applies to
 
-The loop's Mn.e margin of 0.02 um is the 0.26 um between the 0.5 um wide ``s1`` and ``s2``
-gate lines in Metal2. The DAC's margins come from ``build/venv/bin/python layout/rule_margins.py
-build/layout/enkir_dac.gds`` on 2026-12-26, with the code lines in their lane, and are those of
-the earlier drawing. Its Metal2 and Metal3 lines are all 0.3 um wide, and its LU.b margin is
-the thinnest of the four cells. The script measures LU.b from every point of an N+ area, where the
-kit's deck flags only an N+ shape that lies wholly out of reach.
+The Mn.e margins of 0.02 um are the 0.26 um between the 0.5 um wide ``s1`` and ``s2`` gate
+lines of the loop in Metal2, and the same space between the vx buffer's ``fb`` and ``cinr``
+lines; those of 0.06 um in the mirror and the replica are the 0.3 um between their 0.7 um wide
+Metal2 gate lines (``vbm``, ``gout``, ``gsn`` and ``grin``, ``vbco``, ``grdd``). The input
+pair's M1.e margin of 0.13 um is the 0.35 um between an end dummy's outer strip, which
+continues the edge of the dummy's tie plate, and the next unit's strip; its Mn.e margin of
+0.11 um is the 0.35 um between the ``cx`` and ``cinr`` buses between the PMOS rows, and its
+Mn.f figure is the space between the two capacitors' Metal5 bottom plates. The DAC's Metal2 and
+Metal3 lines are all 0.3 um wide, and its LU.b margin is the thinnest of the cells.
 
 Pictures
 --------
@@ -353,8 +343,6 @@ Pictures
 .. image:: layout/enkir_mirror.png
 .. image:: layout/enkir_replica.png
 .. image:: layout/enkir_input_pair.png
-
 .. image:: layout/enkir_z.png
 .. image:: layout/enkir_vx.png
-
 .. image:: layout/enkir_dac.png
