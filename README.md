@@ -170,7 +170,7 @@ extracted, are in the design notes ("CI time with the signal path drawn").
 
 Outside CI, on the circuit as above: the mismatch record (Mismatch record: 300 samples of
 k(32), the residual current and the level output, at a0ba103), the input window (Input
-window, `make window` at 0848b67), the crossings (Crossings, CROSSINGS), the mirror's and the
+window, `make window` at 0848b67), the crossings (Crossings, `make crossings` at e000572, every row met at every crossing), the mirror's and the
 output branches' cascode headroom (design notes, "Cascode headroom of the mirror" and "The
 pin's own capacitance"), the layout's rule margins (Layout), the current noise at the pin and
 the model's records (Enkir datasheet). `signoff/pending` holds the three missed stretch rows
