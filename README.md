@@ -136,11 +136,11 @@ steered at their cascodes, the mirror is twice as fast and the outer cascodes ar
 nothing: `flatness_30m`, `thd_pos_stretch` (0.3039 % at fast; its cause and four attempts are
 in the design notes, "Distortion at +20 kohm") and `thd_neg_stretch`.
 
-Figures without a row, from the same run: k(32) is 1.009 at every corner before trim and
-within 0.13 % of 1 after it; with the pixel following `vx`, V(cin) lies between 1.488 and
-1.591 V over the codes at tt and rises to 1.764 V at cold, and V(vx) follows it within 25 uV; in power-down the trim logic's
-leakage from the flow's power report is 82 nW at the typical cells and 236 nW at the slow
-ones. The trim logic is 286 cells, 4440 um^2 after the flow, with its clock gate.
+Figures without a row, from the same run: k(32) is 1.009 at every corner before trim and within
+0.13 % of 1 after it; with the pixel following `vx`, V(cin) lies between 1.488 and 1.591 V over
+the codes at tt and rises to 1.764 V at cold, and V(vx) follows it within 25 uV; in power-down
+the trim logic's leakage from the flow's power report is 82 nW at the typical cells and 236 nW
+at the slow ones. The trim logic is 286 cells, 4440 um^2 after the flow, with its clock gate.
 
 The drawn cells' own configurations, each signed off in the same run (extracted):
 
@@ -169,12 +169,13 @@ the configurations side by side, and the whole circuit's took 1258 s in its spec
 extracted, are in the design notes ("CI time with the signal path drawn").
 
 Outside CI, on the circuit as above: the mismatch record (Mismatch record: 300 samples of
-k(32), the residual current and the level output, at a0ba103), the input window (Input
-window, `make window` at 0848b67), the crossings (Crossings, `make crossings` at e000572, every row met at every crossing), the mirror's and the
-output branches' cascode headroom (design notes, "Cascode headroom of the mirror" and "The
-pin's own capacitance"), the layout's rule margins (Layout), the current noise at the pin and
-the model's records (Enkir datasheet). `signoff/pending` holds the three missed stretch rows
-with their best figures. The table under Use names each record's file.
+k(32), the residual current and the level output, at a0ba103), the input window (Input window,
+`make window` at 0848b67), the crossings (Crossings, `make crossings` at e000572, every row met
+at every crossing), the mirror's and the output branches' cascode headroom (design notes,
+"Cascode headroom of the mirror" and "The pin's own capacitance"), the layout's rule margins
+(Layout), the current noise at the pin and the model's records (Enkir datasheet).
+`signoff/pending` holds the three missed stretch rows with their best figures. The table under
+Use names each record's file.
 
 ## Use
 
