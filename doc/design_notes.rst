@@ -1110,3 +1110,27 @@ make. The extraction for the merger now reads ``layout/extract.toml``, a configu
 DAC's layout alone. The fourth run (commit e000572), with the drawn cells' configurations on
 two cores each beside the whole circuit's, returned 0 after 29 min 21 s on 8 cores with
 nothing else running: spec stage 1258 s, faults stage 453 s, every configuration SIGNOFF PASS.
+
+Z in segments and the first operating point
+-------------------------------------------
+
+With Z drawn as four rppd segments, the level bench's seed operating point at tt (no
+nodeset) reported ``singular matrix: check nodes xdut.xz.n1 and xdut.xz.n2`` inside its gmin
+stepping, which the bench counts as a failed run. The kit's rppd model gave near-zero
+conductance at the first Newton step's large voltages, and the nodes between two segments have
+nothing else on them, so they floated; one strip had no such node. ``rshunt=1e14`` in the
+configurations' ngspice options (10 fA a volt from every node) gave the seed a direct solution
+with no warning (standalone runs of the seed deck, 2026-12-26), and moves no figure that the
+rows read by more than their printed digits.
+
+Loop bandwidth at code 32
+-------------------------
+
+Once the loop's follower gates sat on ``cx`` itself (the input pair's port, with no 5 ohm
+wire estimate and 20 fF between), ``signoff run signoff/enkir_loop.toml`` failed at every
+corner: at code 32 the balanced loop held io/ii within 0.4 dB to the sweep's end at 100 GHz,
+and the post stopped on a code with no -3 dB point. That code's bandwidth is then at least the
+sweep's top and cannot be the worst, so the post prints it as beyond the sweep and takes the
+worst of the codes that do depart; it still fails when none does or when the sweep's end lies
+below the worst found. The start-up bench's hold on the follower gates moved from ``g`` and
+``gr`` to ``cx`` and ``cinr`` for the same change.

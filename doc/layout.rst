@@ -255,6 +255,11 @@ M1 units of that row take their gates from ``s2``. Its build remakes the GDS in 
 the configuration's ``lvs`` check catches it (5 devices in the layout against 4 in the
 schematic).
 
+``signoff/enkir_input_pair.toml`` carries ``tests/faults/pair_cascode_wrong_stage.patch``:
+the first unit of the replica's M1 cascode has its drain on the main stage's ``cx`` bus, so
+the main cascode has six units and the replica's four. ``lvs`` catches it (``signoff run
+signoff/enkir_input_pair.toml`` on 2026-12-26, faults stage 1 of 1).
+
 ``signoff/enkir_vx.toml`` carries ``tests/faults/vx_buffer_inputs_swapped.patch``: the
 buffer's two input lines are labelled the wrong way round, so that ``cinr`` reaches the
 pair's diode side. ``lvs`` catches it; with that layout the level bench reads ``vx_error``

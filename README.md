@@ -161,6 +161,7 @@ layout script) by `model`, `replica_steering_swapped` (the replica's steering ga
 in the core) by `dc_current`, `mirror_input_unparked` (the mirror's `din` left without its
 park in power-down) by `pd_supply`, `trim_average_unhalved` and `pd_restart_keeps_search`
 (logic) by `logic_bench`, and in the drawn cells' configurations `loop_gate_wrong_row`,
+`pair_cascode_wrong_stage` (added after that run: a replica M1-cascode unit's drain on `cx`),
 `vx_buffer_inputs_swapped` (the buffer's input lines labelled the wrong way round) and
 `dac_unit_wrong_output` (a main unit of bit 3 wired to the replica's node) by `lvs`.
 `.ci/run` returned 0 after 29 min 21 s on 8 cores with nothing else running; `make test` runs
