@@ -1120,8 +1120,9 @@ stepping, which the bench counts as a failed run. The kit's rppd model gave near
 conductance at the first Newton step's large voltages, and the nodes between two segments have
 nothing else on them, so they floated; one strip had no such node. ``rshunt=1e14`` in the
 configurations' ngspice options (10 fA a volt from every node) gave the seed a direct solution
-with no warning (standalone runs of the seed deck, 2026-12-26), and moves no figure that the
-rows read by more than their printed digits.
+with no warning (standalone runs of the seed deck, 2026-12-26). Its effect on the rows was not
+measured apart; at 2.5 V it is 25 fA a node, against the 0.35 nA of pin leakage, the smallest
+current that a row reads.
 
 Loop bandwidth at code 32
 -------------------------
