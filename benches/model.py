@@ -134,7 +134,7 @@ PIXEL = Deck("""enkir model, @title
 @nodeset
 """ + PINS + """
 * pixel model, and an ammeter at the pin
-vpix src 0 dc 1.5 ac 1
+@source
 rpix src pixel 1k
 cpix pixel 0 0.3p
 vamm pixel in 0
@@ -163,6 +163,10 @@ while code < 64
   let code = code + 1
 end
 """
+
+# the pixel's source at a fixed 1.5 v, or with its dc level following vx as the pixel's bias does
+FIXED = "vpix src 0 dc 1.5 ac 1"
+FOLLOWING = "vpix src level dc 0 ac 1\nbfollow level 0 v = v(vx)"
 
 # a regular operating point at code 0 seeds every other code; without it each code
 # repeats about 900 gmin-stepping iterations and the bench takes four times as long
@@ -213,16 +217,22 @@ def bench():
         "blocks_seed": BLOCKS.substitute(shared, nodeset="", core=CORE,
                                          control=SEED.substitute(file="blocks_seed.txt")),
         "enkir_seed": PIXEL.substitute(shared, title="transistors", include=transistors, nodeset="",
-                                       enkir=f"{ENKIR} enkir",
+                                       source=FIXED, enkir=f"{ENKIR} enkir",
                                        control=SEED.substitute(file="enkir_seed.txt")),
+        "enkir_vx_seed": PIXEL.substitute(shared, title="transistors at vx", include=transistors,
+                                          nodeset="", source=FOLLOWING, enkir=f"{ENKIR} enkir",
+                                          control=SEED.substitute(file="enkir_vx_seed.txt")),
     }
     ngspice(folder, decks)
     decks = {
         "blocks": BLOCKS.substitute(shared, nodeset=nodeset_include(folder, "blocks"), core=CORE,
                                     control=BLOCK_RUNS),
         "enkir": PIXEL.substitute(shared, title="transistors", include=transistors,
-                                  nodeset=nodeset_include(folder, "enkir"), enkir=f"{ENKIR} enkir",
-                                  control=Deck(PIXEL_RUNS).substitute(tag="model_yin")),
+                                  nodeset=nodeset_include(folder, "enkir"), source=FIXED,
+                                  enkir=f"{ENKIR} enkir", control=Deck(PIXEL_RUNS).substitute(tag="model_yin")),
+        "enkir_vx": PIXEL.substitute(shared, title="transistors at vx", include=transistors,
+                                     nodeset=nodeset_include(folder, "enkir_vx"), source=FOLLOWING,
+                                     enkir=f"{ENKIR} enkir", control=Deck(PIXEL_RUNS).substitute(tag="model_yin")),
     }
     logs = ngspice(folder, decks)
 
@@ -235,7 +245,7 @@ def bench():
     # the compiled model in the same pixel bench
     control = f"pre_osdi {osdi}\n" + Deck(PIXEL_RUNS).substitute(tag="model_va")
     logs.update(ngspice(folder, {"model": PIXEL.substitute(
-        shared, title="verilog-a", include=".include enkir_model.sp", nodeset="",
+        shared, title="verilog-a", include=".include enkir_model.sp", nodeset="", source=FIXED,
         enkir=f"{ENKIR} enkir_model", control=control)}))
 
     model = code_admittances(logs["model"], "model_va")
@@ -244,10 +254,13 @@ def bench():
     if departure > 1e-9:
         raise SystemExit(f"the compiled model departs from its equation by {departure * 1e6:.3g} uS")
     error, code = yin_error(model, code_admittances(logs["enkir"], "model_yin"))
+    error_vx, code_vx = yin_error(model, code_admittances(logs["enkir_vx"], "model_yin"))
 
     k = parameters["k"]
     print(f"yin_err_us = {error * 1e6:.4g}")
     print(f"worst_code = {code}")
+    print(f"yin_err_vx_us = {error_vx * 1e6:.4g}")
+    print(f"worst_code_vx = {code_vx}")
     print(f"z_kohm = {parameters['z'] / 1e3:.5g}")
     print(f"r_kohm = {block['r'].max() / 1e3:.4g}")
     print(f"r_kohm_code32 = {block['r'][32] / 1e3:.4g}")
