@@ -22,8 +22,10 @@ xzl za 0 vss enkir_z
 
 * enkir as its top cell wires it, opened for ammeters at z and out and a test current at cin;
 * the pixel source drives in phase and the test current in quadrature, so that one small-signal
-* solution holds two: real parts from the source, imaginary parts from the test current
-vpix src 0 dc 1.5 ac 1 0
+* solution holds two: real parts from the source, imaginary parts from the test current.
+* the source's dc level follows vx, as the pixel's bias does, so that z carries no dc current
+bfollow level 0 v = v(vx)
+vpix src level dc 0 ac 1 0
 rpix src in 1k
 cpix in 0 0.3p
 vzm in zt 0

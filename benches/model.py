@@ -57,9 +57,12 @@ BLOCKS = Deck("""enkir model, block runs
 .include @root/benches/code_sweep.inc
 @nodeset
 """ + PINS + """
-* lone z of the geometry as designed, small signal at the pixel level where z works
-vzs zs 0 dc 1.5 ac 1
-vzr zr 0 dc 1.5
+* the pixel's dc level follows vx, as the pixel's bias does, so that z carries no dc current
+bfollow level 0 v = v(vx)
+
+* lone z of the geometry as designed, small signal at v_x where z works
+vzs zs level dc 0 ac 1
+vzr zr level dc 0
 xzl1 zs zl1 vss rppd w=2u l=19.075u b=0
 xzl2 zl1 zl2 vss rppd w=2u l=19.075u b=0
 xzl3 zl2 zl3 vss rppd w=2u l=19.075u b=0
@@ -67,7 +70,7 @@ xzl4 zl3 zr vss rppd w=2u l=19.075u b=0
 
 * enkir as its top cell wires it, opened for ammeters at z and out and a test current at cin;
 * the pixel source drives in phase and the test current in quadrature, as in the coverage bench
-vpix src 0 dc 1.5 ac 1 0
+vpix src level dc 0 ac 1 0
 rpix src in 1k
 cpix in 0 0.3p
 vzm in zt 0
@@ -133,8 +136,9 @@ PIXEL = Deck("""enkir model, @title
 .include @root/benches/code_sweep.inc
 @nodeset
 """ + PINS + """
-* pixel model, and an ammeter at the pin
-@source
+* pixel model, its dc level following vx, and an ammeter at the pin
+vpix src level dc 0 ac 1
+bfollow level 0 v = v(vx)
 rpix src pixel 1k
 cpix pixel 0 0.3p
 vamm pixel in 0
@@ -163,10 +167,6 @@ while code < 64
   let code = code + 1
 end
 """
-
-# the pixel's source at a fixed 1.5 v, or with its dc level following vx as the pixel's bias does
-FIXED = "vpix src 0 dc 1.5 ac 1"
-FOLLOWING = "vpix src level dc 0 ac 1\nbfollow level 0 v = v(vx)"
 
 # a regular operating point at code 0 seeds every other code; without it each code
 # repeats about 900 gmin-stepping iterations and the bench takes four times as long
@@ -217,22 +217,16 @@ def bench():
         "blocks_seed": BLOCKS.substitute(shared, nodeset="", core=CORE,
                                          control=SEED.substitute(file="blocks_seed.txt")),
         "enkir_seed": PIXEL.substitute(shared, title="transistors", include=transistors, nodeset="",
-                                       source=FIXED, enkir=f"{ENKIR} enkir",
+                                       enkir=f"{ENKIR} enkir",
                                        control=SEED.substitute(file="enkir_seed.txt")),
-        "enkir_vx_seed": PIXEL.substitute(shared, title="transistors at vx", include=transistors,
-                                          nodeset="", source=FOLLOWING, enkir=f"{ENKIR} enkir",
-                                          control=SEED.substitute(file="enkir_vx_seed.txt")),
     }
     ngspice(folder, decks)
     decks = {
         "blocks": BLOCKS.substitute(shared, nodeset=nodeset_include(folder, "blocks"), core=CORE,
                                     control=BLOCK_RUNS),
         "enkir": PIXEL.substitute(shared, title="transistors", include=transistors,
-                                  nodeset=nodeset_include(folder, "enkir"), source=FIXED,
-                                  enkir=f"{ENKIR} enkir", control=Deck(PIXEL_RUNS).substitute(tag="model_yin")),
-        "enkir_vx": PIXEL.substitute(shared, title="transistors at vx", include=transistors,
-                                     nodeset=nodeset_include(folder, "enkir_vx"), source=FOLLOWING,
-                                     enkir=f"{ENKIR} enkir", control=Deck(PIXEL_RUNS).substitute(tag="model_yin")),
+                                  nodeset=nodeset_include(folder, "enkir"), enkir=f"{ENKIR} enkir",
+                                  control=Deck(PIXEL_RUNS).substitute(tag="model_yin")),
     }
     logs = ngspice(folder, decks)
 
@@ -245,7 +239,7 @@ def bench():
     # the compiled model in the same pixel bench
     control = f"pre_osdi {osdi}\n" + Deck(PIXEL_RUNS).substitute(tag="model_va")
     logs.update(ngspice(folder, {"model": PIXEL.substitute(
-        shared, title="verilog-a", include=".include enkir_model.sp", nodeset="", source=FIXED,
+        shared, title="verilog-a", include=".include enkir_model.sp", nodeset="",
         enkir=f"{ENKIR} enkir_model", control=control)}))
 
     model = code_admittances(logs["model"], "model_va")
@@ -254,13 +248,12 @@ def bench():
     if departure > 1e-9:
         raise SystemExit(f"the compiled model departs from its equation by {departure * 1e6:.3g} uS")
     error, code = yin_error(model, code_admittances(logs["enkir"], "model_yin"))
-    error_vx, code_vx = yin_error(model, code_admittances(logs["enkir_vx"], "model_yin"))
 
     k = parameters["k"]
     print(f"yin_err_us = {error * 1e6:.4g}")
     print(f"worst_code = {code}")
-    print(f"yin_err_vx_us = {error_vx * 1e6:.4g}")
-    print(f"worst_code_vx = {code_vx}")
+    # the pixel run follows vx, so the model_vx row reads the same comparison as model
+    print(f"yin_err_vx_us = {error * 1e6:.4g}")
     print(f"z_kohm = {parameters['z'] / 1e3:.5g}")
     print(f"r_kohm = {block['r'].max() / 1e3:.4g}")
     print(f"r_kohm_code32 = {block['r'][32] / 1e3:.4g}")
