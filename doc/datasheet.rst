@@ -197,12 +197,13 @@ typical cells at tt (``flow/leakage.txt``).
 Code map
 --------
 
-Code 0 gives the positive end, +16.7 kohm at tt (15.1 to 18.8 kohm over the corners), code
-63 the negative end, -11.9 kohm at tt (-10.9 to -13.2 kohm); Zin passes through +-infinity
-between codes 31 and 32, where k crosses 1 (k(32) is 1.009 untrimmed at every corner). The
-first codes at or above +20 kohm are 6 at tt, 3 at slow, 9 at fast and 4 at cold. The code map at each
-corner is ``doc/plots/zin_code.png`` (DC solutions of the function bench) and
-``doc/plots/k_code.png`` (the core's k at its own operating point, coverage bench).
+The code map is taken with V(in) at V_X (the pixel's bias following ``vx``), where Z carries
+no DC current. Code 0 gives the positive end, +16.7 kohm at tt (14.9 to 18.7 kohm over the
+corners), and code 63 the negative end, -12.4 kohm at tt (-11.2 to -14.0 kohm). Zin passes
+through +-infinity between codes 31 and 32, where k crosses 1 (k(32) is 1.008 to 1.009
+untrimmed). The first codes at or above +20 kohm are 6 at tt, 3 at slow, 9 at fast and 3 at
+cold. The code map at each corner is ``doc/plots/zin_code.png`` (DC Zin) and
+``doc/plots/k_code.png`` (the core's k), both from the coverage bench.
 
 .. include:: datasheet_codes.rst
 
@@ -254,9 +255,11 @@ replica's output to vdd and Z's lower end is open, so ``in`` carries no current 
 
 The ``trim`` bench runs the start-up of the whole circuit with the logic in Icarus through
 ``d_cosim``, clocked at 2.4 MHz, the fastest allowed: supplies ramp over 1 us with ``pd`` high,
-``rst_n`` rises at 3 us, ``pd`` falls at 20 us and ``done`` rises at 60.4 us. k(32) is then taken by the coverage bench's method. Figures
-from the ``signoff run`` made by ``.ci/run`` for commit e000572 on 2026-12-26, schematic with
-the signal path's cells extracted and the logic in Icarus:
+``rst_n`` rises at 3 us, ``pd`` falls at 20 us and ``done`` rises at 60.4 us. k(32) is then
+taken by the coverage bench's method, with the pixel source at a fixed 1.5 V. Figures
+from the ``signoff run`` made by ``.ci/run`` for commit b857787 on 2026-12-27, schematic with
+the signal path's cells extracted and the logic in Icarus; the untrimmed k(32) is the coverage
+bench's, with the pin at V_X:
 
 .. list-table::
    :header-rows: 1
@@ -270,12 +273,12 @@ the signal path's cells extracted and the logic in Icarus:
      - 55
      - 0.99975
      - 0.03 %
-     - 1.0095
+     - 1.0092
    * - slow
      - 56
      - 1.0009
      - 0.09 %
-     - 1.0096
+     - 1.0092
    * - fast
      - 56
      - 1.0008
@@ -285,7 +288,7 @@ the signal path's cells extracted and the logic in Icarus:
      - 57
      - 1.0012
      - 0.12 %
-     - 1.0093
+     - 1.0079
 
 The limit of the project's ``trim`` row is 0.5 %. The trim leaves k(32) within 0.13 % of 1
 at every corner, about one of its half steps (0.11 % each). Over
@@ -302,9 +305,10 @@ the Verilog-A model ``model/enkir.va``:
 
     Yin = (1 - k) / (Z + r) + 1/R + sC
 
-with k per code as a parameter, referred to the level of ``cin``. It was written by the model
-bench at tt (``make model``) and carries the tt parameters; the model bench prints the
-parameters at each corner. Compile the model and load it before the netlist:
+with k per code as a parameter, referred to the level of ``cin``. Its parameters are taken
+with V(in) at V_X (the pixel's bias following ``vx``), where Z carries no DC current. It was
+written by ``benches/model.py --write`` from the model bench at tt (``make model`` runs both)
+and carries the tt parameters; the model bench prints the parameters at each corner. Compile the model and load it before the netlist:
 
 ::
 
@@ -318,8 +322,9 @@ parameters at each corner. Compile the model and load it before the netlist:
 
 The model holds the DC operating point, the gain per code, Z, r, R and C, and drives ``vx``
 at its level parameter, V(vx) at code 32 as the model bench reads it at that corner; it
-carries no noise, no distortion, no start-up, no power-down and no trim. Its agreement with the transistors is the ``model``
-row: abs(Yin) at 1 MHz over all 64 codes.
+carries no noise, no distortion, no start-up, no power-down and no trim. Its agreement with
+the transistors, abs(Yin) at 1 MHz over all 64 codes with the pin at V_X, is the ``model`` row
+and the project's row ``model_vx``, which read one comparison.
 
 The long records come from the model: ``make records`` solves the model with the parameters
 of each corner of the last ``signoff run`` and writes abs(Zin) against frequency, 1 kHz to

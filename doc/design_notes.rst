@@ -1135,3 +1135,28 @@ sweep's top and cannot be the worst, so the post prints it as beyond the sweep a
 worst of the codes that do depart; it still fails when none does or when the sweep's end lies
 below the worst found. The start-up bench's hold on the follower gates moved from ``g`` and
 ``gr`` to ``cx`` and ``cinr`` for the same change.
+
+Model parameters away from V_X
+------------------------------
+
+The model bench took k per code, r, R, C and the level with the pixel source at a fixed 1.5 V,
+in its block runs and in its transistor pixel run, and the coverage bench, from which the code
+map is written, did the same. The DC current that then flows in Z moves the drain levels of the
+loops, the mirror and the replica, and with them k (Input window), so the model described the
+block away from V_X, the level that it is referred to. The ``model`` row passed because it
+compared the model with the transistors at that same point: 0.1207 uS at tt and 0.1658 uS at
+cold. With the pixel source's DC level following ``vx``, the datasheet's use, the same model
+missed the transistors by 3.783 uS at tt and 9.925 uS at cold, both at code 63 (``signoff sim
+signoff/enkir.toml model`` at tt and cold, with the bench of commit df5e06e, which added a
+second transistor pixel run that follows ``vx`` and the project's row ``model_vx``). At cold,
+code 63, the transistors give -14.02 kohm at V_X where the code map gave -12.33 kohm and the
+model -12.30 kohm.
+
+Both benches now drive the pixel through a source whose DC level follows ``vx`` (the lone Z of
+the model bench sits at the same level), so Z carries no DC current while the parameters are
+taken, and the model bench keeps one transistor pixel run, which both rows read. The circuit
+did not change. With the benches of commit c94b767, at each corner, the rows read 0.03232,
+0.0467, 0.02612 and 0.05483 uS at tt, slow, fast and cold. The fit's R at tt rose from 11.25 to
+28.24 Mohm and r fell from 0.9933 to 0.966 kohm. The coverage rows stay met: k(0) 0.3429 to
+0.3471, k(63) 1.854 to 1.884 and the reach at least 726.0 kohm over the four corners. The
+``.ci/run`` of commit b857787 gives the same figures (Enkir datasheet, Rows).

@@ -389,6 +389,12 @@ run is named.
      - The window and the level where Zin loses its sign are measured and stated under the
        operating conditions of the datasheet.
      - ``make window`` (Input window).
+   * - M1
+     - The model's parameters were taken with the pixel at 1.5 V, off V_X: 9.9 uS from the
+       transistors at cold with the pin at V_X.
+     - serious
+     - Parameters and code map taken with the pixel following ``vx``.
+     - Project row ``model_vx``.
 
 Planted faults with the new parts: ``vx_buffer_inputs_swapped`` (the buffer's inputs
 exchanged, caught by ``vx_error``), ``replica_steering_swapped`` (the replica's two outer

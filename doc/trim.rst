@@ -203,7 +203,7 @@ Benches and rows
   ``done`` comes at 60.4 us (the logic's ``pd`` comes from the analog side's ``pdl``). After
   ``done`` it
   measures k(32) in the same run by the coverage bench's method (a 10 mV step of the pixel
-  source, then a 1 uA step into ``cin``), and prints abs(k(32) - 1) in percent, k(32), the
+  source from a fixed 1.5 V, then a 1 uA step into ``cin``), and prints abs(k(32) - 1) in percent, k(32), the
   loaded trim code and the time ``done`` rose. Project row ``trim``: abs(k(32) - 1) at most
   0.5 %.
 * ``make trim-mismatch``: 100 fixed-seed samples at tt; sigma and the worst

@@ -11,7 +11,7 @@ SOURCES = {
     "flow": "routed block, OpenROAD",
     "trim": "transistors with the logic in Icarus through d_cosim",
 }
-TRANSISTORS = "transistors: loop, mirror, replica extracted; the rest schematic"
+TRANSISTORS = "transistors: loop, mirror, replica, input pair, Z, vx buffer and DAC extracted; the rest schematic"
 
 
 def limits():

@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from enkir_meas import core_two_port, load_wrdata, read_rows, yin_steps
+from enkir_meas import core_two_port, load_wrdata, read_rows
 from enkir_meas.model import load_parameters, model_admittance
 
 CORNERS = ("tt", "slow", "fast", "cold")
@@ -31,16 +31,21 @@ def save(fig, name, source):
     print(f"{name}: {source}")
 
 
+def coverage_parts(corner):
+    ac = read_rows(SPEC / "coverage" / corner / "run.log", "coverage_ac", 11, count=64)
+    if not np.array_equal(ac[:, 0], np.arange(64)):
+        raise SystemExit(f"{corner}: coverage_ac rows do not hold codes 0 to 63 in order")
+    return ac[:, 1:].reshape(64, 5, 2)
+
+
 def dc_yin(corner):
-    _, vectors = load_wrdata(SPEC / "function" / corner / "function_dc.txt", 4)
-    code, v_in, i_vpix, _ = (vector.reshape(-1, 2) for vector in vectors)
-    keep = np.isclose(code[:, 0], np.round(code[:, 0]), atol=1e-6)
-    return yin_steps(v_in[keep, 1], -i_vpix[keep, 1], v_in[keep, 0], -i_vpix[keep, 0])
+    """The pin admittance of every code at 100 Hz, the pixel's 1 kohm left out, the pin at V_X."""
+    parts = coverage_parts(corner)
+    return -parts[:, 4, 0] / parts[:, 0, 0]
 
 
 def core_k(corner):
-    ac = read_rows(SPEC / "coverage" / corner / "run.log", "coverage_ac", 11, count=64)
-    parts = ac[:, 1:].reshape(64, 5, 2)
+    parts = coverage_parts(corner)
     vin, vcin, iz, iout, _ = (parts[:, column] for column in range(5))
     k, _ = core_two_port(
         current_in=(iz[:, 0], iz[:, 1] + 1e-6),
@@ -62,7 +67,7 @@ def zin_against_code():
     axis.set_xlabel("code")
     axis.set_ylabel("dc Zin (kohm)")
     axis.legend(fontsize=7)
-    save(fig, "zin_code.png", "function bench, dc solutions, signoff run")
+    save(fig, "zin_code.png", "coverage bench, pin at V_X, signoff run")
 
 
 def k_against_code():
