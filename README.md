@@ -42,9 +42,10 @@ The stability condition is plain: Enkir is short-circuit stable only. The node t
 `in` must present a resistance below abs(Zin) (the benches model the pixel as 1 kohm in
 parallel with 0.3 pF).
 
-Zin acts about V_X, the level of `cin`, which follows code and corner (1.44 to 1.77 V). A
-buffer of the replica's `cinr` puts it on the pin `vx`, for the pixel's bias to follow, so
-that the pixel takes almost no DC current from the pin. The pin `pd` powers the block down:
+Zin acts about V_X, the level of `cin`, which follows code and corner (1.44 to 1.77 V at tt,
+slow, fast and cold, and lower at 85 C with fast transistors, 1.28 to 1.39 V at 3.0 V in the
+crossings record). A buffer of the replica's `cinr` puts it on the pin `vx`, for the pixel's
+bias to follow, so that the pixel takes almost no DC current from the pin. The pin `pd` powers the block down:
 every bias off, `in` released by the trim's three paths at the pin (Z's lower end and the
 output cascodes' gates),
 `vx` parked at vss, and the trim code kept by the logic, whose clock is gated off once the trim
