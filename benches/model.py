@@ -252,8 +252,6 @@ def bench():
     k = parameters["k"]
     print(f"yin_err_us = {error * 1e6:.4g}")
     print(f"worst_code = {code}")
-    # the pixel run follows vx, so the model_vx row reads the same comparison as model
-    print(f"yin_err_vx_us = {error * 1e6:.4g}")
     print(f"z_kohm = {parameters['z'] / 1e3:.5g}")
     print(f"r_kohm = {block['r'].max() / 1e3:.4g}")
     print(f"r_kohm_code32 = {block['r'][32] / 1e3:.4g}")

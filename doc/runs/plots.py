@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from enkir_meas import core_two_port, load_wrdata, read_rows
 from enkir_meas.model import load_parameters, model_admittance
+from code_map import zin
 
 CORNERS = ("tt", "slow", "fast", "cold")
 SPEC = ROOT / "build/signoff/enkir/spec"
@@ -31,21 +32,9 @@ def save(fig, name, source):
     print(f"{name}: {source}")
 
 
-def coverage_parts(corner):
-    ac = read_rows(SPEC / "coverage" / corner / "run.log", "coverage_ac", 11, count=64)
-    if not np.array_equal(ac[:, 0], np.arange(64)):
-        raise SystemExit(f"{corner}: coverage_ac rows do not hold codes 0 to 63 in order")
-    return ac[:, 1:].reshape(64, 5, 2)
-
-
-def dc_yin(corner):
-    """The pin admittance of every code at 100 Hz, the pixel's 1 kohm left out, the pin at V_X."""
-    parts = coverage_parts(corner)
-    return -parts[:, 4, 0] / parts[:, 0, 0]
-
-
 def core_k(corner):
-    parts = coverage_parts(corner)
+    ac = read_rows(SPEC / "coverage" / corner / "run.log", "coverage_ac", 11, count=64)
+    parts = ac[:, 1:].reshape(64, 5, 2)
     vin, vcin, iz, iout, _ = (parts[:, column] for column in range(5))
     k, _ = core_two_port(
         current_in=(iz[:, 0], iz[:, 1] + 1e-6),
@@ -60,8 +49,7 @@ def zin_against_code():
     fig, axis = figure()
     codes = np.arange(64)
     for corner in CORNERS:
-        yin = dc_yin(corner)
-        axis.plot(codes, 1e-3 / yin, marker=".", markersize=3, linewidth=0.8, label=corner)
+        axis.plot(codes, zin(SPEC, corner) / 1e3, marker=".", markersize=3, linewidth=0.8, label=corner)
     axis.set_yscale("symlog", linthresh=20)
     axis.set_ylim(-1e4, 1e4)
     axis.set_xlabel("code")
