@@ -172,8 +172,10 @@ park in power-down) by `pd_supply`, `trim_average_unhalved` and `pd_restart_keep
 the configurations side by side, and the whole circuit's took 1864 s in its spec stage and
 804 s in its faults stage. The run for commit e000572, whose benches differed only in the
 pixel's level in the model and coverage benches, took 29 min 21 s (1258 s and 453 s); the
-cause of the difference was not traced. The runs before it are in the design notes ("CI time
-with the signal path drawn").
+cause of the difference was not traced. `.ci/run` on commit 8fe3ed3, whose row `model_vx` reads
+`yin_err_us` where it read a second print of the same figure, gave every figure of the table
+again and returned 0 after 44 min 12 s (spec stage 1953 s, faults stage 627 s). The runs before
+these are in the design notes ("CI time with the signal path drawn").
 
 Outside CI, on the circuit as above: the mismatch record (Mismatch record: 300 samples of
 k(32), the residual current and the level output, at a0ba103), the input window (Input window,
